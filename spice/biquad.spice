@@ -1,0 +1,77 @@
+* micropower universal biquad, top level
+.subckt biquad vdd vss ibias vin vout vcm m2 m1 m0 t4 t3 t2 t1 t0
+
+* references
+xbias ibias ib4 ib3 ib2 ib1 ibx4 ibx3 ibx2 ibx1 vdd vss bias
+xdivider vdd tap vss vcm_divider
+xddcc4 tap tap tap vcm vcm vcm cc4 ib4 ibx4 vdd vss ddcc
+
+* mode selection
+xdecoder m2 m1 m0 s4 s3 s2 s1 vdd vss mode_decoder
+xmux1 vcm vin s1 v1 vdd vss amux2
+xmux2 vcm vin s2 v2 vdd vss amux2
+xmux3 vcm vin s3 v3 vdd vss amux2
+xmux4 vcm n1 s4 v4 vdd vss amux2
+
+* first integrator
+xddcc1 v1 n1 n2 x1 x1 n1 cc1 ib1 ibx1 vdd vss ddcc
+xr1 x1 vcm t4 t3 t2 t1 t0 vdd vss trim_res
+* the added Miller capacitance slows DDCC1 until its lag cancels the lead of the rppd body
+xcc1 cc1 x1 cap_cmim w=21u l=21u
+xc1u01 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u02 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u03 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u04 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u05 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u06 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u07 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u08 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u09 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u10 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u11 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u12 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u13 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u14 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u15 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u16 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u17 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u18 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u19 n1 vss cap_cmim w=25.8u l=25.8u
+xc1u20 n1 vss cap_cmim w=25.8u l=25.8u
+
+* second integrator
+xddcc2 v2 n1 vcm x2 x2 n2 cc2 ib2 ibx2 vdd vss ddcc
+xr2 x2 vcm t4 t3 t2 t1 t0 vdd vss trim_res
+xcc2 cc2 x2 cap_cmim w=21u l=21u
+xc2u01 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u02 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u03 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u04 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u05 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u06 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u07 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u08 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u09 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u10 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u11 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u12 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u13 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u14 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u15 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u16 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u17 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u18 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u19 n2 vss cap_cmim w=25.8u l=25.8u
+xc2u20 n2 vss cap_cmim w=25.8u l=25.8u
+
+* output
+xddcc3 n1 v3 v4 vout vout vcm cc3 ib3 ibx3 vdd vss ddcc
+
+* estimated wire loads
+cw1 n1 vss 10f
+cw2 n2 vss 10f
+cw3 x1 vss 5f
+cw4 x2 vss 5f
+cw5 vcm vss 20f
+cw6 vout vss 5f
+.ends biquad
