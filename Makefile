@@ -1,8 +1,8 @@
 CELLS := ddcc trim_res amux2 mode_decoder bias vcm_divider
 
-# BP phase at the centre frequency, tt, code 13, from the response bench of
-# `make demo` (phase_f0_deg); the threshold table is generated from it
-OFFSET_DEG := 0.0
+# BP phase at the centre frequency, tt, code 13: phase_f0_deg = -1.6956 from
+# `signoff sim signoff/biquad.toml response --corner tt` of 2026-12-24
+OFFSET_DEG := -1.70
 
 .PHONY: all netlists thresholds unit signoff test demo clean
 

@@ -95,15 +95,15 @@ def run_ngspice(corner, name, text, temperature=None):
     path = corner.folder / f"{name}.sp"
     log_path = corner.folder / f"{name}.log"
     path.write_text(text)
+    # stderr is kept apart, because its notes can land in the middle of a printed number
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdin=subprocess.DEVNULL,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace",
-                              timeout=RUN_MINUTES * 60)
+                              capture_output=True, text=True, errors="replace", timeout=RUN_MINUTES * 60)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise BenchError(f"ngspice did not run {path}: {error}") from None
-    log_path.write_text(done.stdout)
+    log_path.write_text(done.stdout + "\n* standard error\n" + done.stderr)
 
-    if found := errors(done.stdout):
+    if found := errors(done.stdout + "\n" + done.stderr):
         raise BenchError(f"ngspice failed on {path}: {found[0]}; see {log_path}")
     if done.returncode != 0:
         raise BenchError(f"ngspice exited with {done.returncode} on {path}; see {log_path}")

@@ -111,6 +111,15 @@ def centre_frequency(frequency, response):
     return centre, centre / (upper - lower), peak
 
 
+def phase_at(frequency, response, at):
+    """Phase in degrees at one frequency inside the sweep, interpolated on a log axis."""
+    frequency, response = _sweep(frequency, response)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at} Hz lies outside the sweep")
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(response)))
+    return float(numpy.interp(math.log(at), numpy.log(frequency), phase))
+
+
 def worst_error(measured, ideal):
     """Largest magnitude of the complex difference."""
     measured = _checked(measured, "measured response", complex_values=True)

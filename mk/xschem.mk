@@ -21,7 +21,8 @@ xschem/%.sch: xschem/cells/%.cell tools/xschem_cell.py
 	python3 tools/xschem_cell.py $< -o $@
 
 # xschem exits 0 with a missing symbol and can exit 1 without a netlist when
-# $HOME/.xschem is absent, so it gets its own home and the netlist is checked
+# $HOME/.xschem is absent, so it gets its own home and the netlist is checked.
+# It exits non-zero on an ERC warning too (a net on a single pin gives 10).
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@mkdir -p $(XSCHEM_HOME)/.xschem

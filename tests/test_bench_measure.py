@@ -230,3 +230,25 @@ class ModeSegments(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PhaseAt(unittest.TestCase):
+    def test_band_pass_is_zero_at_centre_and_signed_either_side(self):
+        frequency, response = band_pass_sweep(1e3, 1.0)
+        self.assertAlmostEqual(measure.phase_at(frequency, response, 1e3), 0.0, places=3)
+        self.assertAlmostEqual(measure.phase_at(frequency, response, 500.0), math.degrees(math.atan(1.5)), places=2)
+        self.assertAlmostEqual(measure.phase_at(frequency, response, 2e3), -math.degrees(math.atan(1.5)), places=2)
+
+    def test_delay_gives_its_lag(self):
+        frequency, response = band_pass_sweep(1e3, 1.0)
+        delayed = response * numpy.exp(-2j * math.pi * frequency * 5e-6)
+        self.assertAlmostEqual(measure.phase_at(frequency, delayed, 1e3), -1.8, places=2)
+
+    def test_rejects_outside_and_garbled(self):
+        frequency, response = band_pass_sweep(1e3, 1.0)
+        with self.assertRaises(MeasureError):
+            measure.phase_at(frequency, response, 50.0)
+        with self.assertRaises(MeasureError):
+            measure.phase_at(frequency[:-1], response, 1e3)
+        with self.assertRaises(MeasureError):
+            measure.phase_at(frequency, [float("nan")] * frequency.size, 1e3)
