@@ -1,0 +1,43 @@
+Design notes
+============
+
+Each failure met while the first cut was designed, with its cause and fix. Figures marked as design runs come from single-DDCC follower decks that were run by hand while sizing and are not part of the repository; the others name their bench.
+
+DDCC latched with x at vdd (ff, 85 C)
+   The operating point settled with x at the supply and cc near ground. With xs at vdd the source of the xs pair rose above the fold node, so the signal finger conducted backwards and the loop turned positive. The fold degeneration was halved to 1 MOhm and vcp was raised (XMB4 1/8), so the fold nodes sit about 0.13 V under vdd and no input within the rails can lift a source above them.
+
+Systematic offset of 18 mV with 400 nA in the x stage
+   The plain bottom mirror of the fold saw different drain voltages on its two sides, because cc sits at the x-stage gate voltage, which follows ibx. The mirror was cascoded (XMN3, XMN4) and given a self-cascode bias (XMB6, XMB8).
+
+Phase margin of 28 to 45 deg into 2 pF
+   First the gate capacitance of large x and z devices on cc outgrew the 35 fF Miller capacitor, so the dominant pole was grounded. Then a long bottom mirror (0.5/40) put its gate pole near 200 kHz, on the path of xs. The x devices were made small (0.5/2), the mirror was shortened to 0.4/12 with twice its current, and the 100 kOhm source resistor of the NMOS x device was removed, because it held gm near 4 uS whatever ibx was. The stability bench now shows 65 deg for DDCC3 at tt with ibx3 = 1.2 uA; 400 nA gave 54 deg.
+
+Offset of -66 mV for DDCC1 at ff
+   At 85 C and ff the NMOS x device needs only 0.1 V of gate voltage at 60 nA, which put the mirror cascode on cc into triode. A narrower device (W/L = 0.25) lifts cc above the cascode drop in every corner.
+
+z output resistance of 170 MOhm
+   The self-cascode that biases the x-stage cascodes gave too little drain voltage in weak inversion. Longer bottom devices (0.3/20) and 3 um cascodes raised it to about 540 MOhm at tt in a design run. The NMOS half of the z stack still limits it, and the cause is not found, so the loss at n1 and n2 gives the LP response about 1.5% of gain error and a low-frequency phase error in BP. It is an open item.
+
+Lead of the rppd line larger in place than in the single-DDCC run
+   A single DDCC into ten rppd sections cancelled its lead with 0.38 pF from cc to x, but the whole filter needed about 0.66 pF for a BP peak gain of 1. DDCC1's lag turned out to set the BP phase at the centre frequency and DDCC2's the peak gain and Q, so they were given separate capacitors (11 um and 29 um squares), which brought the response row at tt from 0.062 to 0.043 (response bench, tt).
+
+Trim aimed the wrong way
+   The threshold offset was first subtracted. A part whose centre frequency is exactly 1 kHz reads the offset itself at 1 kHz, so the thresholds must move with it, and the generator adds the offset. A test pins the direction.
+
+Bias mirrors 10 to 24% off
+   The kit's lv devices have an Early voltage of about 4 V even at 10 um, so plain long mirrors copied badly. The bias cell uses self-cascode NMOS and PMOS references and cascoded outputs, within 0.3% at the three corners (bias block bench).
+
+Filter resistor 1.15% low
+   The rppd model widens the line by 12 nm and adds 70 Ohm at each end. trim_res computes its lengths with an effective width of 0.512 um.
+
+LP offset of 290 mV at 3 sigma
+   The z copy error is gm of the x devices times their threshold mismatch, about 1.8 uS times several mV with the small devices that the phase margin of DDCC3 needs. This is design-review finding 2 in full. The fix (degeneration and large devices for DDCC1 and DDCC2 only) needs the x-stage sources brought out of the cell, and is open, with the figure in ``signoff/pending``.
+
+Attempts on the q and lp_offset rows
+   Three changes were tried on the first cut and each was taken out again. The figures come from ``signoff sim signoff/biquad.toml BENCH --corner CORNER`` runs of the changed cells.
+
+   1. Larger NMOS x devices (1/4) with 40 nA in the x stages of DDCC1 and DDCC2 and 45 fF of Miller capacitance. Q at tt kept a sigma of 0.08 over the ten samples, Q at slow reached 1.28, LP offset came to 202 mV at 3 sigma, and the trimmed f0 at fast, 85 C fell to -4.2%.
+   2. A 1:3 current split with 5 MOhm between the tails, so that the ratio of Gm between the two pairs of a DDCC depends on rppd rather than on the threshold of a 2 um2 finger. Q at tt improved to a sigma of 0.05 to 0.06, but the source capacitance with 5 MOhm gives back the undegenerated gm near 1 MHz, and the loop gain of DDCC3 rose above 1 again there (phase margin -34 deg).
+   3. The sources of the NMOS x device and its z copy brought out as ports, with 2 MOhm of rppd each for DDCC1 and DDCC2. LP offset fell only from about 95 to 64 mV sigma and Q kept a sigma of 0.10.
+
+   The third attempt shows that the fold and its mirror set most of the offset. Their current error is divided by the Gm of 42 nS, and any Gm of the Miller-compensated cell must stay below 1/R1 for its lag to reach the rppd lead. The fold carries at least about 0.75 V times Gm, so the input offset is about 0.75 V times the relative mismatch of the fold sources, tens of mV. The offsets move n2 and x1 by 100 to 250 mV in some samples, which shifts the z stacks off their operating point and moves Q. Meeting both rows needs a compensation that draws no current from x, so that Gm can be large. That is the next change to the DDCC.
