@@ -1,0 +1,94 @@
+# Micropower universal biquad
+
+A hard macro for IHP SG13G2: a 1 kHz, Q = 1 voltage-mode universal biquad for a wearable biopotential chip. Three differential difference current conveyors (DDCCs) with two grounded rppd resistors and two grounded MIM capacitors give LP, BP, HP, BS and AP responses, selected by CMOS transmission gates. A fourth DDCC buffers the mid-supply reference. A 5-bit code scales both resistors together over +-24%, and a small trim calculator turns one tester reading (the BP phase at 1 kHz) into that code, so that the band-pass centre frequency stays within +-3% of 1 kHz from 1.08 to 1.32 V and -20 to 85 C.
+
+This is a first cut: every analog block is at transistor level and the filter works through all five modes, but several rows of the specification are still open (see the results below and `signoff/pending`). No block is drawn yet.
+
+```
+            v1 v2 v3 v4  <- amux2 x4 (vin, vcm or n1), mode_decoder from m[2:0]
+             |  |  |  |
+  vin --+--[DDCC1]--x1--R1 (trim_res)--vcm     DDCC3: n1 - v3 + v4 --> vout
+        |     z1 --> n1 --C1-- vss
+        +--[DDCC2]--x2--R2 (trim_res)--vcm     DDCC4: vcm_divider --> vcm
+              z2 --> n2 --C2-- vss             bias: ibias --> ib[4:1], ibx[4:1]
+```
+
+Each DDCC gives Vx = Vy1 - Vy2 + Vy3 and Iz = Ix, so n1 = (s v1/(R1 C1) + v2/(R1 R2 C1 C2)) / D(s) and vout = n1 - v3 + v4, with D(s) = s^2 + s/(R1 C1) + 1/(R1 R2 C1 C2). The circuit follows the first filter of "Voltage-Mode Multifunction Biquadratic Filters Using New Ultra-Low-Power Differential Difference Current Conveyors" (Radioengineering, Section 2).
+
+## Results
+
+All figures are from one `signoff run signoff/biquad.toml` at commit ac3c336, schematic netlists, every analog block as transistors. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| response, worst complex error of the five modes (AC, trimmed code) | <= 0.05 | 0.142 | slow | open (0.043 at tt) |
+| transient_tt, whole circuit through all five modes with live mode changes | <= 0.05 | 0.039 | tt | met |
+| f0_trimmed, BP centre frequency after trim, 27 points | +-3% | -2.48% | fast, 85 C, 1.32 V | met |
+| q, 10 mismatch samples a corner | 0.9 to 1.1 | 0.85 to 1.22 | slow sample 3 | open |
+| thd, BP at 100 mV peak, 1 kHz | <= 1% | 0.28% | slow | met |
+| lp_offset, 30 mismatch samples, 3 sigma | +-15 mV | 291 mV | tt | open |
+| phase_margin, each DDCC loop opened at xs in place | >= 55 deg | 60.9 deg | fast | met |
+| supply_current, bias reference excluded | <= 40 uA | 11.3 uA | tt | met |
+| startup, supply ramp from 0 V to within 1 mV | <= 5 ms | 2.44 ms | slow | met |
+| model_f0, model_gain | +-2% | not built | | open |
+| logic_bench, logic_reset, logic_slack, logic_route | 0 | not built | | open |
+| noise, BP 10 Hz to 10 kHz (stretch, estimated from .noise) | <= 60 uV | 1246 uV | fast | missed, gates nothing |
+
+The causes of the open rows and the attempts made on them are in doc/design_notes.rst; doc/design_review.rst holds the review of the plan. doc/datasheet.rst has the pins, the transfer functions and the main curves.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the team's machines (`signoff help`). It judges every row of the specification from the project's own benches at every corner. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`, which every run prints. `signoff/biquad.limits.toml` is the locked copy of the specification's limits and is never edited.
+
+## Use
+
+On a machine with the chip tools (ngspice 45, xschem, Icarus Verilog, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`), two commands do everything from a fresh clone:
+
+    make demo          # the whole filter at tt: trims it and prints its five responses against the ideal
+    bash .ci/run       # installs what is missing, then the unit tests and the whole sign-off run
+
+`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, then `signoff run signoff/biquad.toml`. `make cell-benches` runs the block benches of the small cells at three corners. A whole sign-off run takes about two minutes on 8 cores.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ibias | in | 1 uA reference current into the pin (an NMOS diode, about 0.55 V) |
+| vin | in | signal around vdd/2, +-150 mV |
+| vout | out | filter output (DDCC3's x terminal), up to 2 pF load |
+| vcm | out | buffered vdd/2 |
+| m2, m1, m0 | in | mode: 000 LP, 001 BP, 010 HP, 011 BS, 1xx AP |
+| t4 .. t0 | in | trim code, from trim_calc |
+
+## Trim
+
+The tester applies code 13, measures the BP phase at 1 kHz at 27 C and 1.2 V, and gives it to trim_calc (rtl/trim_calc.sv), which searches a table of 31 phase thresholds in five clock cycles and writes the code into its register. The thresholds are generated by tools/trim_thresholds.py, aim at 1.002 kHz, and take as offset the BP phase at the centre frequency of the typical transistor run, recorded in the Makefile.
+
+The trim register is volatile and resets to 13. The tester must read the trimmed code back and store it in the non-volatile memory of the host chip, and the host must write it back through load, with the clock running, after every reset and power-up. Until it does, the filter runs at code 13.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | tester clock, 20 MHz at most |
+| rst_n | in | asynchronous reset, active low, sets trim to 13 |
+| phase[11:0] | in | BP phase at 1 kHz, two's complement, 1/16 deg per LSB |
+| start | in | one-cycle pulse, computes a code from phase |
+| load | in | one-cycle pulse, writes code_in into the register |
+| code_in[4:0] | in | code written directly by the tester |
+| trim[4:0] | out | trim register, to the macro's trim pins |
+| busy | out | high while a code is computed |
+| clipped | out | the phase lay beyond the trim range, so the code stopped at 0 or 31 |
+
+## Repository
+
+| Path | Content |
+|---|---|
+| xschem/cells/*.cell | the leaf cells as hand-written SPICE-like sources, with the reason for each size |
+| xschem/*.sch | xschem schematics generated from them by tools/xschem_cell.py |
+| spice/biquad.spice | the hand-written top level |
+| rtl/ | trim_calc and its generated threshold table |
+| benches/ | sign-off benches of the filter (decks and command scripts), and benches/cells/ for the leaf cells |
+| signoff/ | sign-off configuration, the locked limits and the list of open items |
+| tests/ | unit tests, and tests/cases/ with their inputs |
+| tools/ | schematic and threshold generators, plot scripts |
+| doc/ | datasheet, design review, design notes, plots |
