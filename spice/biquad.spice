@@ -16,8 +16,9 @@ xmux4 vcm n1 s4 v4 vdd vss amux2
 * first integrator
 xddcc1 v1 n1 n2 x1 x1 n1 cc1 ib1 ibx1 vdd vss ddcc
 xr1 x1 vcm t4 t3 t2 t1 t0 vdd vss trim_res
-* the added Miller capacitance slows DDCC1 until its lag cancels the lead of the rppd body
-xcc1 cc1 x1 cap_cmim w=11u l=11u
+* the added Miller capacitance slows DDCC1 until its lag cancels the lead of the rppd body;
+* the lead grows with the trimmed line, so the bank follows the trim code
+xlag1 cc1 x1 t4 t3 t2 t1 t0 vdd vss lag_bank
 xc1u01 n1 vss cap_cmim w=25.8u l=25.8u
 xc1u02 n1 vss cap_cmim w=25.8u l=25.8u
 xc1u03 n1 vss cap_cmim w=25.8u l=25.8u
@@ -42,7 +43,13 @@ xc1u20 n1 vss cap_cmim w=25.8u l=25.8u
 * second integrator
 xddcc2 v2 n1 vcm x2 x2 n2 cc2 ib2 ibx2 vdd vss ddcc
 xr2 x2 vcm t4 t3 t2 t1 t0 vdd vss trim_res
-xcc2 cc2 x2 cap_cmim w=29u l=29u
+xlag2a cc2 x2 t4 t3 t2 t1 t0 vdd vss lag_bank
+xlag2b cc2 x2 t4 t3 t2 t1 t0 vdd vss lag_bank
+xlag2c cc2 x2 t4 t3 t2 t1 t0 vdd vss lag_bank
+xlag2d cc2 x2 t4 t3 t2 t1 t0 vdd vss lag_bank
+xlag2e cc2 x2 t4 t3 t2 t1 t0 vdd vss lag_bank
+xlag2f cc2 x2 t4 t3 t2 t1 t0 vdd vss lag_bank
+xlag2g cc2 x2 t4 t3 t2 t1 t0 vdd vss lag_bank
 xc2u01 n2 vss cap_cmim w=25.8u l=25.8u
 xc2u02 n2 vss cap_cmim w=25.8u l=25.8u
 xc2u03 n2 vss cap_cmim w=25.8u l=25.8u
