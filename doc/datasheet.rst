@@ -1,7 +1,7 @@
 Micropower universal biquad, datasheet
 ======================================
 
-The macro is a 1 kHz, Q = 1 voltage-mode universal biquad on IHP SG13G2. Every figure below is from the schematic netlists (no layout yet) and names its run. The ``signoff run`` figures are from commit ac3c336; the per-mode errors are from ``make demo`` (the response bench at tt) at the same commit.
+The macro is a 1 kHz, Q = 1 voltage-mode universal biquad on IHP SG13G2. Every figure below is from the schematic netlists (no layout yet) and names its run. The ``signoff run`` figures are from commit a458759; the per-mode errors are from ``make demo`` (the response bench at tt) at the same commit.
 
 Conditions
 ----------
@@ -70,7 +70,7 @@ With D(s) = s^2 + s w0/Q + w0^2, w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1/(R2
    * - 000
      - LP
      - w0^2 / D(s)
-     - 0.043
+     - 0.040
    * - 001
      - BP
      - s (w0/Q) / D(s)
@@ -82,20 +82,20 @@ With D(s) = s^2 + s w0/Q + w0^2, w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1/(R2
    * - 011
      - BS, inverting
      - -(s^2 + w0^2) / D(s)
-     - 0.017
+     - 0.018
    * - 1xx
      - AP, inverting
      - -(s^2 - s w0/Q + w0^2) / D(s)
      - 0.028
 
-At tt the fitted centre frequency is 1002.3 Hz with Q = 1.023 at code 13. The LP error is mostly a gain about 1.5% low, from the output resistance of the z copies. At slow and fast the worst error is 0.142 and 0.095 (``signoff run``), which is outside the specification's 0.05.
+At tt the fitted centre frequency is 1003.1 Hz with Q = 1.021 at code 13. The LP error is mostly a gain about 1.5% low, from the output resistance of the z copies. At slow (code 2) the worst error is 0.037 and at fast (code 28) 0.052 (``signoff run``), the latter just outside the specification's 0.05.
 
 .. image:: response_tt.png
 
 Trimmed centre frequency
 ------------------------
 
-The part is trimmed once at 27 C and 1.2 V, then measured at every combination of -20, 27 and 85 C with 1.08, 1.2 and 1.32 V. The worst error is -2.48% (fast, 85 C, 1.32 V); the typical corner reads code 13, slow code 2 and fast code 27.
+The part is trimmed once at 27 C and 1.2 V, then measured at every combination of -20, 27 and 85 C with 1.08, 1.2 and 1.32 V. The worst error is -1.91% (fast, 85 C, 1.2 V); the typical corner reads code 13, slow code 2 and fast code 28.
 
 .. image:: trim_f0.png
 
@@ -114,22 +114,22 @@ Characteristics
      - 11.3 uA
      - tt
    * - THD, BP, 100 mV peak at 1 kHz
-     - 0.19 to 0.28%
+     - 0.19 to 0.24%
      - tt to slow
    * - Worst DDCC phase margin in place
      - 60.9 deg
      - fast
    * - Start-up to within 1 mV of the final output
-     - 1.7 to 2.4 ms
-     - fast to slow
+     - 2.0 to 2.4 ms
+     - tt to slow
    * - Output noise, BP, 10 Hz to 10 kHz, estimated from .noise
-     - 0.99 to 1.25 mV rms
+     - 0.99 to 1.24 mV rms
      - slow to fast
    * - LP output offset, 3 sigma
-     - 291 mV
+     - 227 mV
      - tt, 30 mismatch samples
    * - Q over mismatch
-     - 0.85 to 1.22
+     - 0.76 to 1.21
      - all corners, 10 samples each
 
 The offset, the Q spread and the response at slow and fast are outside the specification in this first cut; their causes are in the design notes.
