@@ -88,7 +88,7 @@ With D(s) = s^2 + s w0/Q + w0^2, w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1/(R2
      - -(s^2 - s w0/Q + w0^2) / D(s)
      - 0.028
 
-At tt the fitted centre frequency is 1003.1 Hz with Q = 1.021 at code 13. The LP error is mostly a gain about 1.5% low, from the output resistance of the z copies, and the HP error a gain of the -vin term through DDCC3 about 1.4% low. At slow (code 2) the worst error is 0.037 and at fast (code 28) 0.052 (``signoff run``), the latter just outside the specification's 0.05.
+At tt the fitted centre frequency is 1003.1 Hz with Q = 1.021 at code 13. The LP, HP and BS errors are mostly gains about 1.5% off. The output resistance of the z copies lets n1 follow vin slightly at low frequency. At slow (code 2) the worst error is 0.037 and at fast (code 28) 0.052 (``signoff run``), the latter just outside the specification's 0.05.
 
 .. image:: response_tt.png
 

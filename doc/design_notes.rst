@@ -22,7 +22,7 @@ Lead of the rppd line larger in place than in the single-DDCC run
    A single DDCC into ten rppd sections cancelled its lead with 0.38 pF from cc to x, but the whole filter needed about 0.66 pF for a BP peak gain of 1. DDCC1's lag turned out to set the BP phase at the centre frequency and DDCC2's the peak gain and Q, so they were given separate capacitors (11 um and 29 um squares), which brought the response row at tt from 0.062 to 0.043 (response bench, tt). Both were later replaced by the lag_bank cells below.
 
 Response missed at slow and fast with a fixed lag
-   With one Miller capacitor for each of DDCC1 and DDCC2, the response row read 0.142 at slow and 0.095 at fast (signoff run at commit ac3c336). The trimmed line is 18% shorter at slow (code 2) and 29% longer at fast (code 28) than at code 13, and its lead grows about with the square of the length, while the lag stayed fixed. Scaling both capacitors by 0.55 at slow and 1.4 at fast brought those corners to 0.036 and 0.054 (response bench runs by hand). The capacitors are now lag_bank cells, a fixed 85 fF plus five binary units of 7.4 fF a code step switched by the trim bits, one for DDCC1 and seven for DDCC2. The row reads 0.041, 0.037 and 0.052 at tt, slow and fast (signoff run at commit a458759). The fast corner is limited by two gain errors: LP is 2% low, from the z output resistance at 85 C, and the gain of DDCC3 from its y2 input (the -vin term of HP, BS and AP) is 3% low at fast and 1.4% low at tt. The cause of the second is not found yet.
+   With one Miller capacitor for each of DDCC1 and DDCC2, the response row read 0.142 at slow and 0.095 at fast (signoff run at commit ac3c336). The trimmed line is 18% shorter at slow (code 2) and 29% longer at fast (code 28) than at code 13, and its lead grows about with the square of the length, while the lag stayed fixed. Scaling both capacitors by 0.55 at slow and 1.4 at fast brought those corners to 0.036 and 0.054 (response bench runs by hand). The capacitors are now lag_bank cells, a fixed 85 fF plus five binary units of 7.4 fF a code step switched by the trim bits, one for DDCC1 and seven for DDCC2. The row reads 0.041, 0.037 and 0.052 at tt, slow and fast (signoff run at commit a458759). The fast corner is limited by gain errors of 2 to 3% in LP, HP and BS. Through the finite z output resistance of DDCC2, n1 follows vin by about R2 times the z conductance at low frequency, which lowers the LP gain and takes a small share of vin off the -vin term of the other modes. A single DDCC3 alone has all three gains within 0.15% at tt and ff (design run).
 
 Trim aimed the wrong way
    The threshold offset was first subtracted. A part whose centre frequency is exactly 1 kHz reads the offset itself at 1 kHz, so the thresholds must move with it, and the generator adds the offset. A test pins the direction.
