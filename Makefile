@@ -1,8 +1,8 @@
 CELLS := ddcc trim_res amux2 mode_decoder bias vcm_divider lag_bank
 
-# BP phase at the centre frequency, tt, code 13: phase_f0_deg = -0.16417 from
+# BP phase at the centre frequency, tt, code 13: phase_f0_deg = -0.50508 from
 # `signoff sim signoff/biquad.toml response --corner tt` of 2026-12-24
-OFFSET_DEG := -0.16
+OFFSET_DEG := -0.51
 
 .PHONY: all netlists thresholds unit signoff test demo clean
 
