@@ -1,7 +1,7 @@
 Micropower universal biquad, datasheet
 ======================================
 
-The macro is a 1 kHz, Q = 1 voltage-mode universal biquad on IHP SG13G2. Every figure below is from the schematic netlists (no layout yet) and names its run. The ``signoff run`` figures are from commit a458759; the per-mode errors are from ``make demo`` (the response bench at tt) at the same commit.
+The macro is a 1 kHz, Q = 1 voltage-mode universal biquad on IHP SG13G2. Every figure below is from the schematic netlists (no layout yet) and names its run. The ``signoff run`` figures are from commit 9c39415; the per-mode errors are from ``make demo`` (the response bench at tt) at the same commit.
 
 Conditions
 ----------
@@ -70,32 +70,32 @@ With D(s) = s^2 + s w0/Q + w0^2, w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1/(R2
    * - 000
      - LP
      - w0^2 / D(s)
-     - 0.040
+     - 0.021
    * - 001
      - BP
      - s (w0/Q) / D(s)
-     - 0.014
+     - 0.013
    * - 010
      - HP, inverting
      - -s^2 / D(s)
-     - 0.041
+     - 0.014
    * - 011
      - BS, inverting
      - -(s^2 + w0^2) / D(s)
-     - 0.018
+     - 0.010
    * - 1xx
      - AP, inverting
      - -(s^2 - s w0/Q + w0^2) / D(s)
-     - 0.028
+     - 0.025
 
-At tt the fitted centre frequency is 1003.1 Hz with Q = 1.021 at code 13. The LP, HP and BS errors are mostly gains about 1.5% off. The output resistance of the z copies lets n1 follow vin slightly at low frequency. At slow (code 2) the worst error is 0.037 and at fast (code 28) 0.052 (``signoff run``), the latter just outside the specification's 0.05.
+At tt the fitted centre frequency is 1002.1 Hz with Q = 1.012 at code 13. At slow (code 2) the worst error is 0.045 and at fast (code 27) 0.019 (``signoff run``).
 
 .. image:: response_tt.png
 
 Trimmed centre frequency
 ------------------------
 
-The part is trimmed once at 27 C and 1.2 V, then measured at every combination of -20, 27 and 85 C with 1.08, 1.2 and 1.32 V. The worst error is -1.91% (fast, 85 C, 1.2 V); the typical corner reads code 13, slow code 2 and fast code 28.
+The part is trimmed once at 27 C and 1.2 V, then measured at every combination of -20, 27 and 85 C with 1.08, 1.2 and 1.32 V. The worst error is +1.65% (slow, -20 C, 1.32 V); the typical corner reads code 13, slow code 2 and fast code 27.
 
 .. image:: trim_f0.png
 
@@ -114,22 +114,22 @@ Characteristics
      - 11.3 uA
      - tt
    * - THD, BP, 100 mV peak at 1 kHz
-     - 0.19 to 0.24%
+     - 0.06 to 0.14%
      - tt to slow
    * - Worst DDCC phase margin in place
-     - 60.9 deg
+     - 61.1 deg
      - fast
    * - Start-up to within 1 mV of the final output
-     - 2.0 to 2.4 ms
-     - tt to slow
+     - 1.6 to 2.4 ms
+     - fast to slow
    * - Output noise, BP, 10 Hz to 10 kHz, estimated from .noise
-     - 0.99 to 1.24 mV rms
+     - 0.83 to 0.92 mV rms
      - slow to fast
    * - LP output offset, 3 sigma
-     - 227 mV
+     - 193 mV
      - tt, 30 mismatch samples
    * - Q over mismatch
-     - 0.76 to 1.21
+     - 0.90 to 1.31
      - all corners, 10 samples each
 
-The offset, the Q spread and the response at slow and fast are outside the specification in this first cut; their causes are in the design notes.
+The offset and the Q spread over mismatch are outside the specification in this first cut; their causes are in the design notes.

@@ -16,13 +16,13 @@ Offset of -66 mV for DDCC1 at ff
    At 85 C and ff the NMOS x device needs only 0.1 V of gate voltage at 60 nA, which put the mirror cascode on cc into triode. A narrower device (W/L = 0.25) lifts cc above the cascode drop in every corner.
 
 z output resistance of 170 MOhm
-   The self-cascode that biases the x-stage cascodes gave too little drain voltage in weak inversion. Longer bottom devices (0.3/20) and 3 um cascodes raised it to about 540 MOhm at tt in a design run. The NMOS half of the z stack still limits it, and the cause is not found, so the loss at n1 and n2 gives the LP response about 1.5% of gain error and a low-frequency phase error in BP. It is an open item.
+   The self-cascode that biases the x-stage cascodes gave too little drain voltage in weak inversion. Longer bottom devices (0.3/20) and 3 um cascodes raised it to about 540 MOhm at tt in a design run. The NMOS half still limited it: at 76 nA the kit's NMOS x copy showed gds of 98 nS and its 3 um cascode 51 nS in the operating point, while the PMOS half reached 57 GOhm. Through the loss at n2, n1 followed vin by about R2 times the z conductance, which held the LP gain 1.5 to 2% low and took the same share off the -vin term of HP, BS and AP, so the response row stayed at 0.052 at fast. The sources of the NMOS x device and its z copy now come out of the DDCC as ports (nx, nz, with nr for the bias replica), and DDCC1 and DDCC2 get 2 MOhm of rppd there (8 MOhm on nr at a quarter of the current). The source resistance multiplies the output resistance of the copy by about 1 + gm R, near 4.6 at 60 nA. DDCC3 and DDCC4 have the ports grounded, because 1.2 uA through 2 MOhm would not fit and DDCC3 needs the full gm for its phase margin.
 
 Lead of the rppd line larger in place than in the single-DDCC run
    A single DDCC into ten rppd sections cancelled its lead with 0.38 pF from cc to x, but the whole filter needed about 0.66 pF for a BP peak gain of 1. DDCC1's lag turned out to set the BP phase at the centre frequency and DDCC2's the peak gain and Q, so they were given separate capacitors (11 um and 29 um squares), which brought the response row at tt from 0.062 to 0.043 (response bench, tt). Both were later replaced by the lag_bank cells below.
 
 Response missed at slow and fast with a fixed lag
-   With one Miller capacitor for each of DDCC1 and DDCC2, the response row read 0.142 at slow and 0.095 at fast (signoff run at commit ac3c336). The trimmed line is 18% shorter at slow (code 2) and 29% longer at fast (code 28) than at code 13, and its lead grows about with the square of the length, while the lag stayed fixed. Scaling both capacitors by 0.55 at slow and 1.4 at fast brought those corners to 0.036 and 0.054 (response bench runs by hand). The capacitors are now lag_bank cells, a fixed 85 fF plus five binary units of 7.4 fF a code step switched by the trim bits, one for DDCC1 and seven for DDCC2. The row reads 0.041, 0.037 and 0.052 at tt, slow and fast (signoff run at commit a458759). The fast corner is limited by gain errors of 2 to 3% in LP, HP and BS. Through the finite z output resistance of DDCC2, n1 follows vin by about R2 times the z conductance at low frequency, which lowers the LP gain and takes a small share of vin off the -vin term of the other modes. A single DDCC3 alone has all three gains within 0.15% at tt and ff (design run).
+   With one Miller capacitor for each of DDCC1 and DDCC2, the response row read 0.142 at slow and 0.095 at fast (signoff run at commit ac3c336). The trimmed line is 18% shorter at slow (code 2) and 29% longer at fast (code 28) than at code 13, and its lead grows about with the square of the length, while the lag stayed fixed. Scaling both capacitors by 0.55 at slow and 1.4 at fast brought those corners to 0.036 and 0.054 (response bench runs by hand). The capacitors are now lag_bank cells, a fixed 85 fF plus five binary units of 7.4 fF a code step switched by the trim bits. With the source resistors above, the loss at n1 and n2 fell and less lag was needed for DDCC2, while DDCC1 needed more to hold the BP phase at the centre frequency steady across codes. DDCC1 has two banks and DDCC2 three, and R0 and the trim offset were retuned so that tt still trims to code 13. The row reads 0.025, 0.045 and 0.019 at tt, slow and fast (signoff run at commit 9c39415).
 
 Trim aimed the wrong way
    The threshold offset was first subtracted. A part whose centre frequency is exactly 1 kHz reads the offset itself at 1 kHz, so the thresholds must move with it, and the generator adds the offset. A test pins the direction.
@@ -34,13 +34,13 @@ Filter resistor 1.15% low
    The rppd model widens the line by 12 nm and adds 70 Ohm at each end. trim_res computes its lengths with an effective width of 0.512 um.
 
 LP offset of 290 mV at 3 sigma
-   The z copy error is gm of the x devices times their threshold mismatch, about 1.8 uS times several mV with the small devices that the phase margin of DDCC3 needs. This is design-review finding 2 in full. The fix (degeneration and large devices for DDCC1 and DDCC2 only) needs the x-stage sources brought out of the cell, and is open, with the figure in ``signoff/pending``.
+   The z copy error is gm of the x devices times their threshold mismatch, about 1.8 uS times several mV with the small devices that the phase margin of DDCC3 needs. This is design-review finding 2. The source resistors of DDCC1 and DDCC2 bring the row to 193 mV (signoff run at commit 9c39415), and the rest is set by the fold, as the attempts below show. It stays open in ``signoff/pending``.
 
 Attempts on the q and lp_offset rows
-   Three changes were tried on the first cut and each was taken out again. The figures come from ``signoff sim signoff/biquad.toml BENCH --corner CORNER`` runs of the changed cells.
+   Three changes were tried on the first cut, before the lag banks. The first two were taken out again, and the third was kept later for the z output resistance. The figures come from ``signoff sim signoff/biquad.toml BENCH --corner CORNER`` runs of the changed cells.
 
    1. Larger NMOS x devices (1/4) with 40 nA in the x stages of DDCC1 and DDCC2 and 45 fF of Miller capacitance. Q at tt kept a sigma of 0.08 over the ten samples, Q at slow reached 1.28, LP offset came to 202 mV at 3 sigma, and the trimmed f0 at fast, 85 C fell to -4.2%.
    2. A 1:3 current split with 5 MOhm between the tails, so that the ratio of Gm between the two pairs of a DDCC depends on rppd rather than on the threshold of a 2 um2 finger. Q at tt improved to a sigma of 0.05 to 0.06, but the source capacitance with 5 MOhm gives back the undegenerated gm near 1 MHz, and the loop gain of DDCC3 rose above 1 again there (phase margin -34 deg).
-   3. The sources of the NMOS x device and its z copy brought out as ports, with 2 MOhm of rppd each for DDCC1 and DDCC2. LP offset fell only from about 95 to 64 mV sigma and Q kept a sigma of 0.10.
+   3. The sources of the NMOS x device and its z copy brought out as ports, with 2 MOhm of rppd each for DDCC1 and DDCC2. LP offset fell only from about 95 to 64 mV sigma and Q kept a sigma of 0.10 at tt. With the lag banks the same change now serves the response row, and the signoff run at commit 9c39415 reads Q from 0.90 to 1.31 and an LP offset of 193 mV at 3 sigma.
 
    The third attempt shows that the fold and its mirror set most of the offset. Their current error is divided by the Gm of 42 nS, and any Gm of the Miller-compensated cell must stay below 1/R1 for its lag to reach the rppd lead. The fold carries at least about 0.75 V times Gm, so the input offset is about 0.75 V times the relative mismatch of the fold sources, tens of mV. The offsets move n2 and x1 by 100 to 250 mV in some samples, which shifts the z stacks off their operating point and moves Q. Meeting both rows needs a compensation that draws no current from x, so that Gm can be large. That is the next change to the DDCC.

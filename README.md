@@ -9,34 +9,34 @@ This is a first cut: every analog block is at transistor level and the filter wo
              |  |  |  |
   vin --+--[DDCC1]--x1--R1 (trim_res)--vcm     DDCC3: n1 - v3 + v4 --> vout
         |   cc1 z1 --> n1 --C1-- vss
-        |   lag_bank cc1-x1, follows t[4:0]
+        |   lag_bank x2 cc1-x1, follows t[4:0]
         +--[DDCC2]--x2--R2 (trim_res)--vcm     DDCC4: vcm_divider --> vcm
             cc2 z2 --> n2 --C2-- vss           bias: ibias --> ib[4:1], ibx[4:1]
-            lag_bank x7 cc2-x2
+            lag_bank x3 cc2-x2
 ```
 
 Each DDCC gives Vx = Vy1 - Vy2 + Vy3 and Iz = Ix, so n1 = (s v1/(R1 C1) + v2/(R1 R2 C1 C2)) / D(s) and vout = n1 - v3 + v4, with D(s) = s^2 + s/(R1 C1) + 1/(R1 R2 C1 C2). The circuit follows the first filter of "Voltage-Mode Multifunction Biquadratic Filters Using New Ultra-Low-Power Differential Difference Current Conveyors" (Radioengineering, Section 2).
 
 ## Results
 
-All figures are from one `signoff run signoff/biquad.toml` at commit a458759, schematic netlists, every analog block as transistors. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
+All figures are from one `signoff run signoff/biquad.toml` at commit 9c39415, schematic netlists, every analog block as transistors. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| response, worst complex error of the five modes (AC, trimmed code) | <= 0.05 | 0.052 | fast | open (0.041 at tt, 0.037 at slow) |
-| transient_tt, whole circuit through all five modes with live mode changes | <= 0.05 | 0.038 | tt | met |
-| f0_trimmed, BP centre frequency after trim, 27 points | +-3% | -1.91% | fast, 85 C, 1.2 V | met |
-| q, 10 mismatch samples a corner | 0.9 to 1.1 | 0.76 to 1.21 | slow sample 8 | open |
-| thd, BP at 100 mV peak, 1 kHz | <= 1% | 0.24% | slow | met |
-| lp_offset, 30 mismatch samples, 3 sigma | +-15 mV | 227 mV | tt | open |
-| phase_margin, each DDCC loop opened at xs in place | >= 55 deg | 60.9 deg | fast | met |
+| response, worst complex error of the five modes (AC, trimmed code) | <= 0.05 | 0.045 | slow | met |
+| transient_tt, whole circuit through all five modes with live mode changes | <= 0.05 | 0.016 | tt | met |
+| f0_trimmed, BP centre frequency after trim, 27 points | +-3% | +1.65% | slow, -20 C, 1.32 V | met |
+| q, 10 mismatch samples a corner | 0.9 to 1.1 | 0.90 to 1.31 | slow sample 5 | open |
+| thd, BP at 100 mV peak, 1 kHz | <= 1% | 0.14% | slow | met |
+| lp_offset, 30 mismatch samples, 3 sigma | +-15 mV | 193 mV | tt | open |
+| phase_margin, each DDCC loop opened at xs in place | >= 55 deg | 61.1 deg | fast | met |
 | supply_current, bias reference excluded | <= 40 uA | 11.3 uA | tt | met |
-| startup, supply ramp from 0 V to within 1 mV | <= 5 ms | 2.44 ms | slow | met |
+| startup, supply ramp from 0 V to within 1 mV | <= 5 ms | 2.39 ms | slow | met |
 | model_f0, model_gain | +-2% | not built | | open |
 | logic_bench, logic_reset, logic_slack, logic_route | 0 | not built | | open |
-| noise, BP 10 Hz to 10 kHz (stretch, estimated from .noise) | <= 60 uV | 1242 uV | fast | missed, gates nothing |
+| noise, BP 10 Hz to 10 kHz (stretch, estimated from .noise) | <= 60 uV | 924 uV | fast | missed, gates nothing |
 
-The rppd body makes the current of each filter resistor lead its voltage, and the lead grows with the trimmed length. DDCC1 and DDCC2 cancel it with their own closed-loop lag, set by a switched Miller capacitor bank (lag_bank) that follows the same trim code. The causes of the open rows and the attempts made on them are in doc/design_notes.rst; doc/design_review.rst holds the review of the plan. doc/datasheet.rst has the pins, the transfer functions and the main curves.
+The rppd body makes the current of each filter resistor lead its voltage, and the lead grows with the trimmed length. DDCC1 and DDCC2 cancel it with their own closed-loop lag, set by a switched Miller capacitor bank (lag_bank) that follows the same trim code. The x stages of DDCC1 and DDCC2 get source resistors through the ports nx, nz and nr of the DDCC, which raise the output resistance of their z copies; DDCC3, which drives 2 pF, has those ports grounded. The causes of the open rows and the attempts made on them are in doc/design_notes.rst; doc/design_review.rst holds the review of the plan. doc/datasheet.rst has the pins, the transfer functions and the main curves.
 
 ## Sign-off
 
