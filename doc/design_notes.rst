@@ -44,3 +44,6 @@ Attempts on the q and lp_offset rows
    3. The sources of the NMOS x device and its z copy brought out as ports, with 2 MOhm of rppd each for DDCC1 and DDCC2. LP offset fell only from about 95 to 64 mV sigma and Q kept a sigma of 0.10 at tt. With the lag banks the same change now serves the response row, and the signoff run at commit 9c39415 reads Q from 0.90 to 1.31 and an LP offset of 193 mV at 3 sigma.
 
    The third attempt shows that the fold and its mirror set most of the offset. Their current error is divided by the Gm of 42 nS, and any Gm of the Miller-compensated cell must stay below 1/R1 for its lag to reach the rppd lead. The fold carries at least about 0.75 V times Gm, so the input offset is about 0.75 V times the relative mismatch of the fold sources, tens of mV. The offsets move n2 and x1 by 100 to 250 mV in some samples, which shifts the z stacks off their operating point and moves Q. Meeting both rows needs a compensation that draws no current from x, so that Gm can be large. That is the next change to the DDCC.
+
+   After the source resistors, the DC offsets at n1, n2 and x1 of the samples fell to about 50 mV, and the Q spread stayed (0.91 to 1.25 at tt, sample 5 the highest at code 19). The damping term of DDCC1 is its gain from y1 - y2, GmA/GmB, and Q follows GmB/GmA. Each Gm is the share of its pair current that the 1 um signal finger takes from its 9 um dump fingers, and in weak inversion that share moves by about dVT/(n UT), some 30% per 10 mV. With 2 um2 fingers the ratio of the two pairs spreads by about 10% sigma, which is the Q spread seen. Larger fingers (4/8 and 36/8) cut it but load every filter node with about 2 pF of gate, and a 1:3 split with 5 MOhm gave back the undegenerated gm near 1 MHz (attempt 2). The Q row needs a Gm that a resistor ratio sets, which is the same change to the DDCC that the offset needs.
+
