@@ -87,7 +87,7 @@ The trim register is volatile and resets to 13. The tester must read the trimmed
 |---|---|
 | xschem/cells/*.cell | the leaf cells as hand-written SPICE-like sources, with the reason for each size |
 | xschem/*.sch | xschem schematics generated from them by tools/xschem_cell.py |
-| spice/biquad.spice | the hand-written top level |
+| spice/biquad.spice | the top level in SPICE |
 | rtl/ | trim_calc and its generated threshold table |
 | benches/ | sign-off benches of the filter (decks and command scripts), and benches/cells/ for the leaf cells |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
