@@ -2,7 +2,6 @@ import math
 import os
 import subprocess
 import sys
-import tempfile
 import unittest
 from pathlib import Path
 
@@ -19,25 +18,7 @@ WRAPPER = ROOT / "benches" / "trim_rtl.py"
 OFFSET_DEG = generator.recorded_offset((ROOT / "rtl" / "trim_thresholds.svh").read_text())
 TABLE = generator.boundaries(OFFSET_DEG)
 
-STUCK_BUSY = """
-module trim_calc (input logic clk, input logic rst_n, input logic [11:0] phase,
-                  input logic start, input logic load, input logic [4:0] code_in,
-                  output logic [4:0] trim, output logic busy, output logic clipped);
-    assign trim = 5'd13;
-    assign clipped = 1'b0;
-    always_ff @(posedge clk) if (start) busy <= 1'b1; else if (!rst_n) busy <= 1'b0;
-endmodule
-"""
-
-NO_RESET = """
-module trim_calc (input logic clk, input logic rst_n, input logic [11:0] phase,
-                  input logic start, input logic load, input logic [4:0] code_in,
-                  output logic [4:0] trim, output logic busy, output logic clipped);
-    assign busy = 1'b0;
-    assign clipped = 1'b0;
-    always_ff @(posedge clk) if (load) trim <= code_in;
-endmodule
-"""
+CASES = ROOT / "tests" / "cases"
 
 
 def ideal_phase_deg(ratio):
@@ -143,22 +124,19 @@ class Failures(unittest.TestCase):
         self.assertIn("iverilog", result.stderr)
         self.assertEqual(result.stdout, "")
 
-    def run_stub(self, text):
-        with tempfile.TemporaryDirectory() as folder:
-            source = Path(folder) / "trim_calc.sv"
-            source.write_text(text)
-            with self.assertRaises(trim_rtl.TrimRtlError) as caught:
-                trim_rtl.trim_code(0.0, source=source)
+    def run_stub(self, name):
+        with self.assertRaises(trim_rtl.TrimRtlError) as caught:
+            trim_rtl.trim_code(0.0, source=CASES / name)
         return str(caught.exception)
 
     def test_compile_failure_fails(self):
-        self.assertIn("compile", self.run_stub("module trim_calc (\n"))
+        self.assertIn("compile", self.run_stub("trim_calc_broken.sv"))
 
     def test_busy_stuck_fails(self):
-        self.assertIn("busy did not fall", self.run_stub(STUCK_BUSY))
+        self.assertIn("busy did not fall", self.run_stub("trim_calc_stuck_busy.sv"))
 
     def test_unknown_output_fails(self):
-        self.assertIn("cannot parse", self.run_stub(NO_RESET))
+        self.assertIn("cannot parse", self.run_stub("trim_calc_no_reset.sv"))
 
 
 if __name__ == "__main__":
