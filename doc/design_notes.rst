@@ -7,19 +7,19 @@ DDCC latched with x at vdd (ff, 85 C)
    The operating point settled with x at the supply and cc near ground. With xs at vdd the source of the xs pair rose above the fold node, so the signal finger conducted backwards and the loop turned positive. The fold degeneration was halved to 1 MOhm and vcp was raised (XMB4 1/8), so the fold nodes sit about 0.13 V under vdd and no input within the rails can lift a source above them.
 
 Systematic offset of 18 mV with 400 nA in the x stage
-   The plain bottom mirror of the fold saw different drain voltages on its two sides, because cc sits at the x-stage gate voltage, which follows ibx. The mirror was cascoded (XMN3, XMN4) and given a self-cascode bias (XMB6, XMB8).
+   Seen in a design run. The plain bottom mirror of the fold saw different drain voltages on its two sides, because cc sits at the x-stage gate voltage, which follows ibx. The mirror was cascoded (XMN3, XMN4) and given a self-cascode bias (XMB6, XMB8).
 
 Phase margin of 28 to 45 deg into 2 pF
-   First the gate capacitance of large x and z devices on cc outgrew the 35 fF Miller capacitor, so the dominant pole was grounded. Then a long bottom mirror (0.5/40) put its gate pole near 200 kHz, on the path of xs. The x devices were made small (0.5/2), the mirror was shortened to 0.4/12 with twice its current, and the 100 kOhm source resistor of the NMOS x device was removed, because it held gm near 4 uS whatever ibx was. The stability bench now shows 65 deg for DDCC3 at tt with ibx3 = 1.2 uA; 400 nA gave 54 deg.
+   Seen in design runs. First the gate capacitance of large x and z devices on cc outgrew the 35 fF Miller capacitor, so the dominant pole was grounded. Then a long bottom mirror (0.5/40) put its gate pole near 200 kHz, on the path of xs. The x devices were made small (0.5/2), the mirror was shortened to 0.4/12 with twice its current, and the 100 kOhm source resistor of the NMOS x device was removed, because it held gm near 4 uS whatever ibx was. In place, ``signoff sim`` of the stability bench at tt gave DDCC3 54 deg with ibx3 = 400 nA, so ibx3 is 1.2 uA; the signoff run at commit 9c39415 reads 61.1 deg worst (fast).
 
 Offset of -66 mV for DDCC1 at ff
-   At 85 C and ff the NMOS x device needs only 0.1 V of gate voltage at 60 nA, which put the mirror cascode on cc into triode. A narrower device (W/L = 0.25) lifts cc above the cascode drop in every corner.
+   Seen in a design run. At 85 C and ff the NMOS x device needs only 0.1 V of gate voltage at 60 nA, which put the mirror cascode on cc into triode. A narrower device (W/L = 0.25) lifts cc above the cascode drop in every corner.
 
 z output resistance of 170 MOhm
-   The self-cascode that biases the x-stage cascodes gave too little drain voltage in weak inversion. Longer bottom devices (0.3/20) and 3 um cascodes raised it to about 540 MOhm at tt in a design run. The NMOS half still limited it: at 76 nA the kit's NMOS x copy showed gds of 98 nS and its 3 um cascode 51 nS in the operating point, while the PMOS half reached 57 GOhm. Through the loss at n2, n1 followed vin by about R2 times the z conductance, which held the LP gain 1.5 to 2% low and took the same share off the -vin term of HP, BS and AP, so the response row stayed at 0.052 at fast. The sources of the NMOS x device and its z copy now come out of the DDCC as ports (nx, nz, with nr for the bias replica), and DDCC1 and DDCC2 get 2 MOhm of rppd there (8 MOhm on nr at a quarter of the current). The source resistance multiplies the output resistance of the copy by about 1 + gm R, near 4.6 at 60 nA. DDCC3 and DDCC4 have the ports grounded, because 1.2 uA through 2 MOhm would not fit and DDCC3 needs the full gm for its phase margin.
+   Seen in a design run. The self-cascode that biases the x-stage cascodes gave too little drain voltage in weak inversion. Longer bottom devices (0.3/20) and 3 um cascodes raised it to about 540 MOhm at tt in a design run. The NMOS half still limited it: at 76 nA the kit's NMOS x copy showed gds of 98 nS and its 3 um cascode 51 nS in the operating point, while the PMOS half reached 57 GOhm. Through the loss at n2, n1 followed vin by about R2 times the z conductance, which held the LP gain 1.5 to 2% low and took the same share off the -vin term of HP, BS and AP, so the response row stayed at 0.052 at fast. The sources of the NMOS x device and its z copy now come out of the DDCC as ports (nx, nz, with nr for the bias replica), and DDCC1 and DDCC2 get 2 MOhm of rppd there (8 MOhm on nr at a quarter of the current). The source resistance multiplies the output resistance of the copy by about 1 + gm R, near 4.6 at 60 nA. DDCC3 and DDCC4 have the ports grounded, because 1.2 uA through 2 MOhm would not fit and DDCC3 needs the full gm for its phase margin.
 
 Lead of the rppd line larger in place than in the single-DDCC run
-   A single DDCC into ten rppd sections cancelled its lead with 0.38 pF from cc to x, but the whole filter needed about 0.66 pF for a BP peak gain of 1. DDCC1's lag turned out to set the BP phase at the centre frequency and DDCC2's the peak gain and Q, so they were given separate capacitors (11 um and 29 um squares), which brought the response row at tt from 0.062 to 0.043 (response bench, tt). Both were later replaced by the lag_bank cells below.
+   A single DDCC into ten rppd sections cancelled its lead with 0.38 pF from cc to x, but the whole filter needed about 0.66 pF for a BP peak gain of 1. DDCC1's lag turned out to set the BP phase at the centre frequency and DDCC2's the peak gain and Q, so they were given separate capacitors (11 um and 29 um squares), which brought the response row at tt from 0.062 to 0.043 (``signoff sim`` of the response bench at tt). Both were later replaced by the lag_bank cells below.
 
 Response missed at slow and fast with a fixed lag
    With one Miller capacitor for each of DDCC1 and DDCC2, the response row read 0.142 at slow and 0.095 at fast (signoff run at commit ac3c336). The trimmed line is 18% shorter at slow (code 2) and 29% longer at fast (code 28) than at code 13, and its lead grows about with the square of the length, while the lag stayed fixed. Scaling both capacitors by 0.55 at slow and 1.4 at fast brought those corners to 0.036 and 0.054 (response bench runs by hand). The capacitors are now lag_bank cells, a fixed 85 fF plus five binary units of 7.4 fF a code step switched by the trim bits. With the source resistors above, the loss at n1 and n2 fell and less lag was needed for DDCC2, while DDCC1 needed more to hold the BP phase at the centre frequency steady across codes. DDCC1 has two banks and DDCC2 three, and R0 and the trim offset were retuned so that tt still trims to code 13. The row reads 0.025, 0.045 and 0.019 at tt, slow and fast (signoff run at commit 9c39415).
@@ -34,7 +34,7 @@ Filter resistor 1.15% low
    The rppd model widens the line by 12 nm and adds 70 Ohm at each end. trim_res computes its lengths with an effective width of 0.512 um.
 
 LP offset of 290 mV at 3 sigma
-   The z copy error is gm of the x devices times their threshold mismatch, about 1.8 uS times several mV with the small devices that the phase margin of DDCC3 needs. This is design-review finding 2. The source resistors of DDCC1 and DDCC2 bring the row to 193 mV (signoff run at commit 9c39415), and the rest is set by the fold, as the attempts below show. It stays open in ``signoff/pending``.
+   Signoff run at commit ac3c336. The z copy error is gm of the x devices times their threshold mismatch, about 1.8 uS times several mV with the small devices that the phase margin of DDCC3 needs. This is design-review finding 2. The source resistors of DDCC1 and DDCC2 bring the row to 193 mV (signoff run at commit 9c39415), and the rest is set by the fold, as the attempts below show. It stays open in ``signoff/pending``.
 
 Attempts on the q and lp_offset rows
    Three changes were tried on the first cut, before the lag banks. The first two were taken out again, and the third was kept later for the z output resistance. The figures come from ``signoff sim signoff/biquad.toml BENCH --corner CORNER`` runs of the changed cells.
@@ -45,5 +45,5 @@ Attempts on the q and lp_offset rows
 
    The third attempt shows that the fold and its mirror set most of the offset. Their current error is divided by the Gm of 42 nS, and any Gm of the Miller-compensated cell must stay below 1/R1 for its lag to reach the rppd lead. The fold carries at least about 0.75 V times Gm, so the input offset is about 0.75 V times the relative mismatch of the fold sources, tens of mV. The offsets move n2 and x1 by 100 to 250 mV in some samples, which shifts the z stacks off their operating point and moves Q. Meeting both rows needs a compensation that draws no current from x, so that Gm can be large. That is the next change to the DDCC.
 
-   After the source resistors, the DC offsets at n1, n2 and x1 of the samples fell to about 50 mV, and the Q spread stayed (0.91 to 1.25 at tt, sample 5 the highest at code 19). The damping term of DDCC1 is its gain from y1 - y2, GmA/GmB, and Q follows GmB/GmA. Each Gm is the share of its pair current that the 1 um signal finger takes from its 9 um dump fingers, and in weak inversion that share moves by about dVT/(n UT), some 30% per 10 mV. With 2 um2 fingers the ratio of the two pairs spreads by about 10% sigma, which is the Q spread seen. Larger fingers (4/8 and 36/8) cut it but load every filter node with about 2 pF of gate, and a 1:3 split with 5 MOhm gave back the undegenerated gm near 1 MHz (attempt 2). The Q row needs a Gm that a resistor ratio sets, which is the same change to the DDCC that the offset needs.
+   After the source resistors, the DC offsets at n1, n2 and x1 of the samples fell to about 50 mV, and the Q spread stayed (0.91 to 1.25 at tt, sample 5 the highest at code 19, ``signoff sim`` of the q bench at commit e5605da). The damping term of DDCC1 is its gain from y1 - y2, GmA/GmB, and Q follows GmB/GmA. Each Gm is the share of its pair current that the 1 um signal finger takes from its 9 um dump fingers, and in weak inversion that share moves by about dVT/(n UT), some 30% per 10 mV. With 2 um2 fingers the ratio of the two pairs spreads by about 10% sigma, which is the Q spread seen. Larger fingers (4/8 and 36/8) cut it but load every filter node with about 2 pF of gate, and a 1:3 split with 5 MOhm gave back the undegenerated gm near 1 MHz (attempt 2). The Q row needs a Gm that a resistor ratio sets, which is the same change to the DDCC that the offset needs.
 
