@@ -1,12 +1,13 @@
-# BP phase at the centre frequency, tt, code 13: phase_f0_deg = -0.50508 from
-# `signoff sim signoff/biquad.toml response --corner tt` on the circuit of commit 9c39415
-OFFSET_DEG := -0.51
+# BP phase at the centre frequency, tt, code 13: phase_f0_deg = -0.83172 from
+# `signoff sim signoff/biquad.toml response --corner tt` on the revised DDCC with the z low-pass
+OFFSET_DEG := -0.83
 
 .PHONY: all netlists thresholds unit signoff test demo clean
 
 all: netlists
 
 include mk/xschem.mk
+include mk/runs.mk
 
 netlists: $(XSCHEM_NETLISTS)
 

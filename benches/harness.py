@@ -144,33 +144,35 @@ def read_table(path, columns):
     return table
 
 
-def ac_response(corner, name, mode, code, sweep, read_conditions=False, signal="vsignal sig mid dc 0 ac 1"):
+def ac_response(corner, name, mode, code, sweep, read_conditions=False, signal="vsignal sig mid dc 0 ac 1",
+                design=DESIGN):
     """Frequencies and v(vout)/v(vin) of one AC sweep (ngspice words, as 'dec 100 100 3k')."""
     data = corner.folder / f"{name}.txt"
     data.unlink(missing_ok=True)
     body = [signal, ".control", "set num_threads=1", "op", "print v(vdd)", f"ac {sweep}",
             "let ratio = v(vout)/v(vin)", f"wrdata {data.name} ratio", ".endc"]
-    text = deck(f"biquad {name}, {mode}, code {code}", corner, mode, code, body, read_conditions=read_conditions)
+    text = deck(f"biquad {name}, {mode}, code {code}", corner, mode, code, body, design=design,
+                read_conditions=read_conditions)
     log = run_ngspice(corner, name, text, READ_TEMP if read_conditions else None)
     check_supply(log, READ_VDD if read_conditions else corner.vdd)
     table = read_table(data, 3)
     return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
-def read_phase(corner):
+def read_phase(corner, design=DESIGN):
     """BP phase of v(vout)/v(vin) at 1 kHz in degrees, as the tester reads it at code 13."""
     frequency, ratio = ac_response(corner, "trim_read", "bp", READ_CODE, f"lin 1 {READ_FREQUENCY:g} {READ_FREQUENCY:g}",
-                                   read_conditions=True)
+                                   read_conditions=True, design=design)
     if frequency.size != 1 or abs(frequency[0] - READ_FREQUENCY) > 1e-6 * READ_FREQUENCY:
         raise BenchError(f"the trim reading gave {frequency.size} points, not one at 1 kHz")
     return math.degrees(cmath.phase(complex(ratio[0])))
 
 
-def trimmed_code(corner):
+def trimmed_code(corner, design=DESIGN):
     """The code that the trim calculator picks for this corner's reading, the phase and the clip flag."""
     from trim_rtl import trim_code
 
-    phase = read_phase(corner)
+    phase = read_phase(corner, design)
     code, clipped = trim_code(phase)
     if not (isinstance(code, int) and 0 <= code <= 31):
         raise BenchError(f"the trim calculator gave code {code!r} for {phase:.4f} deg")

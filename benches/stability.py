@@ -76,16 +76,16 @@ def break_loop(text, index):
     return "\n".join(lines) + "\n"
 
 
-def loop_gain(corner, index, text):
-    """Frequencies and T = -v(x)/v(xs) of one opened loop."""
+def loop_gain(corner, index, text, code=harness.READ_CODE):
+    """Frequencies and T = -v(x)/v(xs) of one opened loop at one trim code."""
     copy = corner.folder / f"biquad_loop{index}.spice"
     copy.write_text(break_loop(text, index))
-    data = corner.folder / f"loop{index}.txt"
+    data = corner.folder / f"loop{index}_code{code}.txt"
     data.unlink(missing_ok=True)
     body = ["vsignal sig mid 0", ".control", "set num_threads=1", f"ac {SWEEP}",
             f"let gain = -v(xdut.loop_x)/v(xdut.loop_xs)", f"wrdata {data.name} gain", ".endc"]
-    deck = harness.deck(f"biquad loop {index} opened at xs", corner, "bp", harness.READ_CODE, body, design=copy)
-    harness.run_ngspice(corner, f"loop{index}", deck)
+    deck = harness.deck(f"biquad loop {index} opened at xs, code {code}", corner, "bp", code, body, design=copy)
+    harness.run_ngspice(corner, f"loop{index}_code{code}", deck)
     table = harness.read_table(data, 3)
     return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
@@ -94,11 +94,19 @@ def bench(corner):
     if not harness.DESIGN.is_file():
         raise harness.BenchError(f"no {harness.DESIGN}")
     text = harness.DESIGN.read_text()
-    figures = {}
-    for index in LOOPS:
-        frequency, gain = loop_gain(corner, index, text)
-        figures[f"pm{index}"] = measure.phase_margin(frequency, gain)
-    figures["pm_min_deg"] = min(figures.values())
+    trimmed, _, _ = harness.trimmed_code(corner)
+
+    # the line length sets the load of DDCC1 and DDCC2, so both ends of the trim range count
+    margins = {}
+    for code in dict.fromkeys((trimmed, 0, 31)):
+        for index in LOOPS:
+            frequency, gain = loop_gain(corner, index, text, code)
+            margins[index, code] = measure.phase_margin(frequency, gain)
+
+    figures = {f"pm{index}": min(value for (loop, _), value in margins.items() if loop == index) for index in LOOPS}
+    for label, code in (("trimmed", trimmed), ("code0", 0), ("code31", 31)):
+        figures[f"pm_{label}"] = min(value for (_, at), value in margins.items() if at == code)
+    figures |= {"code": trimmed, "pm_min_deg": min(margins.values())}
     return figures
 
 

@@ -8,9 +8,9 @@ SWEEP = "dec 200 100 10k"
 TARGET_HZ = 1e3
 
 
-def bench(corner):
-    code, phase, clipped = harness.trimmed_code(corner)
-    frequency, band_pass = harness.ac_response(corner, "trim_bp", "bp", code, SWEEP)
+def bench(corner, design=harness.DESIGN):
+    code, phase, clipped = harness.trimmed_code(corner, design)
+    frequency, band_pass = harness.ac_response(corner, "trim_bp", "bp", code, SWEEP, design=design)
     f0, q, _ = measure.centre_frequency(frequency, band_pass)
     return {"f0_error_pct": 100 * (f0 / TARGET_HZ - 1), "code": code, "phase_deg": phase, "clipped": int(clipped),
             "f0": f0, "q": q}

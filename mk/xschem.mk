@@ -1,5 +1,5 @@
-XSCHEM_CELLS := $(sort $(basename $(notdir $(wildcard xschem/cells/*.cell))))
-XSCHEM_SCHEMATICS := $(XSCHEM_CELLS:%=xschem/%.sch)
+# every leaf cell is an xschem schematic; a regular one is typed out by a script beside it
+XSCHEM_CELLS := $(sort $(basename $(notdir $(wildcard xschem/*.sch))))
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=build/xschem/%.spice)
 XSCHEM_HOME := build/xschem/home
 KIT_ROOT = $(PDK_ROOT)/ihp-sg13g2
@@ -13,12 +13,13 @@ corner_ss := mos_ss res_wcs cap_wcs 1.08 -20
 corner_ff := mos_ff res_bcs cap_bcs 1.32 85
 
 .PHONY: xschem cell-benches
-.SECONDARY: $(XSCHEM_SCHEMATICS) $(CELL_CORNERS:%=build/cells/%/.spiceinit)
+.SECONDARY: $(CELL_CORNERS:%=build/cells/%/.spiceinit)
 
 xschem: $(XSCHEM_NETLISTS)
 
-xschem/%.sch: xschem/cells/%.cell tools/xschem_cell.py
-	python3 tools/xschem_cell.py $< -o $@
+# regular cells are typed out by a script of the same name
+xschem/%.sch: xschem/%.py xschem/drawing.py
+	python3 $<
 
 # xschem exits 0 with a missing symbol and can exit 1 without a netlist when
 # $HOME/.xschem is absent, so it gets its own home and the netlist is checked.
@@ -34,11 +35,11 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@ has no .subckt line for $*" >&2; rm -f $@; exit 1; }
 
 # block benches take the netlists with their .subckt and .ends lines restored
-build/cells/cells.spice: $(XSCHEM_NETLISTS)
+build/cells/cells.spice build/crossings/cells.spice: $(XSCHEM_NETLISTS)
 	@mkdir -p $(@D)
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
 
-build/cells/%/.spiceinit:
+build/%/.spiceinit:
 	@mkdir -p $(@D)
 	@{ echo "set num_threads=1"; echo "set ng_nomodcheck"; echo "set norefvalue"; \
 	   for file in $(KIT_ROOT)/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$file"; done; } > $@
@@ -46,8 +47,9 @@ build/cells/%/.spiceinit:
 cell-benches: $(CELL_RUNS)
 	@grep -H '^[a-z0-9_]* = ' $(CELL_RUNS)
 
+# $(1) is the corner, $(2) the folder of its runs
 define cell_bench_rule
-build/cells/$(1)/%.log: benches/cells/%.sp build/cells/cells.spice build/cells/$(1)/.spiceinit
+$(2)/$(1)/%.log: benches/cells/%.sp $(2)/cells.spice $(2)/$(1)/.spiceinit
 	@{ echo "* $$* at $(1)"; \
 	   echo ".lib $(KIT_ROOT)/libs.tech/ngspice/models/cornerMOSlv.lib $(word 1,$(corner_$(1)))"; \
 	   echo ".lib $(KIT_ROOT)/libs.tech/ngspice/models/cornerRES.lib $(word 2,$(corner_$(1)))"; \
@@ -56,14 +58,14 @@ build/cells/$(1)/%.log: benches/cells/%.sp build/cells/cells.spice build/cells/$
 	   echo ".param vdd=$(word 4,$(corner_$(1)))"; \
 	   echo ".temp $(word 5,$(corner_$(1)))"; \
 	   echo ".options reltol=1e-4 method=gear"; \
-	   echo ".include $(abspath build/cells/cells.spice)"; \
+	   echo ".include $(abspath $(2)/cells.spice)"; \
 	   echo ".include $$(abspath $$<)"; \
-	   echo ".end"; } > build/cells/$(1)/$$*.sp
-	cd build/cells/$(1) && ngspice -b $$*.sp > $$*.partial 2>&1 || { tail -20 $$*.partial >&2; exit 1; }
+	   echo ".end"; } > $(2)/$(1)/$$*.sp
+	cd $(2)/$(1) && ngspice -b $$*.sp > $$*.partial 2>&1 || { tail -20 $$*.partial >&2; exit 1; }
 	@if grep -Eiq '^error\b|fatal|measure.*failed|no such vector|not available' $$(@:.log=.partial); then \
 		grep -Ei '^error\b|fatal|failed|no such vector|not available' $$(@:.log=.partial) >&2; exit 1; fi
 	@grep -q '^[a-z0-9_]* = ' $$(@:.log=.partial) || { echo "$$* prints no figure at $(1)" >&2; exit 1; }
 	@mv $$(@:.log=.partial) $$@
 endef
 
-$(foreach corner,$(CELL_CORNERS),$(eval $(call cell_bench_rule,$(corner))))
+$(foreach corner,$(CELL_CORNERS),$(eval $(call cell_bench_rule,$(corner),build/cells)))

@@ -4,7 +4,11 @@
 * references
 xbias ibias ib4 ib3 ib2 ib1 ibx4 ibx3 ibx2 ibx1 vdd vss bias
 xdivider vdd tap vss vcm_divider
-xddcc4 tap tap tap vcm vcm vcm cc4 vss vss vss ib4 ibx4 vdd vss ddcc
+* the z copies of DDCC3 and DDCC4 are unused and held off (za at vdd, z at vss): a copy
+* returned to vcm could source more than DDCC4 sinks and latch vcm at the rail
+xddcc4 tap tap tap vcm vcm vss cc4 vdd vdd vdd vss vss vss ib4 ibx4 vdd vss ddcc
+* added Miller capacitance for the capacitance on vcm
+xcc4 cc4 vcm cap_cmim w=23u l=23u
 
 * mode selection
 xdecoder m2 m1 m0 s4 s3 s2 s1 vdd vss mode_decoder
@@ -14,17 +18,18 @@ xmux3 vcm vin s3 v3 vdd vss amux2
 xmux4 vcm n1 s4 v4 vdd vss amux2
 
 * first integrator
-xddcc1 v1 n1 n2 x1 x1 n1 cc1 nx1 nz1 nr1 ib1 ibx1 vdd vss ddcc
-* source resistors of the x device and its z copy: they raise the z output
-* resistance about fivefold and cut the copy error, where DDCC3 could not afford them
-xrx1 nx1 vss vss rppd w=0.5u l=3890u b=0
-xrz1 nz1 vss vss rppd w=0.5u l=3890u b=0
-xrr1 nr1 vss vss rppd w=0.5u l=15560u b=0
+xddcc1 v1 n1 n2 x1 x1 n1 cc1 za1 px1 pz1 nx1 nz1 nr1 ib1 ibx1 vdd vss ddcc
+* degeneration of the x stage and its z copy, 0.1 V on the pmos halves and
+* 0.15 V on the nmos halves at 60 nA; nr repeats it for the reference
+xpx1 vdd px1 vss rppd w=0.5u l=3249u b=0
+xpz1 vdd pz1 vss rppd w=0.5u l=3249u b=0
+xrx1 nx1 vss vss rppd w=0.5u l=4923u b=0
+xrz1 nz1 vss vss rppd w=0.5u l=4923u b=0
+xrr1 nr1 vss vss rppd w=0.5u l=4923u b=0
 xr1 x1 vcm t4 t3 t2 t1 t0 vdd vss trim_res
-* the added Miller capacitance slows DDCC1 until its lag cancels the lead of the rppd body;
-* the lead grows with the trimmed line, so the bank follows the trim code
-xlag1a cc1 x1 t4 t3 t2 t1 t0 vdd vss lag_bank
-xlag1b cc1 x1 t4 t3 t2 t1 t0 vdd vss lag_bank
+* the z copy's gate lags the x device's gate by tau_z, which cancels the lead of
+* the rppd body and of the Miller current that z copies
+xlp1 cc1 za1 t4 t3 t2 t1 t0 vdd vss z_lowpass
 xc1u01 n1 vss cap_cmim w=25.8u l=25.8u
 xc1u02 n1 vss cap_cmim w=25.8u l=25.8u
 xc1u03 n1 vss cap_cmim w=25.8u l=25.8u
@@ -47,14 +52,14 @@ xc1u19 n1 vss cap_cmim w=25.8u l=25.8u
 xc1u20 n1 vss cap_cmim w=25.8u l=25.8u
 
 * second integrator
-xddcc2 v2 n1 vcm x2 x2 n2 cc2 nx2 nz2 nr2 ib2 ibx2 vdd vss ddcc
-xrx2 nx2 vss vss rppd w=0.5u l=3890u b=0
-xrz2 nz2 vss vss rppd w=0.5u l=3890u b=0
-xrr2 nr2 vss vss rppd w=0.5u l=15560u b=0
+xddcc2 v2 n1 vcm x2 x2 n2 cc2 za2 px2 pz2 nx2 nz2 nr2 ib2 ibx2 vdd vss ddcc
+xpx2 vdd px2 vss rppd w=0.5u l=3249u b=0
+xpz2 vdd pz2 vss rppd w=0.5u l=3249u b=0
+xrx2 nx2 vss vss rppd w=0.5u l=4923u b=0
+xrz2 nz2 vss vss rppd w=0.5u l=4923u b=0
+xrr2 nr2 vss vss rppd w=0.5u l=4923u b=0
 xr2 x2 vcm t4 t3 t2 t1 t0 vdd vss trim_res
-xlag2a cc2 x2 t4 t3 t2 t1 t0 vdd vss lag_bank
-xlag2b cc2 x2 t4 t3 t2 t1 t0 vdd vss lag_bank
-xlag2c cc2 x2 t4 t3 t2 t1 t0 vdd vss lag_bank
+xlp2 cc2 za2 t4 t3 t2 t1 t0 vdd vss z_lowpass
 xc2u01 n2 vss cap_cmim w=25.8u l=25.8u
 xc2u02 n2 vss cap_cmim w=25.8u l=25.8u
 xc2u03 n2 vss cap_cmim w=25.8u l=25.8u
@@ -77,7 +82,9 @@ xc2u19 n2 vss cap_cmim w=25.8u l=25.8u
 xc2u20 n2 vss cap_cmim w=25.8u l=25.8u
 
 * output
-xddcc3 n1 v3 v4 vout vout vcm cc3 vss vss vss ib3 ibx3 vdd vss ddcc
+xddcc3 n1 v3 v4 vout vout vss cc3 vdd vdd vdd vss vss vss ib3 ibx3 vdd vss ddcc
+* added Miller capacitance for the 2 pF load
+xcc3 cc3 vout cap_cmim w=13u l=13u
 
 * estimated wire loads
 cw1 n1 vss 10f

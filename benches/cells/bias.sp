@@ -43,8 +43,8 @@ let eb3 = abs(i(vmb3)/100n - 1)
 let eb4 = abs(i(vmb4)/100n - 1)
 let ex1 = abs(i(vmx1)/60n - 1)
 let ex2 = abs(i(vmx2)/60n - 1)
-let ex3 = abs(i(vmx3)/1.2u - 1)
-let ex4 = abs(i(vmx4)/200n - 1)
+let ex3 = abs(i(vmx3)/0.6u - 1)
+let ex4 = abs(i(vmx4)/0.6u - 1)
 let load_error_max_pct = 100*max(max(max(eb1, eb2), max(eb3, eb4)), max(max(ex1, ex2), max(ex3, ex4)))
 let outputs = i(vmb1) + i(vmb2) + i(vmb3) + i(vmb4) + i(vmx1) + i(vmx2) + i(vmx3) + i(vmx4)
 let own_current_ua = (-i(vsupload) - outputs)/1u
@@ -60,8 +60,8 @@ let sb3 = vecmax(abs(i(vsb3)/100n - 1))
 let sb4 = vecmax(abs(i(vsb4)/100n - 1))
 let sx1 = vecmax(abs(i(vsx1)/60n - 1))
 let sx2 = vecmax(abs(i(vsx2)/60n - 1))
-let sx3 = vecmax(abs(i(vsx3)/1.2u - 1))
-let sx4 = vecmax(abs(i(vsx4)/200n - 1))
+let sx3 = vecmax(abs(i(vsx3)/0.6u - 1))
+let sx4 = vecmax(abs(i(vsx4)/0.6u - 1))
 let error_max_pct = 100*max(max(max(sb1, sb2), max(sb3, sb4)), max(max(sx1, sx2), max(sx3, sx4)))
 print error_max_pct
 .endc

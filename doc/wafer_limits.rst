@@ -1,0 +1,128 @@
+Wafers at the process limits
+============================
+
+The filter's f0 follows the product of its rppd resistors and MIM capacitors, and the trim code moves both
+resistors over +-24%. Each wafer below puts the rppd sheet resistance, the rppd line width and the MIM area
+capacitance at a limit of the SG13G2 Process Specification (Rev. 1.2), section 2.8 Rppd (sheet resistance 235
+to 285 Ohm per square, line width delta -24 to 36 nm about a 6 nm target) and section 2.12 MIM Capacitor
+(specific area capacitance 1.35 to 1.65 fF/um2). All eight run at typical transistors, 27 C and 1.2 V, by
+``make wafer-limits``.
+
+The kit's resistor and capacitor corner libraries set the sheet resistance and the area capacitance as the
+parameters rsh_rppd and cap_carea. A later .param overrides them, so each wafer is a corner of
+``runs/wafer.toml`` whose parameters follow the libraries in the header. The line width can't be moved that
+way, because the width delta of the rppd model (xw) is a number in a model card that the kit places inside
+the rppd subcircuit. ``benches/wafer.py`` therefore adds the corner's rppd_dw to the w of every rppd instance,
+in copies of the cell netlist and of the top level, and leaves the drawn lengths alone. The model already
+holds the 6 nm target, so rppd_dw is -30 or +30 nm. The MIM perimeter capacitance stays typical, because the
+document gives it no limits.
+
+The bench then runs the trim bench unchanged. It reads the BP phase at 1 kHz at code 13, gets the code from
+the trim_calc RTL as the harness does at every sign-off corner, and measures the BP centre frequency at that
+code. The code must not be clipped at 0 or 31, and f0 must stay within the f0 limit below.
+
+Results
+-------
+
+Trial run of ``make wafer-limits`` on 2026-12-24, on commit a1cec54 with uncommitted changes in the work tree. It took 0.4 minutes.
+
+Limits, from the rows of ``runs/wafer.toml``: wafer_f0 -3 to 3 %, wafer_clipped <= 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wafer
+     - Sheet (Ohm/sq)
+     - rppd_dw (nm)
+     - MIM (fF/um2)
+     - Phase at code 13 (deg)
+     - Code
+     - Clipped
+     - f0 (Hz)
+     - f0 error (%)
+     - Status
+   * - sheet_low_narrow_mim_low
+     - 235
+     - -30
+     - 1.35
+     - 16.125
+     - 23
+     - no
+     - 997.21
+     - -0.28
+     - met
+   * - sheet_low_narrow_mim_high
+     - 235
+     - -30
+     - 1.65
+     - -6.5985
+     - 10
+     - no
+     - 998.44
+     - -0.16
+     - met
+   * - sheet_low_wide_mim_low
+     - 235
+     - 30
+     - 1.35
+     - 27.869
+     - 31
+     - yes
+     - 1008
+     - +0.80
+     - missed (wafer_clipped)
+   * - sheet_low_wide_mim_high
+     - 235
+     - 30
+     - 1.65
+     - 7.033
+     - 17
+     - no
+     - 1003.6
+     - +0.36
+     - met
+   * - sheet_high_narrow_mim_low
+     - 285
+     - -30
+     - 1.35
+     - -5.6593
+     - 10
+     - no
+     - 1003.4
+     - +0.34
+     - met
+   * - sheet_high_narrow_mim_high
+     - 285
+     - -30
+     - 1.65
+     - -27.261
+     - 0
+     - yes
+     - 989.27
+     - -1.07
+     - missed (wafer_clipped)
+   * - sheet_high_wide_mim_low
+     - 285
+     - 30
+     - 1.35
+     - 7.7668
+     - 18
+     - no
+     - 993.12
+     - -0.69
+     - met
+   * - sheet_high_wide_mim_high
+     - 285
+     - 30
+     - 1.65
+     - -15.08
+     - 5
+     - no
+     - 1010.5
+     - +1.05
+     - met
+
+Failed runs
+-----------
+
+Every run finished and printed its figures.
