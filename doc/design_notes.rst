@@ -1,7 +1,37 @@
 Design notes
 ============
 
-Each failure met while the first cut was designed, with its cause and fix. Figures marked as design runs come from single-DDCC follower decks that were run by hand while sizing and are not part of the repository; the others name their bench.
+Each failure met while the DDCC was designed, with its cause and fix. Figures marked as design runs come from single-DDCC decks that were run by hand while sizing and are not part of the repository; the others name their bench. The revised DDCC (the z copy behind the z low-pass) comes first, the first cut after it.
+
+Revised DDCC
+------------
+
+Copy error and offset of the first revised cut
+   The first revised cell had small current sources (tails 1.6/8, fold 4/24, mirror 2/16) and an undegenerated PMOS signal device of 64 um2 at 60 nA. The LP offset read 26.6 mV at 3 sigma (sigma 8.7 mV, ``signoff sim`` of the offset bench at tt). Split into its terms on eight samples, the copy error of DDCC2 gave about 5 mV through R2 and DDCC3's offset about 4 mV. The copy error is gm times the threshold mismatch of the signal device and its copy, 1.5 uS times 0.39 mV, so the signal device and its copy got 1.65 MOhm of rppd at their sources (ports px and pz), which lowers their effective gm to about 0.45 uS at the same area. The tails, the fold sources and the mirror were made larger and the fold current was held at 200 nA with 40 nA in the mirror. The block bench now reads 0.19 to 0.23 nA sigma of copy error and 1.5 to 1.7 mV sigma of input offset in 30-sample design runs, and the LP offset 11.7 mV at 3 sigma (``signoff sim`` of the offset bench at tt).
+
+f0 9% low at 85 C after trim
+   With the cc side of the fold uncascoded, so that the fold fitted under a PMOS signal device whose VSG is only 0.23 V at ff and 85 C, the output resistance at cc was the fold source and the two pair drains in parallel, about 40 MOhm, because the lv devices have an Early voltage of a few volts. The DDCC loop gain of DDCC1 and DDCC2 fell to 16 dB at ff and 85 C, the integrators lost 14% of their gain, and the trimmed centre frequency at the fast corner read -9.4% at 85 C while it read +1.5% at 27 C (``signoff sim`` of the trim bench at fast). Both fold nodes now have PMOS cascodes, and the headroom they need comes from the source resistors of the signal device (0.1 V), from a larger VSG in DDCC3 and DDCC4 (0.6 uA), and from a fold degeneration of only 60 mV. The loop gain is 56 to 66 dB in the block bench.
+
+vcm at the rail at ff and 85 C
+   With the z copies of DDCC3 and DDCC4 on (za tied to cc, z returned to vcm, as the plan had them), the operating point of the q and trim benches at the fast corner and 85 C settled with vcm at 1.299 V. DDCC3's pairs were then out of range, its copy sourced more current into vcm than the class-A x stage of DDCC4 can sink (twice 0.2 uA), and the state held itself. Start-up from 0 V reached the right state, so the second state was only found by the operating-point solver, but it exists. Both unused copies are now held off (za at vdd, z at vss), which also saves about 1.2 uA and takes the copy's gate off cc.
+
+Fold source in triode
+   The fold sources were first long devices (9.6/48) for matching. At 220 nA they sat in strong inversion near the edge of saturation, so their drain capacitance, 0.94 pF with 1.15 pF from gate to drain at ff and 85 C, put the cascode pole near 160 kHz, and DDCC3's phase margin into 2 pF was 37 deg at ff and 85 C (design run). The fold sources are now 40/8 and run in weak inversion, where they saturate with about 0.13 V at ff and 85 C.
+
+Cascode bias from a replica of the x device
+   The uncascoded cc node needed fb to sit at cc, so a replica of the x device set the gate of the fb cascode. The replica ran at a fixed share of ibx, but its branch also carried a fixed 20 nA, so in DDCC3, at ten to twenty times the x-stage current of DDCC1, fb sat away from cc and DDCC3's systematic offset read -3.8 mV at tt and -6.6 mV at ff (design runs). The replica went with the cascode on the cc side.
+
+Wide-swing cascode mirror at 85 C
+   A bottom mirror whose cascode gate was biased from a separate branch put its bottom devices near 3 UT of drain voltage, because in weak inversion at ff and 85 C their VGS is only 0.11 V and cannot hold both drain-source voltages. The x offset read 15 mV at ff and 85 C (design run). The mirror is a self-cascode with its top device on the same gate, ratio 256, and so are the x-stage current sources.
+
+Open bank units in circuit at 85 C
+   The Cg units of z_lowpass that are switched off float behind their PMOS switch. With a 1/0.13 um switch the subthreshold current at ff and 85 C kept the large units tied to vdd at 1 kHz, so tau_z spanned only 1.58 from code 0 to 31 instead of about 2.2, and the trimmed parts at 85 C showed Q up to 1.033 (trim bench at tt, 85 C). The bank switches are 0.3/4 um, whose leakage is negligible and whose 1 MOhm of on-resistance is small against the reactance of the units; Q at tt and 85 C now reads 1.000.
+
+Mirror pole
+   A larger mirror (4/32) cut its share of the offset but put an estimated 1.2 pF on nb with 3.3 MOhm behind it, a pole on the path of xs. Going back to 2/16 raised DDCC3's margin at ff and 85 C from 37 to 45 deg in a design run, before the fold sources were changed. The mirror is 2/16 with 40 nA and a 16/0.5 top.
+
+First cut
+---------
 
 DDCC latched with x at vdd (ff, 85 C)
    The operating point settled with x at the supply and cc near ground. With xs at vdd the source of the xs pair rose above the fold node, so the signal finger conducted backwards and the loop turned positive. The fold degeneration was halved to 1 MOhm and vcp was raised (XMB4 1/8), so the fold nodes sit about 0.13 V under vdd and no input within the rails can lift a source above them.
