@@ -1,7 +1,7 @@
 # runs kept out of CI, each recorded in doc/ by tools/runs.py
 
 CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_hot ff_wcs_cold
-CROSSING_BENCHES := q stability
+CROSSING_BENCHES := q stability response trim
 WAFERS := $(foreach sheet,low high,$(foreach width,narrow wide,$(foreach mim,low high,sheet_$(sheet)_$(width)_mim_$(mim))))
 
 # these must match the corners of runs/crossings.toml, which tools/runs.py checks

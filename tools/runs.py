@@ -145,10 +145,11 @@ CROSSINGS_TEXT = """\
 The sign-off corners tie slow transistors to low supply, cold and worst-case passives, and fast transistors
 to high supply, heat and best-case passives. The ranges of the specification also allow the crossings below,
 which are run once outside CI by ``make crossings``. At each crossing every block bench of ``benches/cells``
-runs once through the cell-bench rules of ``mk/xschem.mk``, and the ``q`` and ``stability`` benches of the
-whole filter run through ``signoff sim runs/crossings.toml`` without mismatch. The q bench trims the filter
-first, from its BP phase at 27 C and 1.2 V as on the tester, and then measures at the trimmed code and the
-crossing's own supply and temperature. Where a crossing leaves the passives open they are typical, because
+runs once through the cell-bench rules of ``mk/xschem.mk``, and the ``q``, ``stability``, ``response`` and
+``trim`` benches of the whole filter run through ``signoff sim runs/crossings.toml`` without mismatch. Each of
+them trims the filter first, from its BP phase at 27 C and 1.2 V as on the tester. The q, stability and response
+benches then measure at the trimmed code and the crossing's own supply and temperature, and the trim bench at
+-20, 27 and 85 C with 1.08, 1.2 and 1.32 V, with the crossing's transistors and passives. Where a crossing leaves the passives open they are typical, because
 the sign-off corners already pair each transistor corner with its own passive corner.
 """
 
