@@ -1,7 +1,7 @@
 Micropower universal biquad, datasheet
 ======================================
 
-The macro is a 1 kHz, Q = 1 voltage-mode universal biquad on IHP SG13G2. Every figure below is from the schematic netlists (no layout yet) and names its run. The ``signoff run`` figures are from commit 9c39415; the per-mode errors are from ``make demo`` (the response bench at tt) at the same commit.
+The macro is a 1 kHz, Q = 1 voltage-mode universal biquad on IHP SG13G2. Every figure below comes from one ``signoff run signoff/biquad.toml`` at commit 8834505 on the schematic netlists (no block is laid out yet), with every analog block as transistors.
 
 Conditions
 ----------
@@ -70,32 +70,32 @@ With D(s) = s^2 + s w0/Q + w0^2, w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1/(R2
    * - 000
      - LP
      - w0^2 / D(s)
-     - 0.021
+     - 0.014
    * - 001
      - BP
      - s (w0/Q) / D(s)
-     - 0.013
+     - 0.016
    * - 010
      - HP, inverting
      - -s^2 / D(s)
-     - 0.014
+     - 0.037
    * - 011
      - BS, inverting
      - -(s^2 + w0^2) / D(s)
-     - 0.010
+     - 0.031
    * - 1xx
      - AP, inverting
      - -(s^2 - s w0/Q + w0^2) / D(s)
-     - 0.025
+     - 0.034
 
-At tt the fitted centre frequency is 1002.1 Hz with Q = 1.012 at code 13. At slow (code 2) the worst error is 0.045 and at fast (code 27) 0.019 (``signoff run``).
+At tt the fitted centre frequency is 1000.3 Hz with Q = 0.998 at code 13. At slow (code 2) the worst error is 0.044 and at fast (code 27) 0.034. The largest errors lie at the top of the band (3 kHz) in the modes with a passband there, where the output DDCC's own lag shows.
 
 .. image:: response_tt.png
 
 Trimmed centre frequency
 ------------------------
 
-The part is trimmed once at 27 C and 1.2 V, then measured at every combination of -20, 27 and 85 C with 1.08, 1.2 and 1.32 V. The worst error is +1.65% (slow, -20 C, 1.32 V); the typical corner reads code 13, slow code 2 and fast code 27.
+The part is trimmed once at 27 C and 1.2 V, then measured at every combination of -20, 27 and 85 C with 1.08, 1.2 and 1.32 V. The centre frequency stays within -1.07% and +1.32% (slow, -20 C, 1.32 V) of 1 kHz. The typical corner reads code 13, slow code 2 and fast code 27.
 
 .. image:: trim_f0.png
 
@@ -104,32 +104,50 @@ The trim register resets to 13. The tester reads the computed code back and stor
 Characteristics
 ---------------
 
+Minimum and maximum are over the three corners (tt, slow, fast) and, where stated, the mismatch samples.
+
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Value
-     - Where
+     - Minimum
+     - Typical (tt)
+     - Maximum
+     - Unit
    * - Supply current, bias reference excluded
-     - 11.3 uA
-     - tt
+     -
+     - 6.9
+     -
+     - uA
    * - THD, BP, 100 mV peak at 1 kHz
-     - 0.06 to 0.14%
-     - tt to slow
-   * - Worst DDCC phase margin in place
-     - 61.1 deg
-     - fast
+     - 0.011
+     - 0.018
+     - 0.036
+     - %
+   * - Q, 10 mismatch samples at each corner
+     - 0.998
+     - 0.998
+     - 1.005
+     -
+   * - LP output offset, 30 mismatch samples at tt (mean 1.8 mV, sigma 2.8 mV)
+     - -6.6
+     -
+     - 10.3
+     - mV, mean -+ 3 sigma
+   * - Worst DDCC phase margin in place, at the trimmed code and codes 0 and 31
+     - 58.3
+     - 59.3
+     -
+     - deg
    * - Start-up to within 1 mV of the final output
-     - 1.6 to 2.4 ms
-     - fast to slow
+     - 1.61
+     - 1.90
+     - 2.16
+     - ms
    * - Output noise, BP, 10 Hz to 10 kHz, estimated from .noise
-     - 0.83 to 0.92 mV rms
-     - slow to fast
-   * - LP output offset, 3 sigma
-     - 193 mV
-     - tt, 30 mismatch samples
-   * - Q over mismatch
-     - 0.90 to 1.31
-     - all corners, 10 samples each
+     - 146
+     - 156
+     - 169
+     - uV rms
 
-The offset and the Q spread over mismatch are outside the specification in this first cut; their causes are in the design notes.
+The noise is an estimate from ngspice's .noise analysis and misses the 60 uV stretch goal. Behaviour at the crossings of the specification's ranges (slow transistors with hot or best-case passives and the like) is recorded in ``doc/crossings.rst``, and trimming at the process limits of rppd and MIM in ``doc/wafer_limits.rst``.

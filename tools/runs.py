@@ -76,8 +76,12 @@ def cell_result(folder, cell):
     return {}, lines[-1] if lines else "empty ngspice log"
 
 
-def signoff_result(log, command_log):
-    """A run passes when its bench printed figures and signoff's exit is 0, or 1 with a missed row only."""
+def signoff_result(log, command_logs):
+    """A run passes when its bench printed figures and signoff's exit is 0, or 1 with a missed row only.
+
+    A row with points (at = ...) runs the bench once a point, so command_logs maps each point's
+    label ("" for a single run) to the command log of that run.
+    """
     if not log.is_file():
         return {}, "no log, so the run did not start (see the make output)"
     lines = [line.strip() for line in log.read_text(errors="replace").splitlines() if line.strip()]
@@ -87,7 +91,13 @@ def signoff_result(log, command_log):
     status = int(match.group(1))
     missed = any(line.startswith("row ") and ", missed" in line for line in lines)
     messages = [line for line in lines[:-1] if not line.startswith(("row ", "Not a sign-off"))]
-    figures = figures_in(command_log.read_text(errors="replace").splitlines()) if command_log.is_file() else {}
+    figures = {}
+    for point, command_log in command_logs.items():
+        found = figures_in(command_log.read_text(errors="replace").splitlines()) if command_log.is_file() else {}
+        if not found:
+            figures = {}
+            break
+        figures |= {f"{figure} ({point})" if point else figure: value for figure, value in found.items()}
     if figures and (status == 0 or (status == 1 and missed)):
         return figures, None
     return {}, messages[0] if messages else f"signoff exited with {status} and printed no reason"
@@ -110,6 +120,15 @@ def limit_text(row):
 
 def meets(value, row):
     return row.get("min", value) <= value <= row.get("max", value)
+
+
+def point_logs(folder, corner):
+    """The command log of each run of a bench at one corner, by the point that the folder names."""
+    points = sorted(path for path in folder.glob(f"{corner}*") if path.is_dir()) if folder.is_dir() else []
+    if [path.name for path in points] in ([], [corner]):
+        return {"": folder / corner / "command.log"}
+    return {path.name[len(corner):].strip("_").replace("_", " ").replace("temp ", "temp=").replace("vdd ", "vdd="):
+            path / "command.log" for path in points}
 
 
 def own_corners(config):
@@ -177,14 +196,14 @@ def crossings(arguments):
     for name in corners:
         runs = [(cell, cell_result(folder / name, cell)) for cell in arguments.cells.split()]
         runs += [(bench, signoff_result(folder / name / "biquad" / f"{bench}.log",
-                                        folder / name / "biquad" / bench / "spec" / bench / name / "command.log"))
+                                        point_logs(folder / name / "biquad" / bench / "spec" / bench, name)))
                  for bench in arguments.benches.split()]
         for bench, (figures, error) in runs:
             if error:
                 failures.append((name, bench, error))
                 body.append([name, bench, "", "", "", f"failed: {error}"])
             for figure, value in figures.items():
-                row = limits.get(f"{bench}.{figure}") if bench in arguments.benches.split() else None
+                row = limits.get(f"{bench}.{figure.split(' (')[0]}") if bench in arguments.benches.split() else None
                 body.append([name, bench, figure, number(value), limit_text(row) if row else "",
                              ("met" if meets(value, row) else "missed") if row else ""])
 

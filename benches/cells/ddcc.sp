@@ -19,12 +19,14 @@ xnx1 nx1 0 0 rppd w=0.5u l=4923u b=0
 xnz1 nz1 0 0 rppd w=0.5u l=4923u b=0
 xnr1 nr1 0 0 rppd w=0.5u l=4923u b=0
 
-* the same role with its loop opened at xs: a huge inductor closes it at dc
+* the same role with its loop opened at xs: an inductor closes it at dc. A 1 GH inductor with
+* 1 F gave a loop gain that grew again above 1 kHz at ss, -20 C with typical capacitors, a
+* conditioning fault of the ac solution, so the break is 1 MH and 1 mF, still far below x's load
 ib2 0 ib2 100n
 ibx2 vdd ibx2 60n
 xloop1 cm cm cm x2 xs2 z2 cc2 za2 px2 pz2 nx2 nz2 nr2 ib2 ibx2 vdd 0 ddcc
-lloop2 x2 xs2 1g
-cloop2 xs2 inject2 1
+lloop2 x2 xs2 1meg
+cloop2 xs2 inject2 1m
 vinject2 inject2 0 dc 0 ac 0
 xline2 x2 cm 0 high high 0 high vdd 0 trim_res
 xlow2 cc2 za2 0 high high 0 high vdd 0 z_lowpass
@@ -107,8 +109,8 @@ xnr4 nr4 0 0 rppd w=0.5u l=4923u b=0
 ib5 0 ib5 100n
 ibx5 vdd ibx5 0.6u
 xloop3 cm cm cm x5 xs5 0 cc5 vdd vdd vdd 0 0 0 ib5 ibx5 vdd 0 ddcc
-lloop5 x5 xs5 1g
-cloop5 xs5 inject5 1
+lloop5 x5 xs5 1meg
+cloop5 xs5 inject5 1m
 vinject5 inject5 0 dc 0 ac 0
 cload5 x5 0 2p
 xcc5 cc5 x5 cap_cmim w=13u l=13u

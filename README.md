@@ -2,41 +2,43 @@
 
 A hard macro for IHP SG13G2: a 1 kHz, Q = 1 voltage-mode universal biquad for a wearable biopotential chip. Three differential difference current conveyors (DDCCs) with two grounded rppd resistors and two grounded MIM capacitors give LP, BP, HP, BS and AP responses, selected by CMOS transmission gates. A fourth DDCC buffers the mid-supply reference. A 5-bit code scales both resistors together over +-24%, and a small trim calculator turns one tester reading (the BP phase at 1 kHz) into that code, so that the band-pass centre frequency stays within +-3% of 1 kHz from 1.08 to 1.32 V and -20 to 85 C.
 
-This is a first cut: every analog block is at transistor level and the filter works through all five modes, but several rows of the specification are still open (see the results below and `signoff/pending`). No block is drawn yet.
+Every analog block is at transistor level as a drawn xschem schematic, and the filter works through all five modes at every corner. The DDCC is not laid out yet, and the real-number model and the trim logic's sign-off are still open (see the results below and `signoff/pending`).
 
 ```
             v1 v2 v3 v4  <- amux2 x4 (vin, vcm or n1), mode_decoder from m[2:0]
              |  |  |  |
   vin --+--[DDCC1]--x1--R1 (trim_res)--vcm     DDCC3: n1 - v3 + v4 --> vout
-        |   cc1 z1 --> n1 --C1-- vss
-        |   lag_bank x2 cc1-x1, follows t[4:0]
+        |   cc1 --z_lowpass--> za1 (z copy gate)
+        |          z1 --> n1 --C1-- vss
         +--[DDCC2]--x2--R2 (trim_res)--vcm     DDCC4: vcm_divider --> vcm
-            cc2 z2 --> n2 --C2-- vss           bias: ibias --> ib[4:1], ibx[4:1]
-            lag_bank x3 cc2-x2
+            cc2 --z_lowpass--> za2             bias: ibias --> ib[4:1], ibx[4:1]
+                   z2 --> n2 --C2-- vss
 ```
 
 Each DDCC gives Vx = Vy1 - Vy2 + Vy3 and Iz = Ix, so n1 = (s v1/(R1 C1) + v2/(R1 R2 C1 C2)) / D(s) and vout = n1 - v3 + v4, with D(s) = s^2 + s/(R1 C1) + 1/(R1 R2 C1 C2). The circuit follows the first filter of "Voltage-Mode Multifunction Biquadratic Filters Using New Ultra-Low-Power Differential Difference Current Conveyors" (Radioengineering, Section 2).
 
+The rppd body makes the current of each filter resistor lead its voltage, and the Miller capacitance of the DDCC adds a lead of its own to the current that z copies. DDCC1 and DDCC2 cancel both by driving the gate of their z copy through z_lowpass, a resistor Rg from the x device's gate to the copy's gate and a MIM bank Cg from there to vdd, both switched by the trim bits so that the lag follows the trimmed line. Each DDCC input pair has its transconductance set by 4.1 MOhm of rppd between split tails, so the two pairs of a DDCC match as resistors do. The PMOS signal half of the x stage and its copy sit on source resistors outside the cell (ports px and pz) in DDCC1 and DDCC2, which keeps the copy error near 0.2 nA; DDCC3 and DDCC4 have those ports at the rails and their unused copies held off. The causes of each change and the failures met on the way are in doc/design_notes.rst; doc/design_review.rst holds the reviews of the plan. doc/datasheet.rst has the pins, the transfer functions and the main curves.
+
 ## Results
 
-All figures are from one `signoff run signoff/biquad.toml` at commit 9c39415, schematic netlists, every analog block as transistors. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
+All figures are from one `signoff run signoff/biquad.toml` at commit 8834505, schematic netlists, every analog block as transistors. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| response, worst complex error of the five modes (AC, trimmed code) | <= 0.05 | 0.045 | slow | met |
-| transient_tt, whole circuit through all five modes with live mode changes | <= 0.05 | 0.016 | tt | met |
-| f0_trimmed, BP centre frequency after trim, 27 points | +-3% | +1.65% | slow, -20 C, 1.32 V | met |
-| q, 10 mismatch samples a corner | 0.9 to 1.1 | 0.90 to 1.31 | slow sample 5 | open |
-| thd, BP at 100 mV peak, 1 kHz | <= 1% | 0.14% | slow | met |
-| lp_offset, 30 mismatch samples, 3 sigma | +-15 mV | 193 mV | tt | open |
-| phase_margin, each DDCC loop opened at xs in place | >= 55 deg | 61.1 deg | fast | met |
-| supply_current, bias reference excluded | <= 40 uA | 11.3 uA | tt | met |
-| startup, supply ramp from 0 V to within 1 mV | <= 5 ms | 2.39 ms | slow | met |
+| response, worst complex error of the five modes (AC, trimmed code) | <= 0.05 | 0.044 | slow | met |
+| transient_tt, whole circuit through all five modes with live mode changes | <= 0.05 | 0.010 | tt | met |
+| f0_trimmed, BP centre frequency after trim, 27 points a corner | +-3% | +1.32% | slow, -20 C, 1.32 V | met |
+| q, 10 mismatch samples a corner | 0.9 to 1.1 | 0.998 to 1.005 | fast sample 7 | met |
+| thd, BP at 100 mV peak, 1 kHz | <= 1% | 0.036% | slow | met |
+| lp_offset, 30 mismatch samples, mean and 3 sigma | +-15 mV | 10.3 mV | tt | met |
+| phase_margin, each DDCC loop opened at xs in place, trimmed code and codes 0 and 31 | >= 55 deg | 58.3 deg | fast, DDCC2 at code 0 | met |
+| supply_current, bias reference excluded | <= 40 uA | 6.9 uA | tt | met |
+| startup, supply ramp from 0 V to within 1 mV | <= 5 ms | 2.16 ms | slow | met |
 | model_f0, model_gain | +-2% | not built | | open |
 | logic_bench, logic_reset, logic_slack, logic_route | 0 | not built | | open |
-| noise, BP 10 Hz to 10 kHz (stretch, estimated from .noise) | <= 60 uV | 924 uV | fast | missed, gates nothing |
+| noise, BP 10 Hz to 10 kHz (stretch, estimated from .noise) | <= 60 uV | 169 uV | fast | missed, gates nothing |
 
-The rppd body makes the current of each filter resistor lead its voltage, and the lead grows with the trimmed length. DDCC1 and DDCC2 cancel it with their own closed-loop lag, set by a switched Miller capacitor bank (lag_bank) that follows the same trim code. The x stages of DDCC1 and DDCC2 get source resistors through the ports nx, nz and nr of the DDCC, which raise the output resistance of their z copies; DDCC3, which drives 2 pF, has those ports grounded. The causes of the open rows and the attempts made on them are in doc/design_notes.rst; doc/design_review.rst holds the review of the plan. doc/datasheet.rst has the pins, the transfer functions and the main curves.
+Runs kept out of CI are recorded in doc/: `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst), and `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst).
 
 ## Sign-off
 
@@ -44,12 +46,12 @@ The project needs `signoff`, the sign-off command installed on the team's machin
 
 ## Use
 
-On a machine with the chip tools (ngspice 45, xschem, Icarus Verilog, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`), two commands do everything from a fresh clone:
+On a machine with the chip tools (ngspice 45, xschem, Icarus Verilog, Python 3 with NumPy (and matplotlib for the plot scripts), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`), two commands do everything from a fresh clone:
 
     make demo          # the whole filter at tt: trims it and prints its five responses against the ideal
     bash .ci/run       # installs what is missing, then the unit tests and the whole sign-off run
 
-`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, then `signoff run signoff/biquad.toml`. `make cell-benches` runs the block benches of the small cells at three corners. A whole sign-off run takes about two minutes on 8 cores.
+`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, then `signoff run signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, the DDCC among them in its roles (pair Gm, offset, copy error, z transfer, loop margin and bandwidth, z output resistance and noise). A whole sign-off run takes about six minutes on 8 cores.
 
 ## Pins
 
@@ -85,12 +87,13 @@ The trim register is volatile and resets to 13. The tester must read the trimmed
 
 | Path | Content |
 |---|---|
-| xschem/cells/*.cell | the leaf cells as hand-written SPICE-like sources, with the reason for each size |
-| xschem/*.sch | xschem schematics generated from them by tools/xschem_cell.py |
+| xschem/*.sch | the leaf cells, drawn in xschem with the reason for each size beside its device |
+| xschem/trim_res.py, xschem/z_lowpass.py | scripts that type out the two regular cells, trim_res.sch and z_lowpass.sch, with xschem/drawing.py |
 | spice/biquad.spice | the top level in SPICE |
 | rtl/ | trim_calc and its generated threshold table |
 | benches/ | sign-off benches of the filter (decks and command scripts), and benches/cells/ for the leaf cells |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | tests/ | unit tests, and tests/cases/ with their inputs |
-| tools/ | schematic and threshold generators, plot scripts |
+| tools/ | threshold generator, plot scripts, the tables of the runs kept out of CI |
+| mk/, runs/ | make rules of the block benches and of the runs kept out of CI, with their signoff configurations |
 | doc/ | datasheet, design review, design notes, plots |
