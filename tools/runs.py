@@ -28,9 +28,10 @@ def git(*words):
 
 
 def stamp(folder, command):
+    untracked = git("ls-files", "--others", "--exclude-standard").split()
     record = {"command": command, "commit": git("rev-parse", "--short", "HEAD"),
-              "modified": bool(git("status", "--porcelain")), "date": datetime.date.today().isoformat(),
-              "started": time.time()}
+              "modified": bool(git("status", "--porcelain", "--untracked-files=no")), "untracked": untracked,
+              "date": datetime.date.today().isoformat(), "started": time.time()}
     (Path(folder) / "stamp.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
@@ -45,6 +46,8 @@ def provenance(folder):
                f"with uncommitted changes in the work tree")
     else:
         run = f"Run of ``{record['command']}`` on {record['date']}, on commit {record['commit']}"
+    if record.get("untracked"):
+        run += f" (files that git does not track were present: {', '.join(record['untracked'])})"
     return f"{run}. It took {minutes:.1f} minutes."
 
 
