@@ -127,7 +127,9 @@ def meets(value, row):
 
 def point_logs(folder, corner):
     """The command log of each run of a bench at one corner, by the point that the folder names."""
-    points = sorted(path for path in folder.glob(f"{corner}*") if path.is_dir()) if folder.is_dir() else []
+    points = sorted(path for path in folder.glob(f"{corner}*") if path.is_dir()
+                    and (path.name == corner or re.match(r"_(temp|vdd)_", path.name[len(corner):]))) \
+        if folder.is_dir() else []
     if [path.name for path in points] in ([], [corner]):
         return {"": folder / corner / "command.log"}
     return {path.name[len(corner):].strip("_").replace("_", " ").replace("temp ", "temp=").replace("vdd ", "vdd="):
