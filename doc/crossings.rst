@@ -4,10 +4,11 @@ Corner crossings
 The sign-off corners tie slow transistors to low supply, cold and worst-case passives, and fast transistors
 to high supply, heat and best-case passives. The ranges of the specification also allow the crossings below,
 which are run once outside CI by ``make crossings``. At each crossing every block bench of ``benches/cells``
-runs once through the cell-bench rules of ``mk/xschem.mk``, and the ``q`` and ``stability`` benches of the
-whole filter run through ``signoff sim runs/crossings.toml`` without mismatch. The q bench trims the filter
-first, from its BP phase at 27 C and 1.2 V as on the tester, and then measures at the trimmed code and the
-crossing's own supply and temperature. Where a crossing leaves the passives open they are typical, because
+runs once through the cell-bench rules of ``mk/xschem.mk``, and the ``q``, ``stability``, ``response`` and
+``trim`` benches of the whole filter run through ``signoff sim runs/crossings.toml`` without mismatch. Each of
+them trims the filter first, from its BP phase at 27 C and 1.2 V as on the tester. The q, stability and response
+benches then measure at the trimmed code and the crossing's own supply and temperature, and the trim bench at
+-20, 27 and 85 C with 1.08, 1.2 and 1.32 V, with the crossing's transistors and passives. Where a crossing leaves the passives open they are typical, because
 the sign-off corners already pair each transistor corner with its own passive corner.
 
 Crossings
@@ -62,9 +63,9 @@ Crossings
 Results
 -------
 
-Trial run of ``make crossings`` on 2026-12-24, on commit a1cec54 with uncommitted changes in the work tree. It took 1.0 minutes.
+Run of ``make crossings`` on 2026-12-25, on commit c840fac (files that git does not track were present: layout/ddcc.tcl, tests/test_layout_rules.py, tools/layout_rules.py). It took 3.8 minutes.
 
-Figures with a row in the specification are judged against it (q, phase_margin). The q row asks for every mismatch sample, and the crossings run the nominal circuit only. Block figures have no row and are given as they are.
+Figures with a row in the specification are judged against it (response, f0_trimmed, q, phase_margin). The q row asks for every mismatch sample, and the crossings run the nominal circuit only. Block figures have no row and are given as they are.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +97,7 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ss_cold
      - bias
      - load_error_max_pct
-     - 0.10263
+     - 0.099215
      -
      -
    * - ss_cold
@@ -126,37 +127,109 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ss_cold
      - bias
      - error_max_pct
-     - 0.10903
+     - 0.10561
      -
      -
    * - ss_cold
-     - lag_bank
-     - c0_ff
-     - 86.242
+     - ddcc
+     - offset_mv
+     - 0.51424
      -
      -
    * - ss_cold
-     - lag_bank
-     - c13_ff
-     - 184.74
+     - ddcc
+     - copy_error_na
+     - -0.0022329
      -
      -
    * - ss_cold
-     - lag_bank
-     - c31_ff
-     - 320.35
+     - ddcc
+     - copy_vsd_ut
+     - 10.059
      -
      -
    * - ss_cold
-     - lag_bank
-     - step_error_pct
-     - 2.0507
+     - ddcc
+     - y_leak_pa
+     - 0.089706
      -
      -
    * - ss_cold
-     - lag_bank
-     - c13_error_pct
-     - 0.17738
+     - ddcc
+     - offset3_mv
+     - 0.51533
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - gm_flatness
+     - 0.97517
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - integrator_phase_deg
+     - -0.064287
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - gm_pair1_us
+     - 0.3798
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - gm_pair2_us
+     - 0.3798
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - gm_ratio
+     - 1
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - pm_role1_deg
+     - 67.245
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - pm_role3_deg
+     - 74.282
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - loop_gain1_db
+     - 60.103
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - bandwidth1_khz
+     - 50.034
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - bandwidth3_khz
+     - 110.37
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - z_rout_min_gohm
+     - 1.6973
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - z_noise_fa
+     - 215.49
      -
      -
    * - ss_cold
@@ -250,21 +323,63 @@ Figures with a row in the specification are judged against it (q, phase_margin).
      -
      -
    * - ss_cold
+     - z_lowpass
+     - rg_code0_mohm
+     - 1.5919
+     -
+     -
+   * - ss_cold
+     - z_lowpass
+     - rg_code13_mohm
+     - 1.9752
+     -
+     -
+   * - ss_cold
+     - z_lowpass
+     - rg_code31_mohm
+     - 2.524
+     -
+     -
+   * - ss_cold
+     - z_lowpass
+     - tau_code0_us
+     - 3.054
+     -
+     -
+   * - ss_cold
+     - z_lowpass
+     - tau_code13_us
+     - 5.3251
+     -
+     -
+   * - ss_cold
+     - z_lowpass
+     - tau_code31_us
+     - 9.631
+     -
+     -
+   * - ss_cold
+     - z_lowpass
+     - tau_ratio_31_0
+     - 3.1536
+     -
+     -
+   * - ss_cold
      - q
      - q
-     - 1.0137
+     - 0.99786
      - 0.9 to 1.1
      - met
    * - ss_cold
      - q
      - peak_gain
-     - 1.0118
+     - 0.99557
      -
      -
    * - ss_cold
      - q
      - f0
-     - 1009.7
+     - 1007.9
      -
      -
    * - ss_cold
@@ -276,33 +391,453 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ss_cold
      - stability
      - pm1
-     - 76.737
+     - 61.883
      -
      -
    * - ss_cold
      - stability
      - pm2
-     - 76.824
+     - 60.976
      -
      -
    * - ss_cold
      - stability
      - pm3
-     - 63.671
+     - 71.402
      -
      -
    * - ss_cold
      - stability
      - pm4
-     - 74.394
+     - 76.199
+     -
+     -
+   * - ss_cold
+     - stability
+     - pm_trimmed
+     - 65.72
+     -
+     -
+   * - ss_cold
+     - stability
+     - pm_code0
+     - 60.976
+     -
+     -
+   * - ss_cold
+     - stability
+     - pm_code31
+     - 69.969
+     -
+     -
+   * - ss_cold
+     - stability
+     - code
+     - 13
      -
      -
    * - ss_cold
      - stability
      - pm_min_deg
-     - 63.671
+     - 60.976
      - >= 55 deg
      - met
+   * - ss_cold
+     - response
+     - error_lp
+     - 0.015026
+     -
+     -
+   * - ss_cold
+     - response
+     - error_bp
+     - 0.017669
+     -
+     -
+   * - ss_cold
+     - response
+     - error_hp
+     - 0.03665
+     -
+     -
+   * - ss_cold
+     - response
+     - error_bs
+     - 0.030592
+     -
+     -
+   * - ss_cold
+     - response
+     - error_ap
+     - 0.035679
+     -
+     -
+   * - ss_cold
+     - response
+     - max_error
+     - 0.03665
+     - <= 0.05
+     - met
+   * - ss_cold
+     - response
+     - f0
+     - 1007.9
+     -
+     -
+   * - ss_cold
+     - response
+     - q
+     - 0.99789
+     -
+     -
+   * - ss_cold
+     - response
+     - code
+     - 13
+     -
+     -
+   * - ss_cold
+     - response
+     - phase_deg
+     - -0.72116
+     -
+     -
+   * - ss_cold
+     - response
+     - clipped
+     - 0
+     -
+     -
+   * - ss_cold
+     - response
+     - phase_f0_deg
+     - -0.93969
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.08)
+     - 0.78646
+     - -3 to 3 %
+     - met
+   * - ss_cold
+     - trim
+     - code (temp=-20 vdd=1.08)
+     - 13
+     -
+     -
+   * - ss_cold
+     - trim
+     - phase_deg (temp=-20 vdd=1.08)
+     - -0.72116
+     -
+     -
+   * - ss_cold
+     - trim
+     - clipped (temp=-20 vdd=1.08)
+     - 0
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0 (temp=-20 vdd=1.08)
+     - 1007.9
+     -
+     -
+   * - ss_cold
+     - trim
+     - q (temp=-20 vdd=1.08)
+     - 0.99786
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.2)
+     - 0.83058
+     - -3 to 3 %
+     - met
+   * - ss_cold
+     - trim
+     - code (temp=-20 vdd=1.2)
+     - 13
+     -
+     -
+   * - ss_cold
+     - trim
+     - phase_deg (temp=-20 vdd=1.2)
+     - -0.72116
+     -
+     -
+   * - ss_cold
+     - trim
+     - clipped (temp=-20 vdd=1.2)
+     - 0
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0 (temp=-20 vdd=1.2)
+     - 1008.3
+     -
+     -
+   * - ss_cold
+     - trim
+     - q (temp=-20 vdd=1.2)
+     - 0.99612
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.32)
+     - 0.82109
+     - -3 to 3 %
+     - met
+   * - ss_cold
+     - trim
+     - code (temp=-20 vdd=1.32)
+     - 13
+     -
+     -
+   * - ss_cold
+     - trim
+     - phase_deg (temp=-20 vdd=1.32)
+     - -0.72116
+     -
+     -
+   * - ss_cold
+     - trim
+     - clipped (temp=-20 vdd=1.32)
+     - 0
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0 (temp=-20 vdd=1.32)
+     - 1008.2
+     -
+     -
+   * - ss_cold
+     - trim
+     - q (temp=-20 vdd=1.32)
+     - 0.99616
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0_error_pct (temp=27 vdd=1.08)
+     - 0.14684
+     - -3 to 3 %
+     - met
+   * - ss_cold
+     - trim
+     - code (temp=27 vdd=1.08)
+     - 13
+     -
+     -
+   * - ss_cold
+     - trim
+     - phase_deg (temp=27 vdd=1.08)
+     - -0.72116
+     -
+     -
+   * - ss_cold
+     - trim
+     - clipped (temp=27 vdd=1.08)
+     - 0
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0 (temp=27 vdd=1.08)
+     - 1001.5
+     -
+     -
+   * - ss_cold
+     - trim
+     - q (temp=27 vdd=1.08)
+     - 0.99826
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0_error_pct (temp=27 vdd=1.2)
+     - 0.15531
+     - -3 to 3 %
+     - met
+   * - ss_cold
+     - trim
+     - code (temp=27 vdd=1.2)
+     - 13
+     -
+     -
+   * - ss_cold
+     - trim
+     - phase_deg (temp=27 vdd=1.2)
+     - -0.72116
+     -
+     -
+   * - ss_cold
+     - trim
+     - clipped (temp=27 vdd=1.2)
+     - 0
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0 (temp=27 vdd=1.2)
+     - 1001.6
+     -
+     -
+   * - ss_cold
+     - trim
+     - q (temp=27 vdd=1.2)
+     - 0.9978
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0_error_pct (temp=27 vdd=1.32)
+     - 0.14171
+     - -3 to 3 %
+     - met
+   * - ss_cold
+     - trim
+     - code (temp=27 vdd=1.32)
+     - 13
+     -
+     -
+   * - ss_cold
+     - trim
+     - phase_deg (temp=27 vdd=1.32)
+     - -0.72116
+     -
+     -
+   * - ss_cold
+     - trim
+     - clipped (temp=27 vdd=1.32)
+     - 0
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0 (temp=27 vdd=1.32)
+     - 1001.4
+     -
+     -
+   * - ss_cold
+     - trim
+     - q (temp=27 vdd=1.32)
+     - 0.99794
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0_error_pct (temp=85 vdd=1.08)
+     - -0.89145
+     - -3 to 3 %
+     - met
+   * - ss_cold
+     - trim
+     - code (temp=85 vdd=1.08)
+     - 13
+     -
+     -
+   * - ss_cold
+     - trim
+     - phase_deg (temp=85 vdd=1.08)
+     - -0.72116
+     -
+     -
+   * - ss_cold
+     - trim
+     - clipped (temp=85 vdd=1.08)
+     - 0
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0 (temp=85 vdd=1.08)
+     - 991.09
+     -
+     -
+   * - ss_cold
+     - trim
+     - q (temp=85 vdd=1.08)
+     - 0.99957
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0_error_pct (temp=85 vdd=1.2)
+     - -0.89977
+     - -3 to 3 %
+     - met
+   * - ss_cold
+     - trim
+     - code (temp=85 vdd=1.2)
+     - 13
+     -
+     -
+   * - ss_cold
+     - trim
+     - phase_deg (temp=85 vdd=1.2)
+     - -0.72116
+     -
+     -
+   * - ss_cold
+     - trim
+     - clipped (temp=85 vdd=1.2)
+     - 0
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0 (temp=85 vdd=1.2)
+     - 991
+     -
+     -
+   * - ss_cold
+     - trim
+     - q (temp=85 vdd=1.2)
+     - 0.99958
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0_error_pct (temp=85 vdd=1.32)
+     - -0.91686
+     - -3 to 3 %
+     - met
+   * - ss_cold
+     - trim
+     - code (temp=85 vdd=1.32)
+     - 13
+     -
+     -
+   * - ss_cold
+     - trim
+     - phase_deg (temp=85 vdd=1.32)
+     - -0.72116
+     -
+     -
+   * - ss_cold
+     - trim
+     - clipped (temp=85 vdd=1.32)
+     - 0
+     -
+     -
+   * - ss_cold
+     - trim
+     - f0 (temp=85 vdd=1.32)
+     - 990.83
+     -
+     -
+   * - ss_cold
+     - trim
+     - q (temp=85 vdd=1.32)
+     - 0.99975
+     -
+     -
    * - ff_hot_low
      - amux2
      - ron_a_max_kohm
@@ -324,7 +859,7 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ff_hot_low
      - bias
      - load_error_max_pct
-     - 0.0098753
+     - 0.019384
      -
      -
    * - ff_hot_low
@@ -342,7 +877,7 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ff_hot_low
      - bias
      - vload_max_v
-     - 0.3053
+     - 0.30531
      -
      -
    * - ff_hot_low
@@ -354,37 +889,115 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ff_hot_low
      - bias
      - error_max_pct
-     - 0.080056
+     - 0.069347
      -
      -
    * - ff_hot_low
-     - lag_bank
-     - c0_ff
-     - 93.495
+     - ddcc
+     - offset_mv
+     - 1.1971
      -
      -
    * - ff_hot_low
-     - lag_bank
-     - c13_ff
-     - 187.35
+     - ddcc
+     - copy_error_na
+     - -0.0060713
      -
      -
    * - ff_hot_low
-     - lag_bank
-     - c31_ff
-     - 320.47
+     - ddcc
+     - copy_vsd_ut
+     - 7.6375
      -
      -
    * - ff_hot_low
-     - lag_bank
-     - step_error_pct
-     - -1.0577
+     - ddcc
+     - y_leak_pa
+     - 0.14388
      -
      -
    * - ff_hot_low
-     - lag_bank
-     - c13_error_pct
-     - -0.70293
+     - ddcc
+     - offset3_mv
+     - 0.9818
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - gm_flatness
+     - 0.96808
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - z_phase_deg
+     - -0.049465
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - integrator_phase_deg
+     - -0.17943
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - gm_pair1_us
+     - 0.35089
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - gm_pair2_us
+     - 0.35089
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - gm_ratio
+     - 1
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - pm_role1_deg
+     - 65.948
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - pm_role3_deg
+     - 66.851
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - loop_gain1_db
+     - 55.055
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - bandwidth1_khz
+     - 43.738
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - bandwidth3_khz
+     - 112.98
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - z_rout_min_gohm
+     - 1.3339
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - z_noise_fa
+     - 243.99
      -
      -
    * - ff_hot_low
@@ -478,21 +1091,63 @@ Figures with a row in the specification are judged against it (q, phase_margin).
      -
      -
    * - ff_hot_low
+     - z_lowpass
+     - rg_code0_mohm
+     - 1.595
+     -
+     -
+   * - ff_hot_low
+     - z_lowpass
+     - rg_code13_mohm
+     - 2.0006
+     -
+     -
+   * - ff_hot_low
+     - z_lowpass
+     - rg_code31_mohm
+     - 2.5704
+     -
+     -
+   * - ff_hot_low
+     - z_lowpass
+     - tau_code0_us
+     - 3.3375
+     -
+     -
+   * - ff_hot_low
+     - z_lowpass
+     - tau_code13_us
+     - 5.5168
+     -
+     -
+   * - ff_hot_low
+     - z_lowpass
+     - tau_code31_us
+     - 9.8076
+     -
+     -
+   * - ff_hot_low
+     - z_lowpass
+     - tau_ratio_31_0
+     - 2.9386
+     -
+     -
+   * - ff_hot_low
      - q
      - q
-     - 1.0187
+     - 1.0036
      - 0.9 to 1.1
      - met
    * - ff_hot_low
      - q
      - peak_gain
-     - 1.02
+     - 1.0015
      -
      -
    * - ff_hot_low
      - q
      - f0
-     - 990.15
+     - 985.51
      -
      -
    * - ff_hot_low
@@ -504,33 +1159,453 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ff_hot_low
      - stability
      - pm1
-     - 78.771
+     - 60.353
      -
      -
    * - ff_hot_low
      - stability
      - pm2
-     - 78.513
+     - 59.183
      -
      -
    * - ff_hot_low
      - stability
      - pm3
-     - 65.327
+     - 66.837
      -
      -
    * - ff_hot_low
      - stability
      - pm4
-     - 76.773
+     - 72.775
+     -
+     -
+   * - ff_hot_low
+     - stability
+     - pm_trimmed
+     - 64.128
+     -
+     -
+   * - ff_hot_low
+     - stability
+     - pm_code0
+     - 59.183
+     -
+     -
+   * - ff_hot_low
+     - stability
+     - pm_code31
+     - 66.837
+     -
+     -
+   * - ff_hot_low
+     - stability
+     - code
+     - 13
      -
      -
    * - ff_hot_low
      - stability
      - pm_min_deg
-     - 65.327
+     - 59.183
      - >= 55 deg
      - met
+   * - ff_hot_low
+     - response
+     - error_lp
+     - 0.018545
+     -
+     -
+   * - ff_hot_low
+     - response
+     - error_bp
+     - 0.017763
+     -
+     -
+   * - ff_hot_low
+     - response
+     - error_hp
+     - 0.038198
+     -
+     -
+   * - ff_hot_low
+     - response
+     - error_bs
+     - 0.031095
+     -
+     -
+   * - ff_hot_low
+     - response
+     - error_ap
+     - 0.034122
+     -
+     -
+   * - ff_hot_low
+     - response
+     - max_error
+     - 0.038198
+     - <= 0.05
+     - met
+   * - ff_hot_low
+     - response
+     - f0
+     - 985.51
+     -
+     -
+   * - ff_hot_low
+     - response
+     - q
+     - 1.0036
+     -
+     -
+   * - ff_hot_low
+     - response
+     - code
+     - 13
+     -
+     -
+   * - ff_hot_low
+     - response
+     - phase_deg
+     - -0.87166
+     -
+     -
+   * - ff_hot_low
+     - response
+     - clipped
+     - 0
+     -
+     -
+   * - ff_hot_low
+     - response
+     - phase_f0_deg
+     - -0.9553
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.08)
+     - 0.61328
+     - -3 to 3 %
+     - met
+   * - ff_hot_low
+     - trim
+     - code (temp=-20 vdd=1.08)
+     - 13
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - phase_deg (temp=-20 vdd=1.08)
+     - -0.87166
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - clipped (temp=-20 vdd=1.08)
+     - 0
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0 (temp=-20 vdd=1.08)
+     - 1006.1
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - q (temp=-20 vdd=1.08)
+     - 0.99745
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.2)
+     - 0.62428
+     - -3 to 3 %
+     - met
+   * - ff_hot_low
+     - trim
+     - code (temp=-20 vdd=1.2)
+     - 13
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - phase_deg (temp=-20 vdd=1.2)
+     - -0.87166
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - clipped (temp=-20 vdd=1.2)
+     - 0
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0 (temp=-20 vdd=1.2)
+     - 1006.2
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - q (temp=-20 vdd=1.2)
+     - 0.99738
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.32)
+     - 0.63158
+     - -3 to 3 %
+     - met
+   * - ff_hot_low
+     - trim
+     - code (temp=-20 vdd=1.32)
+     - 13
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - phase_deg (temp=-20 vdd=1.32)
+     - -0.87166
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - clipped (temp=-20 vdd=1.32)
+     - 0
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0 (temp=-20 vdd=1.32)
+     - 1006.3
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - q (temp=-20 vdd=1.32)
+     - 0.99735
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0_error_pct (temp=27 vdd=1.08)
+     - -0.05617
+     - -3 to 3 %
+     - met
+   * - ff_hot_low
+     - trim
+     - code (temp=27 vdd=1.08)
+     - 13
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - phase_deg (temp=27 vdd=1.08)
+     - -0.87166
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - clipped (temp=27 vdd=1.08)
+     - 0
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0 (temp=27 vdd=1.08)
+     - 999.44
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - q (temp=27 vdd=1.08)
+     - 0.99874
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0_error_pct (temp=27 vdd=1.2)
+     - -0.048726
+     - -3 to 3 %
+     - met
+   * - ff_hot_low
+     - trim
+     - code (temp=27 vdd=1.2)
+     - 13
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - phase_deg (temp=27 vdd=1.2)
+     - -0.87166
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - clipped (temp=27 vdd=1.2)
+     - 0
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0 (temp=27 vdd=1.2)
+     - 999.51
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - q (temp=27 vdd=1.2)
+     - 0.99865
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0_error_pct (temp=27 vdd=1.32)
+     - -0.044425
+     - -3 to 3 %
+     - met
+   * - ff_hot_low
+     - trim
+     - code (temp=27 vdd=1.32)
+     - 13
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - phase_deg (temp=27 vdd=1.32)
+     - -0.87166
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - clipped (temp=27 vdd=1.32)
+     - 0
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0 (temp=27 vdd=1.32)
+     - 999.56
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - q (temp=27 vdd=1.32)
+     - 0.99859
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0_error_pct (temp=85 vdd=1.08)
+     - -1.449
+     - -3 to 3 %
+     - met
+   * - ff_hot_low
+     - trim
+     - code (temp=85 vdd=1.08)
+     - 13
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - phase_deg (temp=85 vdd=1.08)
+     - -0.87166
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - clipped (temp=85 vdd=1.08)
+     - 0
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0 (temp=85 vdd=1.08)
+     - 985.51
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - q (temp=85 vdd=1.08)
+     - 1.0036
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0_error_pct (temp=85 vdd=1.2)
+     - -1.4476
+     - -3 to 3 %
+     - met
+   * - ff_hot_low
+     - trim
+     - code (temp=85 vdd=1.2)
+     - 13
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - phase_deg (temp=85 vdd=1.2)
+     - -0.87166
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - clipped (temp=85 vdd=1.2)
+     - 0
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0 (temp=85 vdd=1.2)
+     - 985.52
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - q (temp=85 vdd=1.2)
+     - 1.0034
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0_error_pct (temp=85 vdd=1.32)
+     - -1.4465
+     - -3 to 3 %
+     - met
+   * - ff_hot_low
+     - trim
+     - code (temp=85 vdd=1.32)
+     - 13
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - phase_deg (temp=85 vdd=1.32)
+     - -0.87166
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - clipped (temp=85 vdd=1.32)
+     - 0
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - f0 (temp=85 vdd=1.32)
+     - 985.53
+     -
+     -
+   * - ff_hot_low
+     - trim
+     - q (temp=85 vdd=1.32)
+     - 1.0032
+     -
+     -
    * - ss_bcs_cold
      - amux2
      - ron_a_max_kohm
@@ -552,7 +1627,7 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ss_bcs_cold
      - bias
      - load_error_max_pct
-     - 0.10263
+     - 0.099215
      -
      -
    * - ss_bcs_cold
@@ -582,37 +1657,115 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ss_bcs_cold
      - bias
      - error_max_pct
-     - 0.10903
+     - 0.10561
      -
      -
    * - ss_bcs_cold
-     - lag_bank
-     - c0_ff
-     - 77.738
+     - ddcc
+     - offset_mv
+     - 0.57896
      -
      -
    * - ss_bcs_cold
-     - lag_bank
-     - c13_ff
-     - 166.59
+     - ddcc
+     - copy_error_na
+     - -0.0020775
      -
      -
    * - ss_bcs_cold
-     - lag_bank
-     - c31_ff
-     - 288.83
+     - ddcc
+     - copy_vsd_ut
+     - 9.1276
      -
      -
    * - ss_bcs_cold
-     - lag_bank
-     - step_error_pct
-     - -7.98
+     - ddcc
+     - y_leak_pa
+     - 0.083933
      -
      -
    * - ss_bcs_cold
-     - lag_bank
-     - c13_error_pct
-     - 0.20085
+     - ddcc
+     - offset3_mv
+     - 0.54887
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - gm_flatness
+     - 0.96732
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - z_phase_deg
+     - -0.10861
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - integrator_phase_deg
+     - 0.022814
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - gm_pair1_us
+     - 0.41539
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - gm_pair2_us
+     - 0.41539
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - gm_ratio
+     - 1
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - pm_role1_deg
+     - 66.492
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - pm_role3_deg
+     - 63.322
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - loop_gain1_db
+     - 60.439
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - bandwidth1_khz
+     - 56.702
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - bandwidth3_khz
+     - 149.01
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - z_rout_min_gohm
+     - 1.5942
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - z_noise_fa
+     - 225.79
      -
      -
    * - ss_bcs_cold
@@ -706,59 +1859,521 @@ Figures with a row in the specification are judged against it (q, phase_margin).
      -
      -
    * - ss_bcs_cold
+     - z_lowpass
+     - rg_code0_mohm
+     - 1.4368
+     -
+     -
+   * - ss_bcs_cold
+     - z_lowpass
+     - rg_code13_mohm
+     - 1.7794
+     -
+     -
+   * - ss_bcs_cold
+     - z_lowpass
+     - rg_code31_mohm
+     - 2.2717
+     -
+     -
+   * - ss_bcs_cold
+     - z_lowpass
+     - tau_code0_us
+     - 2.5744
+     -
+     -
+   * - ss_bcs_cold
+     - z_lowpass
+     - tau_code13_us
+     - 4.4254
+     -
+     -
+   * - ss_bcs_cold
+     - z_lowpass
+     - tau_code31_us
+     - 7.933
+     -
+     -
+   * - ss_bcs_cold
+     - z_lowpass
+     - tau_ratio_31_0
+     - 3.0815
+     -
+     -
+   * - ss_bcs_cold
      - q
      - q
-     - 0.99358
+     - 0.99737
      - 0.9 to 1.1
      - met
    * - ss_bcs_cold
      - q
      - peak_gain
-     - 0.98851
+     - 0.99465
      -
      -
    * - ss_bcs_cold
      - q
      - f0
-     - 1000.8
+     - 1015.8
      -
      -
    * - ss_bcs_cold
      - q
      - code
-     - 28
+     - 27
      -
      -
    * - ss_bcs_cold
      - stability
      - pm1
-     - 75.842
+     - 61.112
      -
      -
    * - ss_bcs_cold
      - stability
      - pm2
-     - 76.045
+     - 60.097
      -
      -
    * - ss_bcs_cold
      - stability
      - pm3
-     - 58.942
+     - 66.546
      -
      -
    * - ss_bcs_cold
      - stability
      - pm4
-     - 72.036
+     - 73.438
+     -
+     -
+   * - ss_bcs_cold
+     - stability
+     - pm_trimmed
+     - 66.546
+     -
+     -
+   * - ss_bcs_cold
+     - stability
+     - pm_code0
+     - 60.097
+     -
+     -
+   * - ss_bcs_cold
+     - stability
+     - pm_code31
+     - 66.546
+     -
+     -
+   * - ss_bcs_cold
+     - stability
+     - code
+     - 27
      -
      -
    * - ss_bcs_cold
      - stability
      - pm_min_deg
-     - 58.942
+     - 60.097
      - >= 55 deg
      - met
+   * - ss_bcs_cold
+     - response
+     - error_lp
+     - 0.013396
+     -
+     -
+   * - ss_bcs_cold
+     - response
+     - error_bp
+     - 0.016668
+     -
+     -
+   * - ss_bcs_cold
+     - response
+     - error_hp
+     - 0.030387
+     -
+     -
+   * - ss_bcs_cold
+     - response
+     - error_bs
+     - 0.025092
+     -
+     -
+   * - ss_bcs_cold
+     - response
+     - error_ap
+     - 0.036544
+     -
+     -
+   * - ss_bcs_cold
+     - response
+     - max_error
+     - 0.036544
+     - <= 0.05
+     - met
+   * - ss_bcs_cold
+     - response
+     - f0
+     - 1015.8
+     -
+     -
+   * - ss_bcs_cold
+     - response
+     - q
+     - 0.99738
+     -
+     -
+   * - ss_bcs_cold
+     - response
+     - code
+     - 27
+     -
+     -
+   * - ss_bcs_cold
+     - response
+     - phase_deg
+     - 22.136
+     -
+     -
+   * - ss_bcs_cold
+     - response
+     - clipped
+     - 0
+     -
+     -
+   * - ss_bcs_cold
+     - response
+     - phase_f0_deg
+     - -0.87821
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.08)
+     - 1.5762
+     - -3 to 3 %
+     - met
+   * - ss_bcs_cold
+     - trim
+     - code (temp=-20 vdd=1.08)
+     - 27
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - phase_deg (temp=-20 vdd=1.08)
+     - 22.136
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - clipped (temp=-20 vdd=1.08)
+     - 0
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0 (temp=-20 vdd=1.08)
+     - 1015.8
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - q (temp=-20 vdd=1.08)
+     - 0.99737
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.2)
+     - 1.5659
+     - -3 to 3 %
+     - met
+   * - ss_bcs_cold
+     - trim
+     - code (temp=-20 vdd=1.2)
+     - 27
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - phase_deg (temp=-20 vdd=1.2)
+     - 22.136
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - clipped (temp=-20 vdd=1.2)
+     - 0
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0 (temp=-20 vdd=1.2)
+     - 1015.7
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - q (temp=-20 vdd=1.2)
+     - 0.99694
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.32)
+     - 1.5355
+     - -3 to 3 %
+     - met
+   * - ss_bcs_cold
+     - trim
+     - code (temp=-20 vdd=1.32)
+     - 27
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - phase_deg (temp=-20 vdd=1.32)
+     - 22.136
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - clipped (temp=-20 vdd=1.32)
+     - 0
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0 (temp=-20 vdd=1.32)
+     - 1015.4
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - q (temp=-20 vdd=1.32)
+     - 0.99726
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0_error_pct (temp=27 vdd=1.08)
+     - 0.89045
+     - -3 to 3 %
+     - met
+   * - ss_bcs_cold
+     - trim
+     - code (temp=27 vdd=1.08)
+     - 27
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - phase_deg (temp=27 vdd=1.08)
+     - 22.136
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - clipped (temp=27 vdd=1.08)
+     - 0
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0 (temp=27 vdd=1.08)
+     - 1008.9
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - q (temp=27 vdd=1.08)
+     - 0.99863
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0_error_pct (temp=27 vdd=1.2)
+     - 0.86692
+     - -3 to 3 %
+     - met
+   * - ss_bcs_cold
+     - trim
+     - code (temp=27 vdd=1.2)
+     - 27
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - phase_deg (temp=27 vdd=1.2)
+     - 22.136
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - clipped (temp=27 vdd=1.2)
+     - 0
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0 (temp=27 vdd=1.2)
+     - 1008.7
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - q (temp=27 vdd=1.2)
+     - 0.99869
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0_error_pct (temp=27 vdd=1.32)
+     - 0.83854
+     - -3 to 3 %
+     - met
+   * - ss_bcs_cold
+     - trim
+     - code (temp=27 vdd=1.32)
+     - 27
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - phase_deg (temp=27 vdd=1.32)
+     - 22.136
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - clipped (temp=27 vdd=1.32)
+     - 0
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0 (temp=27 vdd=1.32)
+     - 1008.4
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - q (temp=27 vdd=1.32)
+     - 0.99901
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0_error_pct (temp=85 vdd=1.08)
+     - -0.16749
+     - -3 to 3 %
+     - met
+   * - ss_bcs_cold
+     - trim
+     - code (temp=85 vdd=1.08)
+     - 27
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - phase_deg (temp=85 vdd=1.08)
+     - 22.136
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - clipped (temp=85 vdd=1.08)
+     - 0
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0 (temp=85 vdd=1.08)
+     - 998.33
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - q (temp=85 vdd=1.08)
+     - 1.0003
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0_error_pct (temp=85 vdd=1.2)
+     - -0.19539
+     - -3 to 3 %
+     - met
+   * - ss_bcs_cold
+     - trim
+     - code (temp=85 vdd=1.2)
+     - 27
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - phase_deg (temp=85 vdd=1.2)
+     - 22.136
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - clipped (temp=85 vdd=1.2)
+     - 0
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0 (temp=85 vdd=1.2)
+     - 998.05
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - q (temp=85 vdd=1.2)
+     - 1.0005
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0_error_pct (temp=85 vdd=1.32)
+     - -0.2232
+     - -3 to 3 %
+     - met
+   * - ss_bcs_cold
+     - trim
+     - code (temp=85 vdd=1.32)
+     - 27
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - phase_deg (temp=85 vdd=1.32)
+     - 22.136
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - clipped (temp=85 vdd=1.32)
+     - 0
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - f0 (temp=85 vdd=1.32)
+     - 997.77
+     -
+     -
+   * - ss_bcs_cold
+     - trim
+     - q (temp=85 vdd=1.32)
+     - 1.0008
+     -
+     -
    * - ss_bcs_hot
      - amux2
      - ron_a_max_kohm
@@ -780,7 +2395,7 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ss_bcs_hot
      - bias
      - load_error_max_pct
-     - 0.092683
+     - 0.089255
      -
      -
    * - ss_bcs_hot
@@ -810,37 +2425,115 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ss_bcs_hot
      - bias
      - error_max_pct
-     - 0.10368
+     - 0.10025
      -
      -
    * - ss_bcs_hot
-     - lag_bank
-     - c0_ff
-     - 80.103
+     - ddcc
+     - offset_mv
+     - 0.82157
      -
      -
    * - ss_bcs_hot
-     - lag_bank
-     - c13_ff
-     - 167.43
+     - ddcc
+     - copy_error_na
+     - -0.015095
      -
      -
    * - ss_bcs_hot
-     - lag_bank
-     - c31_ff
-     - 288.94
+     - ddcc
+     - copy_vsd_ut
+     - 6.7519
      -
      -
    * - ss_bcs_hot
-     - lag_bank
-     - step_error_pct
-     - -8.963
+     - ddcc
+     - y_leak_pa
+     - 0.077272
      -
      -
    * - ss_bcs_hot
-     - lag_bank
-     - c13_error_pct
-     - -0.15077
+     - ddcc
+     - offset3_mv
+     - 0.78785
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - gm_flatness
+     - 0.96619
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - z_phase_deg
+     - -0.0076247
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - integrator_phase_deg
+     - -0.056991
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - gm_pair1_us
+     - 0.38046
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - gm_pair2_us
+     - 0.38046
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - gm_ratio
+     - 1
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - pm_role1_deg
+     - 65.199
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - pm_role3_deg
+     - 61.392
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - loop_gain1_db
+     - 61.625
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - bandwidth1_khz
+     - 49.309
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - bandwidth3_khz
+     - 151.33
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - z_rout_min_gohm
+     - 1.3054
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - z_noise_fa
+     - 257.29
      -
      -
    * - ss_bcs_hot
@@ -934,59 +2627,521 @@ Figures with a row in the specification are judged against it (q, phase_margin).
      -
      -
    * - ss_bcs_hot
+     - z_lowpass
+     - rg_code0_mohm
+     - 1.4554
+     -
+     -
+   * - ss_bcs_hot
+     - z_lowpass
+     - rg_code13_mohm
+     - 1.8088
+     -
+     -
+   * - ss_bcs_hot
+     - z_lowpass
+     - rg_code31_mohm
+     - 2.3135
+     -
+     -
+   * - ss_bcs_hot
+     - z_lowpass
+     - tau_code0_us
+     - 2.611
+     -
+     -
+   * - ss_bcs_hot
+     - z_lowpass
+     - tau_code13_us
+     - 4.5003
+     -
+     -
+   * - ss_bcs_hot
+     - z_lowpass
+     - tau_code31_us
+     - 8.081
+     -
+     -
+   * - ss_bcs_hot
+     - z_lowpass
+     - tau_ratio_31_0
+     - 3.095
+     -
+     -
+   * - ss_bcs_hot
      - q
      - q
-     - 0.99825
+     - 1.0003
      - 0.9 to 1.1
      - met
    * - ss_bcs_hot
      - q
      - peak_gain
-     - 0.99329
+     - 0.99873
      -
      -
    * - ss_bcs_hot
      - q
      - f0
-     - 986.62
+     - 998.33
      -
      -
    * - ss_bcs_hot
      - q
      - code
-     - 28
+     - 27
      -
      -
    * - ss_bcs_hot
      - stability
      - pm1
-     - 76.381
+     - 59.649
      -
      -
    * - ss_bcs_hot
      - stability
      - pm2
-     - 76.511
+     - 58.317
      -
      -
    * - ss_bcs_hot
      - stability
      - pm3
-     - 56.426
+     - 61.358
      -
      -
    * - ss_bcs_hot
      - stability
      - pm4
-     - 70.972
+     - 69.541
+     -
+     -
+   * - ss_bcs_hot
+     - stability
+     - pm_trimmed
+     - 61.358
+     -
+     -
+   * - ss_bcs_hot
+     - stability
+     - pm_code0
+     - 58.317
+     -
+     -
+   * - ss_bcs_hot
+     - stability
+     - pm_code31
+     - 61.358
+     -
+     -
+   * - ss_bcs_hot
+     - stability
+     - code
+     - 27
      -
      -
    * - ss_bcs_hot
      - stability
      - pm_min_deg
-     - 56.426
+     - 58.317
      - >= 55 deg
      - met
+   * - ss_bcs_hot
+     - response
+     - error_lp
+     - 0.018287
+     -
+     -
+   * - ss_bcs_hot
+     - response
+     - error_bp
+     - 0.018765
+     -
+     -
+   * - ss_bcs_hot
+     - response
+     - error_hp
+     - 0.033672
+     -
+     -
+   * - ss_bcs_hot
+     - response
+     - error_bs
+     - 0.026387
+     -
+     -
+   * - ss_bcs_hot
+     - response
+     - error_ap
+     - 0.038961
+     -
+     -
+   * - ss_bcs_hot
+     - response
+     - max_error
+     - 0.038961
+     - <= 0.05
+     - met
+   * - ss_bcs_hot
+     - response
+     - f0
+     - 998.33
+     -
+     -
+   * - ss_bcs_hot
+     - response
+     - q
+     - 0.99996
+     -
+     -
+   * - ss_bcs_hot
+     - response
+     - code
+     - 27
+     -
+     -
+   * - ss_bcs_hot
+     - response
+     - phase_deg
+     - 22.136
+     -
+     -
+   * - ss_bcs_hot
+     - response
+     - clipped
+     - 0
+     -
+     -
+   * - ss_bcs_hot
+     - response
+     - phase_f0_deg
+     - -1.0255
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.08)
+     - 1.5762
+     - -3 to 3 %
+     - met
+   * - ss_bcs_hot
+     - trim
+     - code (temp=-20 vdd=1.08)
+     - 27
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - phase_deg (temp=-20 vdd=1.08)
+     - 22.136
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - clipped (temp=-20 vdd=1.08)
+     - 0
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0 (temp=-20 vdd=1.08)
+     - 1015.8
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - q (temp=-20 vdd=1.08)
+     - 0.99737
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.2)
+     - 1.5659
+     - -3 to 3 %
+     - met
+   * - ss_bcs_hot
+     - trim
+     - code (temp=-20 vdd=1.2)
+     - 27
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - phase_deg (temp=-20 vdd=1.2)
+     - 22.136
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - clipped (temp=-20 vdd=1.2)
+     - 0
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0 (temp=-20 vdd=1.2)
+     - 1015.7
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - q (temp=-20 vdd=1.2)
+     - 0.99694
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.32)
+     - 1.5355
+     - -3 to 3 %
+     - met
+   * - ss_bcs_hot
+     - trim
+     - code (temp=-20 vdd=1.32)
+     - 27
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - phase_deg (temp=-20 vdd=1.32)
+     - 22.136
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - clipped (temp=-20 vdd=1.32)
+     - 0
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0 (temp=-20 vdd=1.32)
+     - 1015.4
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - q (temp=-20 vdd=1.32)
+     - 0.99726
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0_error_pct (temp=27 vdd=1.08)
+     - 0.89045
+     - -3 to 3 %
+     - met
+   * - ss_bcs_hot
+     - trim
+     - code (temp=27 vdd=1.08)
+     - 27
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - phase_deg (temp=27 vdd=1.08)
+     - 22.136
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - clipped (temp=27 vdd=1.08)
+     - 0
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0 (temp=27 vdd=1.08)
+     - 1008.9
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - q (temp=27 vdd=1.08)
+     - 0.99863
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0_error_pct (temp=27 vdd=1.2)
+     - 0.86692
+     - -3 to 3 %
+     - met
+   * - ss_bcs_hot
+     - trim
+     - code (temp=27 vdd=1.2)
+     - 27
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - phase_deg (temp=27 vdd=1.2)
+     - 22.136
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - clipped (temp=27 vdd=1.2)
+     - 0
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0 (temp=27 vdd=1.2)
+     - 1008.7
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - q (temp=27 vdd=1.2)
+     - 0.99869
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0_error_pct (temp=27 vdd=1.32)
+     - 0.83854
+     - -3 to 3 %
+     - met
+   * - ss_bcs_hot
+     - trim
+     - code (temp=27 vdd=1.32)
+     - 27
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - phase_deg (temp=27 vdd=1.32)
+     - 22.136
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - clipped (temp=27 vdd=1.32)
+     - 0
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0 (temp=27 vdd=1.32)
+     - 1008.4
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - q (temp=27 vdd=1.32)
+     - 0.99901
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0_error_pct (temp=85 vdd=1.08)
+     - -0.16749
+     - -3 to 3 %
+     - met
+   * - ss_bcs_hot
+     - trim
+     - code (temp=85 vdd=1.08)
+     - 27
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - phase_deg (temp=85 vdd=1.08)
+     - 22.136
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - clipped (temp=85 vdd=1.08)
+     - 0
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0 (temp=85 vdd=1.08)
+     - 998.33
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - q (temp=85 vdd=1.08)
+     - 1.0003
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0_error_pct (temp=85 vdd=1.2)
+     - -0.19539
+     - -3 to 3 %
+     - met
+   * - ss_bcs_hot
+     - trim
+     - code (temp=85 vdd=1.2)
+     - 27
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - phase_deg (temp=85 vdd=1.2)
+     - 22.136
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - clipped (temp=85 vdd=1.2)
+     - 0
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0 (temp=85 vdd=1.2)
+     - 998.05
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - q (temp=85 vdd=1.2)
+     - 1.0005
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0_error_pct (temp=85 vdd=1.32)
+     - -0.2232
+     - -3 to 3 %
+     - met
+   * - ss_bcs_hot
+     - trim
+     - code (temp=85 vdd=1.32)
+     - 27
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - phase_deg (temp=85 vdd=1.32)
+     - 22.136
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - clipped (temp=85 vdd=1.32)
+     - 0
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - f0 (temp=85 vdd=1.32)
+     - 997.77
+     -
+     -
+   * - ss_bcs_hot
+     - trim
+     - q (temp=85 vdd=1.32)
+     - 1.0008
+     -
+     -
    * - ff_wcs_hot
      - amux2
      - ron_a_max_kohm
@@ -1008,7 +3163,7 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ff_wcs_hot
      - bias
      - load_error_max_pct
-     - 0.27478
+     - 0.27857
      -
      -
    * - ff_wcs_hot
@@ -1038,37 +3193,115 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ff_wcs_hot
      - bias
      - error_max_pct
-     - 0.30074
+     - 0.29625
      -
      -
    * - ff_wcs_hot
-     - lag_bank
-     - c0_ff
-     - 97.253
+     - ddcc
+     - offset_mv
+     - 1.5238
      -
      -
    * - ff_wcs_hot
-     - lag_bank
-     - c13_ff
-     - 203.78
+     - ddcc
+     - copy_error_na
+     - 0.024265
      -
      -
    * - ff_wcs_hot
-     - lag_bank
-     - c31_ff
-     - 351.99
+     - ddcc
+     - copy_vsd_ut
+     - 8.544
      -
      -
    * - ff_wcs_hot
-     - lag_bank
-     - step_error_pct
-     - 11.047
+     - ddcc
+     - y_leak_pa
+     - 0.86109
      -
      -
    * - ff_wcs_hot
-     - lag_bank
-     - c13_error_pct
-     - -0.14731
+     - ddcc
+     - offset3_mv
+     - 1.1916
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - gm_flatness
+     - 0.97368
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - z_phase_deg
+     - -0.075269
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - integrator_phase_deg
+     - -0.27202
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - gm_pair1_us
+     - 0.32753
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - gm_pair2_us
+     - 0.32753
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - gm_ratio
+     - 1
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - pm_role1_deg
+     - 66.661
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - pm_role3_deg
+     - 71.132
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - loop_gain1_db
+     - 52.715
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - bandwidth1_khz
+     - 39.407
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - bandwidth3_khz
+     - 88.024
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - z_rout_min_gohm
+     - 3.5859
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - z_noise_fa
+     - 233.71
      -
      -
    * - ff_wcs_hot
@@ -1162,21 +3395,63 @@ Figures with a row in the specification are judged against it (q, phase_margin).
      -
      -
    * - ff_wcs_hot
+     - z_lowpass
+     - rg_code0_mohm
+     - 1.7444
+     -
+     -
+   * - ff_wcs_hot
+     - z_lowpass
+     - rg_code13_mohm
+     - 2.1965
+     -
+     -
+   * - ff_wcs_hot
+     - z_lowpass
+     - rg_code31_mohm
+     - 2.8273
+     -
+     -
+   * - ff_wcs_hot
+     - z_lowpass
+     - tau_code0_us
+     - 3.86
+     -
+     -
+   * - ff_wcs_hot
+     - z_lowpass
+     - tau_code13_us
+     - 6.507
+     -
+     -
+   * - ff_wcs_hot
+     - z_lowpass
+     - tau_code31_us
+     - 11.701
+     -
+     -
+   * - ff_wcs_hot
+     - z_lowpass
+     - tau_ratio_31_0
+     - 3.0313
+     -
+     -
+   * - ff_wcs_hot
      - q
      - q
-     - 1.0214
+     - 1.0072
      - 0.9 to 1.1
      - met
    * - ff_wcs_hot
      - q
      - peak_gain
-     - 1.0245
+     - 1.0053
      -
      -
    * - ff_wcs_hot
      - q
      - f0
-     - 992.28
+     - 985.76
      -
      -
    * - ff_wcs_hot
@@ -1188,33 +3463,453 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ff_wcs_hot
      - stability
      - pm1
-     - 79.23
+     - 60.941
      -
      -
    * - ff_wcs_hot
      - stability
      - pm2
-     - 78.911
+     - 59.873
      -
      -
    * - ff_wcs_hot
      - stability
      - pm3
-     - 69.941
+     - 71.148
      -
      -
    * - ff_wcs_hot
      - stability
      - pm4
-     - 79.163
+     - 75.388
+     -
+     -
+   * - ff_wcs_hot
+     - stability
+     - pm_trimmed
+     - 60.589
+     -
+     -
+   * - ff_wcs_hot
+     - stability
+     - pm_code0
+     - 59.873
+     -
+     -
+   * - ff_wcs_hot
+     - stability
+     - pm_code31
+     - 69.541
+     -
+     -
+   * - ff_wcs_hot
+     - stability
+     - code
+     - 2
      -
      -
    * - ff_wcs_hot
      - stability
      - pm_min_deg
-     - 69.941
+     - 59.873
      - >= 55 deg
      - met
+   * - ff_wcs_hot
+     - response
+     - error_lp
+     - 0.022167
+     -
+     -
+   * - ff_wcs_hot
+     - response
+     - error_bp
+     - 0.020348
+     -
+     -
+   * - ff_wcs_hot
+     - response
+     - error_hp
+     - 0.045182
+     -
+     -
+   * - ff_wcs_hot
+     - response
+     - error_bs
+     - 0.036698
+     -
+     -
+   * - ff_wcs_hot
+     - response
+     - error_ap
+     - 0.039245
+     -
+     -
+   * - ff_wcs_hot
+     - response
+     - max_error
+     - 0.045182
+     - <= 0.05
+     - met
+   * - ff_wcs_hot
+     - response
+     - f0
+     - 985.75
+     -
+     -
+   * - ff_wcs_hot
+     - response
+     - q
+     - 1.0072
+     -
+     -
+   * - ff_wcs_hot
+     - response
+     - code
+     - 2
+     -
+     -
+   * - ff_wcs_hot
+     - response
+     - phase_deg
+     - -21.867
+     -
+     -
+   * - ff_wcs_hot
+     - response
+     - clipped
+     - 0
+     -
+     -
+   * - ff_wcs_hot
+     - response
+     - phase_f0_deg
+     - -1.0388
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.08)
+     - 1.1258
+     - -3 to 3 %
+     - met
+   * - ff_wcs_hot
+     - trim
+     - code (temp=-20 vdd=1.08)
+     - 2
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - phase_deg (temp=-20 vdd=1.08)
+     - -21.867
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - clipped (temp=-20 vdd=1.08)
+     - 0
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0 (temp=-20 vdd=1.08)
+     - 1011.3
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - q (temp=-20 vdd=1.08)
+     - 0.99889
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.2)
+     - 1.1382
+     - -3 to 3 %
+     - met
+   * - ff_wcs_hot
+     - trim
+     - code (temp=-20 vdd=1.2)
+     - 2
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - phase_deg (temp=-20 vdd=1.2)
+     - -21.867
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - clipped (temp=-20 vdd=1.2)
+     - 0
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0 (temp=-20 vdd=1.2)
+     - 1011.4
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - q (temp=-20 vdd=1.2)
+     - 0.99872
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.32)
+     - 1.1392
+     - -3 to 3 %
+     - met
+   * - ff_wcs_hot
+     - trim
+     - code (temp=-20 vdd=1.32)
+     - 2
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - phase_deg (temp=-20 vdd=1.32)
+     - -21.867
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - clipped (temp=-20 vdd=1.32)
+     - 0
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0 (temp=-20 vdd=1.32)
+     - 1011.4
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - q (temp=-20 vdd=1.32)
+     - 0.99864
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0_error_pct (temp=27 vdd=1.08)
+     - 0.40936
+     - -3 to 3 %
+     - met
+   * - ff_wcs_hot
+     - trim
+     - code (temp=27 vdd=1.08)
+     - 2
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - phase_deg (temp=27 vdd=1.08)
+     - -21.867
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - clipped (temp=27 vdd=1.08)
+     - 0
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0 (temp=27 vdd=1.08)
+     - 1004.1
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - q (temp=27 vdd=1.08)
+     - 1.0001
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0_error_pct (temp=27 vdd=1.2)
+     - 0.41177
+     - -3 to 3 %
+     - met
+   * - ff_wcs_hot
+     - trim
+     - code (temp=27 vdd=1.2)
+     - 2
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - phase_deg (temp=27 vdd=1.2)
+     - -21.867
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - clipped (temp=27 vdd=1.2)
+     - 0
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0 (temp=27 vdd=1.2)
+     - 1004.1
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - q (temp=27 vdd=1.2)
+     - 0.99997
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0_error_pct (temp=27 vdd=1.32)
+     - 0.40421
+     - -3 to 3 %
+     - met
+   * - ff_wcs_hot
+     - trim
+     - code (temp=27 vdd=1.32)
+     - 2
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - phase_deg (temp=27 vdd=1.32)
+     - -21.867
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - clipped (temp=27 vdd=1.32)
+     - 0
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0 (temp=27 vdd=1.32)
+     - 1004
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - q (temp=27 vdd=1.32)
+     - 0.99985
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0_error_pct (temp=85 vdd=1.08)
+     - -1.3932
+     - -3 to 3 %
+     - met
+   * - ff_wcs_hot
+     - trim
+     - code (temp=85 vdd=1.08)
+     - 2
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - phase_deg (temp=85 vdd=1.08)
+     - -21.867
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - clipped (temp=85 vdd=1.08)
+     - 0
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0 (temp=85 vdd=1.08)
+     - 986.07
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - q (temp=85 vdd=1.08)
+     - 1.0076
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0_error_pct (temp=85 vdd=1.2)
+     - -1.4044
+     - -3 to 3 %
+     - met
+   * - ff_wcs_hot
+     - trim
+     - code (temp=85 vdd=1.2)
+     - 2
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - phase_deg (temp=85 vdd=1.2)
+     - -21.867
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - clipped (temp=85 vdd=1.2)
+     - 0
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0 (temp=85 vdd=1.2)
+     - 985.96
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - q (temp=85 vdd=1.2)
+     - 1.0074
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0_error_pct (temp=85 vdd=1.32)
+     - -1.4244
+     - -3 to 3 %
+     - met
+   * - ff_wcs_hot
+     - trim
+     - code (temp=85 vdd=1.32)
+     - 2
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - phase_deg (temp=85 vdd=1.32)
+     - -21.867
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - clipped (temp=85 vdd=1.32)
+     - 0
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - f0 (temp=85 vdd=1.32)
+     - 985.76
+     -
+     -
+   * - ff_wcs_hot
+     - trim
+     - q (temp=85 vdd=1.32)
+     - 1.0072
+     -
+     -
    * - ff_wcs_cold
      - amux2
      - ron_a_max_kohm
@@ -1236,7 +3931,7 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ff_wcs_cold
      - bias
      - load_error_max_pct
-     - 0.44251
+     - 0.44806
      -
      -
    * - ff_wcs_cold
@@ -1254,7 +3949,7 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ff_wcs_cold
      - bias
      - vload_max_v
-     - 0.33331
+     - 0.33332
      -
      -
    * - ff_wcs_cold
@@ -1266,37 +3961,115 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ff_wcs_cold
      - bias
      - error_max_pct
-     - 0.4667
+     - 0.46884
      -
      -
    * - ff_wcs_cold
-     - lag_bank
-     - c0_ff
-     - 94.746
+     - ddcc
+     - offset_mv
+     - 0.44858
      -
      -
    * - ff_wcs_cold
-     - lag_bank
-     - c13_ff
-     - 202.89
+     - ddcc
+     - copy_error_na
+     - 0.011103
      -
      -
    * - ff_wcs_cold
-     - lag_bank
-     - c31_ff
-     - 351.86
+     - ddcc
+     - copy_vsd_ut
+     - 11.564
      -
      -
    * - ff_wcs_cold
-     - lag_bank
-     - step_error_pct
-     - 12.081
+     - ddcc
+     - y_leak_pa
+     - 0.03908
      -
      -
    * - ff_wcs_cold
-     - lag_bank
-     - c13_error_pct
-     - 0.1581
+     - ddcc
+     - offset3_mv
+     - 0.29639
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - gm_flatness
+     - 0.98202
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - z_phase_deg
+     - -0.062703
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - integrator_phase_deg
+     - -0.034292
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - gm_pair1_us
+     - 0.35436
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - gm_pair2_us
+     - 0.35436
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - gm_ratio
+     - 1
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - pm_role1_deg
+     - 67.2
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - pm_role3_deg
+     - 75.044
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - loop_gain1_db
+     - 65.842
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - bandwidth1_khz
+     - 44.264
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - bandwidth3_khz
+     - 88.099
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - z_rout_min_gohm
+     - 5.6897
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - z_noise_fa
+     - 204.25
      -
      -
    * - ff_wcs_cold
@@ -1390,21 +4163,63 @@ Figures with a row in the specification are judged against it (q, phase_margin).
      -
      -
    * - ff_wcs_cold
+     - z_lowpass
+     - rg_code0_mohm
+     - 1.7126
+     -
+     -
+   * - ff_wcs_cold
+     - z_lowpass
+     - rg_code13_mohm
+     - 2.1567
+     -
+     -
+   * - ff_wcs_cold
+     - z_lowpass
+     - rg_code31_mohm
+     - 2.7763
+     -
+     -
+   * - ff_wcs_cold
+     - z_lowpass
+     - tau_code0_us
+     - 3.5102
+     -
+     -
+   * - ff_wcs_cold
+     - z_lowpass
+     - tau_code13_us
+     - 6.2653
+     -
+     -
+   * - ff_wcs_cold
+     - z_lowpass
+     - tau_code31_us
+     - 11.489
+     -
+     -
+   * - ff_wcs_cold
+     - z_lowpass
+     - tau_ratio_31_0
+     - 3.273
+     -
+     -
+   * - ff_wcs_cold
      - q
      - q
-     - 1.0149
+     - 0.99864
      - 0.9 to 1.1
      - met
    * - ff_wcs_cold
      - q
      - peak_gain
-     - 1.0122
+     - 0.99682
      -
      -
    * - ff_wcs_cold
      - q
      - f0
-     - 1011.8
+     - 1011.4
      -
      -
    * - ff_wcs_cold
@@ -1416,33 +4231,453 @@ Figures with a row in the specification are judged against it (q, phase_margin).
    * - ff_wcs_cold
      - stability
      - pm1
-     - 78.794
+     - 61.159
      -
      -
    * - ff_wcs_cold
      - stability
      - pm2
-     - 78.568
+     - 60.281
      -
      -
    * - ff_wcs_cold
      - stability
      - pm3
-     - 72.818
+     - 75.07
      -
      -
    * - ff_wcs_cold
      - stability
      - pm4
-     - 80.429
+     - 78.192
+     -
+     -
+   * - ff_wcs_cold
+     - stability
+     - pm_trimmed
+     - 61.108
+     -
+     -
+   * - ff_wcs_cold
+     - stability
+     - pm_code0
+     - 60.281
+     -
+     -
+   * - ff_wcs_cold
+     - stability
+     - pm_code31
+     - 70.044
+     -
+     -
+   * - ff_wcs_cold
+     - stability
+     - code
+     - 2
      -
      -
    * - ff_wcs_cold
      - stability
      - pm_min_deg
-     - 72.818
+     - 60.281
      - >= 55 deg
      - met
+   * - ff_wcs_cold
+     - response
+     - error_lp
+     - 0.014022
+     -
+     -
+   * - ff_wcs_cold
+     - response
+     - error_bp
+     - 0.016063
+     -
+     -
+   * - ff_wcs_cold
+     - response
+     - error_hp
+     - 0.041813
+     -
+     -
+   * - ff_wcs_cold
+     - response
+     - error_bs
+     - 0.035862
+     -
+     -
+   * - ff_wcs_cold
+     - response
+     - error_ap
+     - 0.038919
+     -
+     -
+   * - ff_wcs_cold
+     - response
+     - max_error
+     - 0.041813
+     - <= 0.05
+     - met
+   * - ff_wcs_cold
+     - response
+     - f0
+     - 1011.4
+     -
+     -
+   * - ff_wcs_cold
+     - response
+     - q
+     - 0.99867
+     -
+     -
+   * - ff_wcs_cold
+     - response
+     - code
+     - 2
+     -
+     -
+   * - ff_wcs_cold
+     - response
+     - phase_deg
+     - -21.867
+     -
+     -
+   * - ff_wcs_cold
+     - response
+     - clipped
+     - 0
+     -
+     -
+   * - ff_wcs_cold
+     - response
+     - phase_f0_deg
+     - -0.83159
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.08)
+     - 1.1258
+     - -3 to 3 %
+     - met
+   * - ff_wcs_cold
+     - trim
+     - code (temp=-20 vdd=1.08)
+     - 2
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - phase_deg (temp=-20 vdd=1.08)
+     - -21.867
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - clipped (temp=-20 vdd=1.08)
+     - 0
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0 (temp=-20 vdd=1.08)
+     - 1011.3
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - q (temp=-20 vdd=1.08)
+     - 0.99889
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.2)
+     - 1.1382
+     - -3 to 3 %
+     - met
+   * - ff_wcs_cold
+     - trim
+     - code (temp=-20 vdd=1.2)
+     - 2
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - phase_deg (temp=-20 vdd=1.2)
+     - -21.867
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - clipped (temp=-20 vdd=1.2)
+     - 0
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0 (temp=-20 vdd=1.2)
+     - 1011.4
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - q (temp=-20 vdd=1.2)
+     - 0.99872
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0_error_pct (temp=-20 vdd=1.32)
+     - 1.1392
+     - -3 to 3 %
+     - met
+   * - ff_wcs_cold
+     - trim
+     - code (temp=-20 vdd=1.32)
+     - 2
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - phase_deg (temp=-20 vdd=1.32)
+     - -21.867
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - clipped (temp=-20 vdd=1.32)
+     - 0
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0 (temp=-20 vdd=1.32)
+     - 1011.4
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - q (temp=-20 vdd=1.32)
+     - 0.99864
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0_error_pct (temp=27 vdd=1.08)
+     - 0.40936
+     - -3 to 3 %
+     - met
+   * - ff_wcs_cold
+     - trim
+     - code (temp=27 vdd=1.08)
+     - 2
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - phase_deg (temp=27 vdd=1.08)
+     - -21.867
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - clipped (temp=27 vdd=1.08)
+     - 0
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0 (temp=27 vdd=1.08)
+     - 1004.1
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - q (temp=27 vdd=1.08)
+     - 1.0001
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0_error_pct (temp=27 vdd=1.2)
+     - 0.41177
+     - -3 to 3 %
+     - met
+   * - ff_wcs_cold
+     - trim
+     - code (temp=27 vdd=1.2)
+     - 2
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - phase_deg (temp=27 vdd=1.2)
+     - -21.867
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - clipped (temp=27 vdd=1.2)
+     - 0
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0 (temp=27 vdd=1.2)
+     - 1004.1
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - q (temp=27 vdd=1.2)
+     - 0.99997
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0_error_pct (temp=27 vdd=1.32)
+     - 0.40421
+     - -3 to 3 %
+     - met
+   * - ff_wcs_cold
+     - trim
+     - code (temp=27 vdd=1.32)
+     - 2
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - phase_deg (temp=27 vdd=1.32)
+     - -21.867
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - clipped (temp=27 vdd=1.32)
+     - 0
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0 (temp=27 vdd=1.32)
+     - 1004
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - q (temp=27 vdd=1.32)
+     - 0.99985
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0_error_pct (temp=85 vdd=1.08)
+     - -1.3932
+     - -3 to 3 %
+     - met
+   * - ff_wcs_cold
+     - trim
+     - code (temp=85 vdd=1.08)
+     - 2
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - phase_deg (temp=85 vdd=1.08)
+     - -21.867
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - clipped (temp=85 vdd=1.08)
+     - 0
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0 (temp=85 vdd=1.08)
+     - 986.07
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - q (temp=85 vdd=1.08)
+     - 1.0076
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0_error_pct (temp=85 vdd=1.2)
+     - -1.4044
+     - -3 to 3 %
+     - met
+   * - ff_wcs_cold
+     - trim
+     - code (temp=85 vdd=1.2)
+     - 2
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - phase_deg (temp=85 vdd=1.2)
+     - -21.867
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - clipped (temp=85 vdd=1.2)
+     - 0
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0 (temp=85 vdd=1.2)
+     - 985.96
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - q (temp=85 vdd=1.2)
+     - 1.0074
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0_error_pct (temp=85 vdd=1.32)
+     - -1.4244
+     - -3 to 3 %
+     - met
+   * - ff_wcs_cold
+     - trim
+     - code (temp=85 vdd=1.32)
+     - 2
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - phase_deg (temp=85 vdd=1.32)
+     - -21.867
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - clipped (temp=85 vdd=1.32)
+     - 0
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - f0 (temp=85 vdd=1.32)
+     - 985.76
+     -
+     -
+   * - ff_wcs_cold
+     - trim
+     - q (temp=85 vdd=1.32)
+     - 1.0072
+     -
+     -
 
 Failed runs
 -----------

@@ -266,7 +266,7 @@ def wafers(arguments):
         params = corner.get("params", {})
         settings = [number(params["rsh_rppd"]), number(params["rppd_dw"] * 1e9), number(params["cap_carea"] * 1e15)]
         figures, error = signoff_result(folder / name / "wafer.log",
-                                        folder / name / "wafer" / "spec" / "wafer" / name / "command.log")
+                                        {"": folder / name / "wafer" / "spec" / "wafer" / name / "command.log"})
         if error:
             failures.append((name, "wafer", error))
             body.append([name, *settings, "", "", "", "", "", f"failed: {error}"])
