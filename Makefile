@@ -2,12 +2,13 @@
 # `signoff sim signoff/biquad.toml response --corner tt` on the revised DDCC with the z low-pass
 OFFSET_DEG := -0.83
 
-.PHONY: all netlists thresholds unit signoff test demo clean
+.PHONY: all netlists layout layout-rules thresholds unit signoff test demo clean
 
-all: netlists
+all: netlists layout
 
 include mk/xschem.mk
 include mk/runs.mk
+include mk/layout.mk
 
 netlists: $(XSCHEM_NETLISTS)
 
@@ -20,7 +21,7 @@ unit:
 signoff: netlists
 	signoff run signoff/biquad.toml
 
-test: unit signoff
+test: unit layout-rules signoff
 
 demo: netlists
 	signoff sim signoff/biquad.toml response --corner tt

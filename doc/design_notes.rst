@@ -30,6 +30,15 @@ Open bank units in circuit at 85 C
 Mirror pole
    A larger mirror (4/32) cut its share of the offset but put an estimated 1.2 pF on nb with 3.3 MOhm behind it, a pole on the path of xs. Going back to 2/16 raised DDCC3's margin at ff and 85 C from 37 to 45 deg in a design run, before the fold sources were changed. The mirror is 2/16 with 40 nA and a 16/0.5 top.
 
+Layout of the DDCC
+------------------
+
+Extracted DDCC too slow to simulate, and short of margin
+   The first layout (``layout/ddcc.tcl``) draws every rppd resistor as a string of identical 98.46 um straight segments joined in metal 1, so the 57 mm of rppd in the cell extract as 576 devices, with about 4,500 wire capacitors. One AC run of the extracted DDCC alone in DDCC3's role took 7 minutes at fast and more than 18 at slow and tt, most of it before the analysis starts (the fast run with 15 frequency points instead of 280 still took 5 minutes), and read 46.5 deg of margin at fast, where the schematic reads 61 deg. The cell is not yet taken by its layout key. The resistors are to be drawn as serpentines that extract as one device each, and the long metal 2 tracks across the 320 um cell that load cc, nb, fa and fb are the first suspects for the margin.
+
+Trim range at the wafer limits
+   With rppd sheet resistance, rppd line width and MIM capacitance all at their process limits in the same direction, the trim reading falls beyond code 31 on one wafer and below code 0 on another (``make wafer-limits``). The centre frequency after trim still stays within 1.1% of 1 kHz on both, because the reading is close to the range, but the code clips. The trim range of +-24% was sized for the three quantities in quadrature. It is listed in ``signoff/pending``.
+
 First cut
 ---------
 

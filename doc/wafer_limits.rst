@@ -24,7 +24,7 @@ code. The code must not be clipped at 0 or 31, and f0 must stay within the f0 li
 Results
 -------
 
-Trial run of ``make wafer-limits`` on 2026-12-24, on commit a1cec54 with uncommitted changes in the work tree. It took 0.4 minutes.
+Trial run of ``make wafer-limits`` on 2026-12-25, on commit 34ccd3a with uncommitted changes in the work tree (files that git does not track were present: benches/ddcc_alone.sp, layout/ddcc.tcl, mk/layout.mk, signoff/ddcc.toml, tests/cases/fault_pair_gate_swapped.patch, tests/test_layout_rules.py, tools/layout_rules.py). It took 0.4 minutes.
 
 Limits, from the rows of ``runs/wafer.toml``: wafer_f0 -3 to 3 %, wafer_clipped <= 0.
 
@@ -45,37 +45,37 @@ Limits, from the rows of ``runs/wafer.toml``: wafer_f0 -3 to 3 %, wafer_clipped 
      - 235
      - -30
      - 1.35
-     - 16.125
+     - 15.419
      - 23
      - no
-     - 997.21
-     - -0.28
+     - 996.14
+     - -0.39
      - met
    * - sheet_low_narrow_mim_high
      - 235
      - -30
      - 1.65
-     - -6.5985
+     - -6.9745
      - 10
      - no
-     - 998.44
-     - -0.16
+     - 997.21
+     - -0.28
      - met
    * - sheet_low_wide_mim_low
      - 235
      - 30
      - 1.35
-     - 27.869
+     - 27.189
      - 31
-     - yes
-     - 1008
-     - +0.80
-     - missed (wafer_clipped)
+     - no
+     - 1008.9
+     - +0.89
+     - met
    * - sheet_low_wide_mim_high
      - 235
      - 30
      - 1.65
-     - 7.033
+     - 6.5394
      - 17
      - no
      - 1003.6
@@ -85,41 +85,41 @@ Limits, from the rows of ``runs/wafer.toml``: wafer_f0 -3 to 3 %, wafer_clipped 
      - 285
      - -30
      - 1.35
-     - -5.6593
+     - -6.277
      - 10
      - no
-     - 1003.4
-     - +0.34
+     - 1000.2
+     - +0.02
      - met
    * - sheet_high_narrow_mim_high
      - 285
      - -30
      - 1.65
-     - -27.261
+     - -27.436
      - 0
      - yes
-     - 989.27
-     - -1.07
+     - 988.21
+     - -1.18
      - missed (wafer_clipped)
    * - sheet_high_wide_mim_low
      - 285
      - 30
      - 1.35
-     - 7.7668
-     - 18
+     - 7.0806
+     - 17
      - no
-     - 993.12
-     - -0.69
+     - 1006.2
+     - +0.62
      - met
    * - sheet_high_wide_mim_high
      - 285
      - 30
      - 1.65
-     - -15.08
+     - -15.387
      - 5
      - no
-     - 1010.5
-     - +1.05
+     - 1009.2
+     - +0.92
      - met
 
 Failed runs

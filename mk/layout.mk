@@ -1,0 +1,18 @@
+LAYOUT_CELLS := ddcc
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+MAGIC_RC = $(KIT_ROOT)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUTS)
+
+# magic exits 0 after a Tcl error in batch mode, so the GDS is checked
+build/layout/%.gds: layout/%.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout-$*.log 2>&1 || { tail -20 build/layout-$*.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see build/layout-$*.log" >&2; tail -20 build/layout-$*.log >&2; exit 1; }
+
+# own checks of LU.b and the wide-line spacing rules on every drawn cell
+layout-rules: $(LAYOUTS)
+	@status=0; for cell in $(LAYOUT_CELLS); do \
+		$(PYTHON_EXE) tools/layout_rules.py build/layout/$$cell.gds $$cell || status=1; done; exit $$status

@@ -2,7 +2,7 @@
 
 A hard macro for IHP SG13G2: a 1 kHz, Q = 1 voltage-mode universal biquad for a wearable biopotential chip. Three differential difference current conveyors (DDCCs) with two grounded rppd resistors and two grounded MIM capacitors give LP, BP, HP, BS and AP responses, selected by CMOS transmission gates. A fourth DDCC buffers the mid-supply reference. A 5-bit code scales both resistors together over +-24%, and a small trim calculator turns one tester reading (the BP phase at 1 kHz) into that code, so that the band-pass centre frequency stays within +-3% of 1 kHz from 1.08 to 1.32 V and -20 to 85 C.
 
-Every analog block is at transistor level as a drawn xschem schematic, and the filter works through all five modes at every corner. The DDCC is not laid out yet, and the real-number model and the trim logic's sign-off are still open (see the results below and `signoff/pending`).
+Every analog block is at transistor level as a drawn xschem schematic, and the filter works through all five modes at every corner. The DDCC has a first layout (`layout/ddcc.tcl`, built by `make layout`), which is not signed off yet, so every figure below comes from the schematics. The real-number model and the trim logic's sign-off are still open (see the results below and `signoff/pending`).
 
 ```
             v1 v2 v3 v4  <- amux2 x4 (vin, vcm or n1), mode_decoder from m[2:0]
@@ -46,12 +46,12 @@ The project needs `signoff`, the sign-off command installed on the team's machin
 
 ## Use
 
-On a machine with the chip tools (ngspice 45, xschem, Icarus Verilog, Python 3 with NumPy (and matplotlib for the plot scripts), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`), two commands do everything from a fresh clone:
+On a machine with the chip tools (ngspice 45, xschem, Magic, Icarus Verilog, Python 3 with NumPy (and matplotlib for the plot scripts), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`), two commands do everything from a fresh clone:
 
     make demo          # the whole filter at tt: trims it and prints its five responses against the ideal
     bash .ci/run       # installs what is missing, then the unit tests and the whole sign-off run
 
-`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, then `signoff run signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, the DDCC among them in its roles (pair Gm, offset, copy error, z transfer, loop margin and bandwidth, z output resistance and noise). A whole sign-off run takes about six minutes on 8 cores.
+`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, the project's own checks of the latch-up tie distance (LU.b) and the wide-line spacing rules on the drawn DDCC (`tools/layout_rules.py`), then `signoff run signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, the DDCC among them in its roles (pair Gm, offset, copy error, z transfer, loop margin and bandwidth, z output resistance and noise). A whole sign-off run takes about six minutes on 8 cores.
 
 ## Pins
 
@@ -90,10 +90,11 @@ The trim register is volatile and resets to 13. The tester must read the trimmed
 | xschem/*.sch | the leaf cells, drawn in xschem with the reason for each size beside its device |
 | xschem/trim_res.py, xschem/z_lowpass.py | scripts that type out the two regular cells, trim_res.sch and z_lowpass.sch, with xschem/drawing.py |
 | spice/biquad.spice | the top level in SPICE |
+| layout/ | the DDCC's layout as a Magic Tcl script |
 | rtl/ | trim_calc and its generated threshold table |
 | benches/ | sign-off benches of the filter (decks and command scripts), and benches/cells/ for the leaf cells |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | tests/ | unit tests, and tests/cases/ with their inputs |
-| tools/ | threshold generator, plot scripts, the tables of the runs kept out of CI |
+| tools/ | threshold generator, plot scripts, the tables of the runs kept out of CI, the own layout rule checks |
 | mk/, runs/ | make rules of the block benches and of the runs kept out of CI, with their signoff configurations |
 | doc/ | datasheet, design review, design notes, plots |
