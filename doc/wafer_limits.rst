@@ -24,7 +24,7 @@ code. The code must not be clipped at 0 or 31, and f0 must stay within the f0 li
 Results
 -------
 
-Trial run of ``make wafer-limits`` on 2026-12-25, on commit 34ccd3a with uncommitted changes in the work tree (files that git does not track were present: benches/ddcc_alone.sp, layout/ddcc.tcl, mk/layout.mk, signoff/ddcc.toml, tests/cases/fault_pair_gate_swapped.patch, tests/test_layout_rules.py, tools/layout_rules.py). It took 0.4 minutes.
+Run of ``make wafer-limits`` on 2026-12-25, on commit 9b5e418. It took 0.4 minutes.
 
 Limits, from the rows of ``runs/wafer.toml``: wafer_f0 -3 to 3 %, wafer_clipped <= 0.
 
