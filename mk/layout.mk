@@ -8,9 +8,10 @@ layout: $(LAYOUTS)
 # magic exits 0 after a Tcl error in batch mode, so the GDS is checked
 build/layout/%.gds: layout/%.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > build/layout-$*.log 2>&1 || { tail -20 build/layout-$*.log >&2; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@, see build/layout-$*.log" >&2; tail -20 build/layout-$*.log >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) $< < /dev/null > $(@D)/$*.log 2>&1 || { tail -20 $(@D)/$*.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@, see $(@D)/$*.log" >&2; tail -20 $(@D)/$*.log >&2; exit 1; }
 
 # own checks of LU.b and the wide-line spacing rules on every drawn cell
 layout-rules: $(LAYOUTS)
