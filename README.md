@@ -38,7 +38,7 @@ All figures are from one `signoff run signoff/biquad.toml` at commit 8834505, sc
 | logic_bench, logic_reset, logic_slack, logic_route | 0 | not built | | open |
 | noise, BP 10 Hz to 10 kHz (stretch, estimated from .noise) | <= 60 uV | 169 uV | fast | missed, gates nothing |
 
-Runs kept out of CI are recorded in doc/: `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst), and `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst).
+Runs kept out of CI are recorded in doc/: `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst), and `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst). At the crossings every row is met (trimmed f0 within -1.45 and +1.58%, Q 0.997 to 1.007, phase margin at least 58.3 deg, response error at most 0.045). On the wafers f0 after trim stays within 1.1% of 1 kHz, but two of the eight, with all three quantities at their limits in the same direction, clip the code at 0 or 31, which `signoff/pending` lists.
 
 ## Sign-off
 
