@@ -18,7 +18,8 @@ thresholds:
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/ddcc.toml
 	signoff run signoff/biquad.toml
 
 test: unit layout-rules signoff

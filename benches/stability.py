@@ -7,7 +7,7 @@ import harness
 import measure
 
 LOOPS = (1, 2, 3, 4)
-SWEEP = "dec 40 1 1g"
+SWEEP = "dec 40 1 100meg"
 TOP = "biquad"
 BREAK_NODE = "loop_break"
 ADDED = ("lloop", "cloop", "vloop", "eloop_x", "eloop_xs", BREAK_NODE, "loop_inject", "loop_x", "loop_xs")
@@ -27,8 +27,10 @@ def joined_lines(text):
 def break_loop(text, index):
     """The netlist with ddcc instance xddcc<index> opened at xs, its fifth node.
 
-    A huge inductor from x to the cut closes the loop at DC, and the AC source
-    drives the cut through a huge capacitor. Buffered copies of x and of the cut
+    An inductor from x to the cut closes the loop at DC, and the AC source
+    drives the cut through a capacitor. With 1 GH and 1 F the extracted DDCC's
+    loop gain rose again above 1 MHz at tt, an ill-conditioned ac solution, so
+    the break is 1 MH and 1 mF and the sweep ends at 100 MHz. Buffered copies of x and of the cut
     (loop_x, loop_xs) sit inside the top cell, so that they can be probed there
     whether or not x is one of its ports.
     """
@@ -67,8 +69,8 @@ def break_loop(text, index):
     lines[number] = " ".join(words)
 
     added = [f"* loop of xddcc{index} opened at xs",
-             f"lloop {x} {BREAK_NODE} 1g",
-             f"cloop {BREAK_NODE} loop_inject 1",
+             f"lloop {x} {BREAK_NODE} 1meg",
+             f"cloop {BREAK_NODE} loop_inject 1m",
              "vloop loop_inject 0 dc 0 ac 1",
              f"eloop_x loop_x 0 {x} 0 1",
              f"eloop_xs loop_xs 0 {BREAK_NODE} 0 1"]

@@ -55,28 +55,39 @@ proc mos {name type w l x y} {
     return [expr {[lindex $bbox($name) 2] + ($type eq "pmos" ? 0.4 : 1.0)}]
 }
 
-# Unit rppd segments in series, starting at the top (side t) or bottom (b).
-proc resistor {name count x y side} {
+# Serpentine rppd with its first finger at x and the first end on side t or b.
+# Magic counts 0.48 um for each bend and 0.2 um at each end, so the fingers
+# are shortened to keep the schematic length. The snake generator draws
+# relative to the caller's box and gencell reuses a cell of equal
+# parameters, so a tag keeps every resistor in its own cell.
+proc resistor {name length count x y side} {
     global ends reach
+    set finger [expr {round(100 * ($length - 0.4 - 0.48 * ($count - 1)) / $count) / 100.0}]
     box position [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::rppd $name w 0.5 l 98.46 nx $count m 1 \
-        bar 0 guard 0 vias 0
-    findlabel $name/R1_0
-    lassign [box values] x0 top
-    findlabel $name/R2_0
-    set bottom [lindex [box values] 1]
-    set far [expr {$side eq "t" ? $bottom : $top}]
-    set near [expr {$side eq "t" ? $top : $bottom}]
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set yj [expr {$i % 2 == 0 ? $far : $near}]
-        set xa [expr {$x0 + 0.98 * $i}]
-        rect m1 [expr {$xa - 0.23}] [expr {$yj - 0.13}] [expr {$xa + 1.21}] [expr {$yj + 0.13}]
-    }
-    set xl [expr {$x0 + 0.98 * ($count - 1)}]
-    set reach($name) [list $x0 $bottom $xl $top]
-    set ends($name) [list [list $x0 $near] [list $xl [expr {$count % 2 == 0 ? $near : $far}]]]
+    magic::gencell sg13g2::rppd $name w 0.5 l $finger nx $count snake 1 m 1 \
+        bar 0 guard 0 vias 0 tag $name
     select clear
-    return [expr {$xl + 1.96 - 0.25}]
+    select cell $name
+    if {$side eq "t"} {
+        upsidedown
+    }
+    set reach($name) [box values]
+    findlabel $name/R1
+    set first [lrange [box values] 0 1]
+    findlabel $name/R2
+    lassign [box values] xe ye
+
+    # The generator leaves a gap in the poly between the last finger and its
+    # contact, so the neck is painted here.
+    lassign $reach($name) x1 y1 x2 y2
+    if {$ye > ($y1 + $y2) / 2} {
+        rect poly [expr {$xe - 0.25}] [expr {$ye - 0.28}] [expr {$xe + 0.25}] $ye
+    } else {
+        rect poly [expr {$xe - 0.25}] $ye [expr {$xe + 0.25}] [expr {$ye + 0.28}]
+    }
+    set ends($name) [list $first [list $xe $ye]]
+    select clear
+    return [expr {$x2 + 1.46}]
 }
 
 # Terminal point: D, S, G (upper gate contact), g (lower gate contact),
@@ -168,8 +179,10 @@ set width 320.0
 
 set y_ra 2.0
 set x 2.0
-foreach {name count} {xrb1 20 xrb2 20 xrt1 25 xrt2 25 xrt3 25 xrt4 25 xrb4 20 xrcs 20 xr34 82} {
-    set x [resistor $name $count $x $y_ra t]
+foreach {name length count} {xrb1 1969.23 20 xrt1 2461.54 25 xrt2 2461.54 25 xrt3 2461.54 25
+                              xrt4 2461.54 25 xrb2 1969.23 20 xrb4 1969.23 20 xrcs 1969.23 20
+                              xr34 8073.85 82} {
+    set x [resistor $name $length $count $x $y_ra t]
 }
 set ra_top [lindex [lindex $ends(xrb1) 0] 1]
 
@@ -185,7 +198,7 @@ set c1 [expr {$ra_top + 1.2}]
 set ring_n1 [expr {[track $c1 9] + 0.6}]
 set y_n1 [expr {$ring_n1 + 1.8}]
 set x 2.0
-foreach {name w} {xmb1 8 xmb2 8 xmt1 6.4 xmt2 6.4 xmt3 6.4 xmt4 6.4 xmb4 8 xmcs 8} {
+foreach {name w} {xmb1 8 xmt1 6.4 xmt2 6.4 xmt3 6.4 xmt4 6.4 xmb2 8 xmb4 8 xmcs 8} {
     set x [mos $name nmos $w 32 $x $y_n1]
 }
 set n1_top [expr {$y_n1 + 8.74}]
@@ -212,27 +225,33 @@ set c2 [expr {$n1_top + 3.0}]
 set ring_n2 [expr {[track $c2 18] + 0.6}]
 set y_n2 [expr {$ring_n2 + 1.8}]
 set x 2.8
-foreach name {xm1a xm2a xm2b xm1b xm3a xm4a xm4b xm3b} {
-    set x [mos $name nmos 6 6 $x $y_n2]
-}
-set wall_1 [expr {$x + 0.8}]
-set x [expr {$wall_1 + 1.8}]
-foreach {name w l} {xmn4a 8 0.5 xmn3a 8 0.5 xmn3b 8 0.5 xmn4b 8 0.5 xmn2 2 16 xmn1 2 16} {
-    set x [mos $name nmos $w $l $x $y_n2]
-}
-set wall_2 [expr {$x + 0.8}]
-set x [expr {$wall_2 + 1.8}]
-foreach name {xdn1 xmxnca xmznca xmx1ca xmx1cb xmzncb xmxncb xdn2} {
-    set x [mos $name nmos 16 1 $x $y_n2]
-}
 foreach name {xdn3 xmxn xmx1 xmzn xdn4} {
     set x [mos $name nmos 4 20 $x $y_n2]
 }
-set wall_3 [expr {$x + 0.8}]
+set wall_1 [expr {$x + 0.8}]
+set x [expr {$wall_1 + 1.8}]
+foreach name {xdn1 xmxnca xmznca xmx1ca xmx1cb xmzncb xmxncb xdn2} {
+    set x [mos $name nmos 16 1 $x $y_n2]
+}
+set wall_2 [expr {$x + 0.8}]
+set x [expr {$wall_2 + 1.8}]
+foreach {name w l} {xmn2 2 16 xmn1 2 16 xmn4a 8 0.5 xmn3a 8 0.5 xmn3b 8 0.5 xmn4b 8 0.5} {
+    set x [mos $name nmos $w $l $x $y_n2]
+}
+
+# The links of the high-impedance nets rise between the mirror and the
+# pairs, next to the left edge of the p-channel block.
+set x_link [expr {$x + 0.4}]
+set wall_3 [expr {$x_link + 8.6}]
+set x [expr {$wall_3 + 1.8}]
+foreach name {xm1a xm2a xm2b xm1b xm3a xm4a xm4b xm3b} {
+    set x [mos $name nmos 6 6 $x $y_n2]
+}
+set wall_4 [expr {$x + 0.8}]
 set n2_top [expr {$y_n2 + 16.74}]
 set ring_n2_top [expr {$n2_top + 1.8}]
 ring 0 $ring_n2 $width $ring_n2_top psd psc 0.8
-foreach wall [list $wall_1 $wall_2 $wall_3] {
+foreach wall [list $wall_1 $wall_2 $wall_3 $wall_4] {
     ring [expr {$wall - 0.8}] $ring_n2 $wall $ring_n2_top psd psc 0.8
 }
 foreach name {xdn1 xdn2 xdn3 xdn4} {
@@ -250,6 +269,8 @@ rect m1 [expr {$xg - 0.1}] [expr {$yb - 0.08}] [expr {$xh + 0.1}] [expr {$yb + 0
 set nb_bar [list [expr {[lindex $bbox(xmn4a) 2] + 0.5}] [expr {$yg + 0.12}]]
 
 set vss_n2 [expr {$ring_n2_top - 0.4}]
+set x1_riser [expr {[lindex $bbox(xmt1) 0] - 0.5}]
+set x2_riser [expr {[lindex $bbox(xmt2) 0] - 0.5}]
 set xs_riser [expr {[lindex $bbox(xmt3) 2] + 0.5}]
 set x4_riser [expr {[lindex $bbox(xmt4) 2] + 0.5}]
 riser s3 $xs_riser [track $c1 8] [track $c2 6]
@@ -261,8 +282,8 @@ join ib [track $c2 0] {{xmb1 D} {xmb1 G} {xmb2 G} {xmt1 G} {xmt2 G} {xmt3 G} {xm
 join bp [track $c2 1] {{xmb2 D}}
 join vcp [track $c2 2] {{xmb4 D}}
 join vcpx [track $c2 3] {{xmcs D}}
-join s1 [track $c2 4] {{xmt1 D} {xm1a S} {xm1b S}}
-join s2 [track $c2 5] {{xmt2 D} {xm2a S} {xm2b S}}
+join s1 [track $c2 4] [list {xmt1 D} {xm1a S} {xm1b S} $x1_riser]
+join s2 [track $c2 5] [list {xmt2 D} {xm2a S} {xm2b S} $x2_riser]
 join s3 [track $c2 6] [list {xmt3 D} {xm3a S} {xm3b S} $xs_riser]
 join s4 [track $c2 7] [list {xmt4 D} {xm4a S} {xm4b S} $x4_riser]
 join fa [track $c2 8] {{xm1a D} {xm1b D} {xm3a D} {xm3b D}}
@@ -282,8 +303,9 @@ join nr [track $c2 18] {{xmx1 S}}
 set c3 [expr {$ring_n2_top + 1.2}]
 set y_rb [expr {[track $c3 17] + 0.8}]
 set x 2.0
-foreach {name count} {xr12 82 xrn1 50 xrn2 50 xrf1 6 xrf2 6 xrb3 12 xrb5 44 xrcp 64} {
-    set x [resistor $name $count $x $y_rb b]
+foreach {name length count} {xr12 8073.85 82 xrn1 4923.075 50 xrn2 4923.075 50 xrf1 590.77 6
+                              xrf2 590.77 6 xrb3 1181.54 12 xrb5 4332.3 44 xrcp 6301.5 64} {
+    set x [resistor $name $length $count $x $y_rb b]
 }
 set rb_top [expr {$y_rb + 99.5}]
 
@@ -302,8 +324,6 @@ foreach name {xrn1 xrn2} {
     join vss $vss_n2 [list [list $xe $ye]]
     via 1 $xe $vss_n2
 }
-set x1_riser [expr {[lindex $bbox(xmt1) 0] - 0.5}]
-set x2_riser [expr {[lindex $bbox(xmt2) 0] - 0.5}]
 riser s1 $x1_riser [track $c2 4] [track $c3 10]
 riser s2 $x2_riser [track $c2 5] [track $c3 11]
 join s1 [track $c3 10] [list {xr12 a} $x1_riser]
@@ -314,7 +334,7 @@ join s2 [track $c3 11] [list {xr12 b} $x2_riser]
 set ring_p [expr {$rb_top + 2.5}]
 set c4 [expr {$ring_p + 2.0}]
 set y_p1 [expr {[track $c4 3] + 1.2}]
-set x_p 150.0
+set x_p [expr {$x_link + 8.4}]
 set x [expr {$x_p + 2.5}]
 foreach {name w} {xmb3a 10 xmf1a 10 xmf2a 10 xmf2b 10 xmf1b 10 xmf1c 10 xmf2c 10 xmf2d 10 xmf1d 10 xmb3b 10} {
     set x [mos $name pmos $w 8 $x $y_p1]
@@ -370,7 +390,7 @@ join z [track $c6 7] {{xmzpc D}}
 
 # compensation capacitor
 
-set x_cap [expr {$x_p - 26.0}]
+set x_cap [expr {$x_link - 18.0}]
 set y_cap $y_p1
 box position [format %.3fum $x_cap] [format %.3fum $y_cap]
 magic::gencell sg13g2::cap_cmim xcc w 16 l 16
@@ -391,6 +411,11 @@ foreach {xv yv track} [list $x_strap $y_top 0 $x_bottom $y_bottom 6] {
 
 # links between channels
 
+set x $x_link
+foreach net {cc nb fa fb bp vcp vcpx x z} {
+    set link($net) $x
+    set x [expr {$x + 0.9}]
+}
 set x [expr {$p_right + 1.5}]
 foreach {net from to} [list \
         fa [track $c2 8] [track $c5 0] \
@@ -496,7 +521,7 @@ set hint {}
 foreach {first last} {xrb1 xr34 xr12 xrcp} {
     lassign $reach($first) x1 y1
     lassign [lrange $reach($last) 2 3] x2 y2
-    lappend hint [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
+    lappend hint [expr {$x1 - 0.2}] [expr {$y1 - 0.3}] [expr {$x2 + 0.2}] [expr {$y2 + 0.3}]
 }
 property MASKHINTS_EXTBLOCK $hint
 

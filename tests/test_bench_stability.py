@@ -73,12 +73,12 @@ class BreakLoop(unittest.TestCase):
         lines = text.splitlines()
         self.assertIn("xddcc2 x1 vcm vcm x2 loop_break z2 cc2 ib2 ibx2 vdd vss ddcc second=100000", lines)
         self.assertIn("xddcc1 vin vcm vcm x1 x1 z1 cc1 ib1 ibx1 vdd vss ddcc second=1e+12", lines)
-        self.assertIn("lloop x2 loop_break 1g", lines)
+        self.assertIn("lloop x2 loop_break 1meg", lines)
         self.assertIn("eloop_x loop_x 0 x2 0 1", lines)
         self.assertLess(lines.index("vloop loop_inject 0 dc 0 ac 1"), lines.index(".ends biquad"))
 
     def test_port_as_x(self):
-        self.assertIn("lloop vout loop_break 1g", stability.break_loop(biquad_text(), 3).splitlines())
+        self.assertIn("lloop vout loop_break 1meg", stability.break_loop(biquad_text(), 3).splitlines())
 
     def test_missing_or_repeated_instance(self):
         with self.assertRaises(BenchError):

@@ -20,7 +20,6 @@ T {rb2: as rb1} 285 256 0 1 0.2 0.2 {}
 T {mn4: as mn3} 575 57 0 0 0.2 0.2 {}
 T {mn2: as mn1} 575 157 0 0 0.2 0.2 {}
 T {rn2: as rn1} 545 256 0 1 0.2 0.2 {}
-T {estimated wire load} 735 38 0 0 0.2 0.2 {}
 T {mc1: fold cascode, 40 na} 545 -63 0 1 0.2 0.2 {}
 T {mf1: 200 na fold source, wide so it stays
 in weak inversion and saturated with
@@ -38,7 +37,6 @@ T {r12b: other half, split for a symmetric layout} 1040 45 0 0 0.2 0.2 {}
 T {m2: as m1} 1395 -23 0 0 0.2 0.2 {}
 T {mt2: as mt1} 1395 137 0 0 0.2 0.2 {}
 T {rt2: as rt1} 1365 256 0 1 0.2 0.2 {}
-T {estimated wire load} 1575 -92 0 0 0.2 0.2 {}
 T {m3: as m1} 1765 -23 0 1 0.2 0.2 {}
 T {mt3: as mt1} 1765 137 0 1 0.2 0.2 {}
 T {rt3: as rt1} 1795 256 0 0 0.2 0.2 {}
@@ -50,7 +48,6 @@ T {rf2: as rf1} 2045 -360 0 1 0.2 0.2 {}
 T {m4: as m1} 2195 -23 0 0 0.2 0.2 {}
 T {mt4: as mt1} 2195 137 0 0 0.2 0.2 {}
 T {rt4: as rt1} 2165 256 0 1 0.2 0.2 {}
-T {estimated wire load} 2405 -25 0 1 0.2 0.2 {}
 T {mc2: as mc1} 2555 -63 0 0 0.2 0.2 {}
 T {mn3: self-cascode top, ratio 256} 2555 57 0 0 0.2 0.2 {}
 T {mn1: 40 na mirror, 0.1 v
@@ -65,7 +62,6 @@ T {mb4: 100 na into the cascode bias} 2955 137 0 0 0.2 0.2 {}
 T {rb4: as rb1} 2925 256 0 1 0.2 0.2 {}
 T {cc: 0.38 pf, ddcc1 and ddcc2 need
 no more, ddcc3 adds its own} 3545 -205 0 1 0.2 0.2 {}
-T {estimated wire load} 3605 -25 0 1 0.2 0.2 {}
 T {mxp: 64 um2, source on px so that
 a resistor outside the cell
 degenerates it where the copy
@@ -81,8 +77,6 @@ T {mzpc: as mxpc} 4165 -63 0 1 0.2 0.2 {}
 T {mznc: as mxnc} 4165 97 0 1 0.2 0.2 {}
 T {mzn: copy of mxn,
 degenerated on nz} 4165 197 0 1 0.2 0.2 {}
-T {estimated wire load} 4340 -215 0 0 0.2 0.2 {}
-T {estimated wire load} 4340 -15 0 0 0.2 0.2 {}
 T {mx1c: self-cascode top, as mxnc} 4515 97 0 0 0.2 0.2 {}
 T {mx1: ibx diode, degenerated
 on nr} 4515 197 0 0 0.2 0.2 {}
@@ -162,8 +156,6 @@ N 600 -100 620 -100 {lab=vcp}
 N 560 -70 560 -30 {lab=cc}
 N 560 -30 560 -10 {lab=cc}
 N 460 -30 560 -30 {lab=cc}
-N 560 -30 720 -30 {lab=cc}
-N 720 30 720 50 {lab=vss}
 N 560 50 560 90 {lab=nm4}
 N 560 150 560 180 {lab=nm2}
 N 560 240 560 320 {lab=vss}
@@ -207,7 +199,6 @@ N 1380 240 1380 320 {lab=vss}
 N 1380 -160 1560 -160 {lab=fb}
 N 1560 -160 2180 -160 {lab=fb}
 N 2180 -160 2540 -160 {lab=fb}
-N 1560 -100 1560 -80 {lab=vss}
 N 1820 -60 1840 -60 {lab=y3}
 N 1780 -90 1780 -120 {lab=fa}
 N 1780 -30 1780 0 {lab=s3}
@@ -246,12 +237,11 @@ N 2550 -100 2550 -420 {lab=vdd}
 N 2540 -70 2540 -40 {lab=nb}
 N 2540 -40 2540 -10 {lab=nb}
 N 2540 -40 2480 -40 {lab=nb}
-N 2480 -40 2420 -40 {lab=nb}
+N 2480 -40 2460 -40 {lab=nb}
 N 2480 -40 2480 20 {lab=nb}
 N 2480 20 2500 20 {lab=nb}
 N 2480 20 2480 120 {lab=nb}
 N 2480 120 2500 120 {lab=nb}
-N 2420 20 2420 40 {lab=vss}
 N 2540 20 2550 20 {lab=vss}
 N 2550 20 2550 120 {lab=vss}
 N 2540 120 2550 120 {lab=vss}
@@ -279,7 +269,6 @@ N 3560 -120 3560 -40 {lab=x}
 N 3560 -40 3620 -40 {lab=x}
 N 3620 -40 3760 -40 {lab=x}
 N 3560 -40 3500 -40 {lab=x}
-N 3620 20 3620 40 {lab=vss}
 N 3760 -270 3760 -320 {lab=px}
 N 3760 -320 3720 -320 {lab=px}
 N 3760 -240 3770 -240 {lab=vdd}
@@ -307,7 +296,6 @@ N 4170 -240 4170 -420 {lab=vdd}
 N 4180 -210 4180 -130 {lab=zp}
 N 4220 -240 4280 -240 {lab=za}
 N 4280 -240 4320 -240 {lab=za}
-N 4280 -180 4280 -160 {lab=vss}
 N 4220 -100 4240 -100 {lab=vcpx}
 N 4180 -100 4170 -100 {lab=vdd}
 N 4170 -100 4170 -240 {lab=vdd}
@@ -315,7 +303,6 @@ N 4180 -70 4180 -40 {lab=z}
 N 4180 -40 4180 30 {lab=z}
 N 4180 -40 4280 -40 {lab=z}
 N 4280 -40 4320 -40 {lab=z}
-N 4280 20 4280 40 {lab=vss}
 N 4180 60 4170 60 {lab=vss}
 N 4170 60 4170 160 {lab=vss}
 N 4180 160 4170 160 {lab=vss}
@@ -383,8 +370,6 @@ C {sg13g2_pr/rppd.sym} 300 210 0 1 {name=RB2 w=0.5u l=1969.23u b=0 m=1 body=vss 
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -100 0 1 {name=MC1 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l59 sig_type=std_logic lab=vcp}
 C {devices/lab_wire.sym} 770 -160 0 0 {name=l60 sig_type=std_logic lab=fa}
-C {devices/capa.sym} 720 0 0 0 {name=CW1 value=5f m=1}
-C {devices/lab_pin.sym} 720 50 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 20 0 0 {name=MN4 w=16u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 120 0 0 {name=MN2 w=2u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 560 210 0 1 {name=RN2 w=0.5u l=4923.075u b=0 m=1 body=vss model=rppd spiceprefix=X value=2.5meg}
@@ -409,8 +394,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=MT2 w=6.4u l=32u ng=1 m=1 mode
 C {sg13g2_pr/rppd.sym} 1380 210 0 1 {name=RT2 w=0.5u l=2461.54u b=0 m=1 body=vss model=rppd spiceprefix=X value=1.25meg}
 C {devices/lab_wire.sym} 1380 40 0 0 {name=l14 sig_type=std_logic lab=s2}
 C {devices/lab_wire.sym} 1380 155 0 0 {name=l15 sig_type=std_logic lab=nt2}
-C {devices/capa.sym} 1560 -130 0 0 {name=CW2 value=3f m=1}
-C {devices/lab_pin.sym} 1560 -80 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 1900 -160 0 0 {name=l17 sig_type=std_logic lab=fb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -60 0 1 {name=M3 w=12u l=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -120 0 1 {name=l18 sig_type=std_logic lab=fa}
@@ -434,8 +417,6 @@ C {devices/lab_wire.sym} 2180 155 0 0 {name=l26 sig_type=std_logic lab=nt4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -100 0 0 {name=MC2 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -100 0 0 {name=l27 sig_type=std_logic lab=vcp}
 C {devices/lab_wire.sym} 2460 -40 0 0 {name=l28 sig_type=std_logic lab=nb}
-C {devices/capa.sym} 2420 -10 0 0 {name=CW3 value=3f m=1}
-C {devices/lab_pin.sym} 2420 40 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 20 0 0 {name=MN3 w=16u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 120 0 0 {name=MN1 w=2u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2540 210 0 1 {name=RN1 w=0.5u l=4923.075u b=0 m=1 body=vss model=rppd spiceprefix=X value=2.5meg}
@@ -451,8 +432,6 @@ C {devices/lab_wire.sym} 2940 155 0 0 {name=l35 sig_type=std_logic lab=nb4}
 C {sg13g2_pr/rppd.sym} 2940 210 0 1 {name=RB4 w=0.5u l=1969.23u b=0 m=1 body=vss model=rppd spiceprefix=X value=1meg}
 C {sg13g2_pr/cap_cmim.sym} 3560 -150 0 0 {name=CC w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 3560 -240 0 0 {name=l38 sig_type=std_logic lab=cc}
-C {devices/capa.sym} 3620 -10 0 0 {name=CW4 value=5f m=1}
-C {devices/lab_pin.sym} 3620 40 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -240 0 0 {name=MXP w=8u l=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -100 0 0 {name=MXPC w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3740 60 0 0 {name=MXNC w=32u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -467,10 +446,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4200 60 0 1 {name=MZNC w=32u l=1u ng=2 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 160 0 1 {name=MZN w=4u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 4180 -170 0 1 {name=l44 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 4240 -100 0 1 {name=l45 sig_type=std_logic lab=vcpx}
-C {devices/capa.sym} 4280 -210 0 0 {name=CW6 value=3f m=1}
-C {devices/lab_pin.sym} 4280 -160 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 4280 -10 0 0 {name=CW5 value=5f m=1}
-C {devices/lab_pin.sym} 4280 40 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 4180 110 0 1 {name=l48 sig_type=std_logic lab=zn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4480 60 0 0 {name=MX1C w=32u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4480 160 0 0 {name=MX1 w=4u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
