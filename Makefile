@@ -1,6 +1,6 @@
-# BP phase at the centre frequency, tt, code 13: phase_f0_deg = -0.83172 from
-# `signoff sim signoff/biquad.toml response --corner tt` on the revised DDCC with the z low-pass
-OFFSET_DEG := -0.83
+# BP phase at the centre frequency, tt, code 13: phase_f0_deg = -0.55321 from
+# the response bench at tt in `make signoff` at commit 2239598, the DDCC extracted from its layout
+OFFSET_DEG := -0.55
 
 .PHONY: all netlists layout layout-rules thresholds unit signoff test demo clean
 

@@ -34,7 +34,10 @@ Layout of the DDCC
 ------------------
 
 Extracted DDCC too slow to simulate, and short of margin
-   The first layout (``layout/ddcc.tcl``) draws every rppd resistor as a string of identical 98.46 um straight segments joined in metal 1, so the 57 mm of rppd in the cell extract as 576 devices, with about 4,500 wire capacitors. One AC run of the extracted DDCC alone in DDCC3's role took 7 minutes at fast and more than 18 at slow and tt, most of it before the analysis starts (the fast run with 15 frequency points instead of 280 still took 5 minutes), and read 46.5 deg of margin at fast, where the schematic reads 61 deg. The cell is not yet taken by its layout key. The resistors are to be drawn as serpentines that extract as one device each, and the long metal 2 tracks across the 320 um cell that load cc, nb, fa and fb are the first suspects for the margin.
+   The first layout drew every rppd resistor as a string of identical 98.46 um straight segments joined in metal 1, so the 57 mm of rppd in the cell extracted as 576 devices with about 4,500 wire capacitors. One AC run of the extracted DDCC alone in DDCC3's role took 7 minutes at fast and more than 18 at slow and tt, most of it before the analysis starts (the fast run with 15 frequency points instead of 280 still took 5 minutes), and read 46.5 deg of margin at fast, where the schematic reads 61 deg. The long metal 2 tracks across the 320 um cell put about 100 fF each on cc, nb, fa and fb. Each resistor is now one serpentine from Magic's own rppd generator (17 devices in all), and the mirror, the cascodes, the pairs and the x stage sit together with their high-impedance links in one column, which brings those four nets to 57 to 65 fF in an extraction run by hand. The DDCC alone now reads 62.6 deg at fast and runs in seconds (``signoff run signoff/ddcc.toml`` at commit 2239598).
+
+Loop gain rising above 1 MHz with the extracted DDCC
+   The stability bench opened each loop with a 1 GH inductor and a 1 F capacitor. With the extracted DDCC, DDCC4's loop gain at tt rose again above 1 MHz (0.8 at 1 MHz, 4 at 100 MHz), so the bench read a margin of -178.8 deg at a spurious crossing. The same break had already failed in the DDCC block bench at ss and -20 C. It is an ill-conditioned ac solution, not the circuit: with 1 MH, 1 mF and a sweep that ends at 100 MHz, DDCC4 reads 77.1 deg at tt and the other loops are unchanged to 0.01 deg.
 
 Trim range at the wafer limits
    With rppd sheet resistance, rppd line width and MIM capacitance all at their process limits in the same direction, the trim reading falls beyond code 31 on one wafer and below code 0 on another (``make wafer-limits``). The centre frequency after trim still stays within 1.1% of 1 kHz on both, because the reading is close to the range, but the code clips. The trim range of +-24% was sized for the three quantities in quadrature. It is listed in ``signoff/pending``.
