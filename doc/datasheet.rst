@@ -1,7 +1,7 @@
 Micropower universal biquad, datasheet
 ======================================
 
-The macro is a 1 kHz, Q = 1 voltage-mode universal biquad on IHP SG13G2. Every figure below comes from one ``signoff run signoff/biquad.toml`` at commit 8834505 on the schematic netlists (no block is laid out yet), with every analog block as transistors.
+The macro is a 1 kHz, Q = 1 voltage-mode universal biquad on IHP SG13G2. Every figure below comes from one ``make signoff`` at commit 26c7a81, with every analog block as transistors: the DDCC as extracted from its layout (capacitance only), the other blocks as schematics.
 
 Conditions
 ----------
@@ -70,7 +70,7 @@ With D(s) = s^2 + s w0/Q + w0^2, w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1/(R2
    * - 000
      - LP
      - w0^2 / D(s)
-     - 0.014
+     - 0.005
    * - 001
      - BP
      - s (w0/Q) / D(s)
@@ -78,24 +78,24 @@ With D(s) = s^2 + s w0/Q + w0^2, w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1/(R2
    * - 010
      - HP, inverting
      - -s^2 / D(s)
-     - 0.037
+     - 0.036
    * - 011
      - BS, inverting
      - -(s^2 + w0^2) / D(s)
-     - 0.031
+     - 0.034
    * - 1xx
      - AP, inverting
      - -(s^2 - s w0/Q + w0^2) / D(s)
-     - 0.034
+     - 0.039
 
-At tt the fitted centre frequency is 1000.3 Hz with Q = 0.998 at code 13. At slow (code 2) the worst error is 0.044 and at fast (code 27) 0.034. The largest errors lie at the top of the band (3 kHz) in the modes with a passband there, where the output DDCC's own lag shows.
+At tt the fitted centre frequency is 1009.2 Hz with Q = 0.991 at code 12. At slow (code 2) the worst error is 0.044 and at fast (code 27) 0.036. The largest errors lie at the top of the band (3 kHz) in the modes with a passband there, where the output DDCC's own lag shows.
 
 .. image:: response_tt.png
 
 Trimmed centre frequency
 ------------------------
 
-The part is trimmed once at 27 C and 1.2 V, then measured at every combination of -20, 27 and 85 C with 1.08, 1.2 and 1.32 V. The centre frequency stays within -1.07% and +1.32% (slow, -20 C, 1.32 V) of 1 kHz. The typical corner reads code 13, slow code 2 and fast code 27.
+The part is trimmed once at 27 C and 1.2 V, then measured at every combination of -20, 27 and 85 C with 1.08, 1.2 and 1.32 V. The centre frequency stays within -1.39% and +1.57% (tt, -20 C, 1.32 V) of 1 kHz. The typical corner reads code 12, slow code 2 and fast code 27.
 
 .. image:: trim_f0.png
 
@@ -121,33 +121,41 @@ Minimum and maximum are over the three corners (tt, slow, fast) and, where state
      - uA
    * - THD, BP, 100 mV peak at 1 kHz
      - 0.011
-     - 0.018
-     - 0.036
+     - 0.017
+     - 0.035
      - %
    * - Q, 10 mismatch samples at each corner
-     - 0.998
-     - 0.998
-     - 1.005
+     - 0.991
+     - 0.991
+     - 0.997
      -
-   * - LP output offset, 30 mismatch samples at tt (mean 1.8 mV, sigma 2.8 mV)
-     - -6.6
+   * - LP output offset, 30 mismatch samples at tt (mean 1.8 mV, sigma 3.1 mV)
+     - -7.4
      -
-     - 10.3
+     - 11.0
      - mV, mean -+ 3 sigma
    * - Worst DDCC phase margin in place, at the trimmed code and codes 0 and 31
-     - 58.3
-     - 59.3
+     - 58.1
+     - 59.7
      -
      - deg
    * - Start-up to within 1 mV of the final output
      - 1.61
-     - 1.90
-     - 2.16
+     - 1.92
+     - 2.18
      - ms
    * - Output noise, BP, 10 Hz to 10 kHz, estimated from .noise
      - 146
      - 156
-     - 169
+     - 168
      - uV rms
 
 The noise is an estimate from ngspice's .noise analysis and misses the 60 uV stretch goal. Behaviour at the crossings of the specification's ranges (slow transistors with hot or best-case passives and the like) is recorded in ``doc/crossings.rst``, and trimming at the process limits of rppd and MIM in ``doc/wafer_limits.rst``.
+
+DDCC layout
+-----------
+
+One DDCC cell, 320 by 321 um, serves all four roles. Both input pairs are common-centroid and cross-coupled, the x device and its z copy are interleaved with dummies at the ends, matched resistors lie side by side as serpentines, and guard rings with substrate and well ties surround each group. ``signoff run signoff/ddcc.toml`` at commit 26c7a81 finds no error in the kit's KLayout DRC deck, matches the layout to the schematic, and reads a phase margin of 62.6 deg (fast) to 79.2 deg (slow) for the extracted cell alone in DDCC3's role, into 2 pF.
+
+.. image:: ddcc_layout.png
+

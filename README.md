@@ -2,7 +2,7 @@
 
 A hard macro for IHP SG13G2: a 1 kHz, Q = 1 voltage-mode universal biquad for a wearable biopotential chip. Three differential difference current conveyors (DDCCs) with two grounded rppd resistors and two grounded MIM capacitors give LP, BP, HP, BS and AP responses, selected by CMOS transmission gates. A fourth DDCC buffers the mid-supply reference. A 5-bit code scales both resistors together over +-24%, and a small trim calculator turns one tester reading (the BP phase at 1 kHz) into that code, so that the band-pass centre frequency stays within +-3% of 1 kHz from 1.08 to 1.32 V and -20 to 85 C.
 
-Every analog block is at transistor level as a drawn xschem schematic, and the filter works through all five modes at every corner. The DDCC has a first layout (`layout/ddcc.tcl`, built by `make layout`), which is not signed off yet, so every figure below comes from the schematics. The real-number model and the trim logic's sign-off are still open (see the results below and `signoff/pending`).
+Every analog block is at transistor level as a drawn xschem schematic, and the filter works through all five modes at every corner. The DDCC is drawn in Magic (`layout/ddcc.tcl`, built by `make layout`) and signed off alone by `signoff run signoff/ddcc.toml` (DRC, LVS, extraction and its margin into 2 pF), and every bench of the filter simulates it as extracted from its layout. The real-number model and the trim logic's sign-off are still open (see the results below and `signoff/pending`).
 
 ```
             v1 v2 v3 v4  <- amux2 x4 (vin, vcm or n1), mode_decoder from m[2:0]
@@ -21,24 +21,25 @@ The rppd body makes the current of each filter resistor lead its voltage, and th
 
 ## Results
 
-All figures are from one `signoff run signoff/biquad.toml` at commit 8834505, schematic netlists, every analog block as transistors. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
+All figures are from one `make signoff` at commit 26c7a81, every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | response, worst complex error of the five modes (AC, trimmed code) | <= 0.05 | 0.044 | slow | met |
-| transient_tt, whole circuit through all five modes with live mode changes | <= 0.05 | 0.010 | tt | met |
-| f0_trimmed, BP centre frequency after trim, 27 points a corner | +-3% | +1.32% | slow, -20 C, 1.32 V | met |
-| q, 10 mismatch samples a corner | 0.9 to 1.1 | 0.998 to 1.005 | fast sample 7 | met |
-| thd, BP at 100 mV peak, 1 kHz | <= 1% | 0.036% | slow | met |
-| lp_offset, 30 mismatch samples, mean and 3 sigma | +-15 mV | 10.3 mV | tt | met |
-| phase_margin, each DDCC loop opened at xs in place, trimmed code and codes 0 and 31 | >= 55 deg | 58.3 deg | fast, DDCC2 at code 0 | met |
+| transient_tt, whole circuit through all five modes with live mode changes | <= 0.05 | 0.022 | tt | met |
+| f0_trimmed, BP centre frequency after trim, 27 points a corner | +-3% | -1.39 to +1.57% | tt, -20 C, 1.32 V | met |
+| q, 10 mismatch samples a corner | 0.9 to 1.1 | 0.991 to 0.997 | tt sample 1 | met |
+| thd, BP at 100 mV peak, 1 kHz | <= 1% | 0.035% | slow | met |
+| lp_offset, 30 mismatch samples, mean and 3 sigma | +-15 mV | 11.0 mV | tt | met |
+| phase_margin, each DDCC loop opened at xs in place, trimmed code and codes 0 and 31 | >= 55 deg | 58.1 deg | fast, DDCC2 at code 0 | met |
 | supply_current, bias reference excluded | <= 40 uA | 6.9 uA | tt | met |
-| startup, supply ramp from 0 V to within 1 mV | <= 5 ms | 2.16 ms | slow | met |
+| startup, supply ramp from 0 V to within 1 mV | <= 5 ms | 2.18 ms | slow | met |
 | model_f0, model_gain | +-2% | not built | | open |
 | logic_bench, logic_reset, logic_slack, logic_route | 0 | not built | | open |
-| noise, BP 10 Hz to 10 kHz (stretch, estimated from .noise) | <= 60 uV | 169 uV | fast | missed, gates nothing |
+| noise, BP 10 Hz to 10 kHz (stretch, estimated from .noise) | <= 60 uV | 168 uV | fast | missed, gates nothing |
+| ddcc.toml: phase margin of the extracted DDCC alone in DDCC3's role, into 2 pF | >= 55 deg | 62.6 deg | fast | met, with zero DRC errors and an LVS match |
 
-Runs kept out of CI are recorded in doc/: `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst), and `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst). At the crossings every row is met (trimmed f0 within -1.45 and +1.58%, Q 0.997 to 1.007, phase margin at least 58.3 deg, response error at most 0.045). On the wafers f0 after trim stays within 1.1% of 1 kHz, but two of the eight, with all three quantities at their limits in the same direction, clip the code at 0 or 31, which `signoff/pending` lists.
+The runs kept out of CI below were made on the schematic of the same DDCC, before its layout was taken into the filter's benches. They are recorded in doc/: `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst), and `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst). At the crossings every row is met (trimmed f0 within -1.45 and +1.58%, Q 0.997 to 1.007, phase margin at least 58.3 deg, response error at most 0.045). On the wafers f0 after trim stays within 1.1% of 1 kHz, but two of the eight, with all three quantities at their limits in the same direction, clip the code at 0 or 31, which `signoff/pending` lists.
 
 ## Sign-off
 
@@ -51,7 +52,7 @@ On a machine with the chip tools (ngspice 45, xschem, Magic, Icarus Verilog, Pyt
     make demo          # the whole filter at tt: trims it and prints its five responses against the ideal
     bash .ci/run       # installs what is missing, then the unit tests and the whole sign-off run
 
-`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, the project's own checks of the latch-up tie distance (LU.b) and the wide-line spacing rules on the drawn DDCC (`tools/layout_rules.py`), then `signoff run signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, the DDCC among them in its roles (pair Gm, offset, copy error, z transfer, loop margin and bandwidth, z output resistance and noise). A whole sign-off run takes about six minutes on 8 cores.
+`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, the project's own checks of the latch-up tie distance (LU.b) and the wide-line spacing rules on the drawn DDCC (`tools/layout_rules.py`), then `signoff run signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, the DDCC among them in its roles (pair Gm, offset, copy error, z transfer, loop margin and bandwidth, z output resistance and noise). A whole sign-off run (`make signoff`, both configurations) takes about seven minutes on 8 cores.
 
 ## Pins
 
