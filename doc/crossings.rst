@@ -63,7 +63,7 @@ Crossings
 Results
 -------
 
-Run of ``make crossings`` on 2026-12-25, on commit c840fac (files that git does not track were present: layout/ddcc.tcl, tests/test_layout_rules.py, tools/layout_rules.py). It took 3.8 minutes.
+Run of ``make crossings`` on 2026-12-25, on commit 3a0939c. It took 6.6 minutes.
 
 Figures with a row in the specification are judged against it (response, f0_trimmed, q, phase_margin). The q row asks for every mismatch sample, and the crossings run the nominal circuit only. Block figures have no row and are given as they are.
 
@@ -139,7 +139,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - ddcc
      - copy_error_na
-     - -0.0022329
+     - -0.0022257
      -
      -
    * - ss_cold
@@ -163,13 +163,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - ddcc
      - gm_flatness
-     - 0.97517
+     - 0.97515
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - z_phase_deg
+     - -0.15629
      -
      -
    * - ss_cold
      - ddcc
      - integrator_phase_deg
-     - -0.064287
+     - -0.073714
      -
      -
    * - ss_cold
@@ -193,37 +199,37 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - ddcc
      - pm_role1_deg
-     - 67.245
+     - 67.459
      -
      -
    * - ss_cold
      - ddcc
      - pm_role3_deg
-     - 74.282
+     - 71.726
      -
      -
    * - ss_cold
      - ddcc
      - loop_gain1_db
-     - 60.103
+     - 60.104
      -
      -
    * - ss_cold
      - ddcc
      - bandwidth1_khz
-     - 50.034
+     - 50.11
      -
      -
    * - ss_cold
      - ddcc
      - bandwidth3_khz
-     - 110.37
+     - 110.07
      -
      -
    * - ss_cold
      - ddcc
      - z_rout_min_gohm
-     - 1.6973
+     - 1.6957
      -
      -
    * - ss_cold
@@ -367,139 +373,139 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - q
      - q
-     - 0.99786
+     - 0.9905
      - 0.9 to 1.1
      - met
    * - ss_cold
      - q
      - peak_gain
-     - 0.99557
+     - 0.9859
      -
      -
    * - ss_cold
      - q
      - f0
-     - 1007.9
+     - 1015.9
      -
      -
    * - ss_cold
      - q
      - code
-     - 13
+     - 12
      -
      -
    * - ss_cold
      - stability
      - pm1
-     - 61.883
+     - 62.677
      -
      -
    * - ss_cold
      - stability
      - pm2
-     - 60.976
+     - 61.606
      -
      -
    * - ss_cold
      - stability
      - pm3
-     - 71.402
+     - 74.718
      -
      -
    * - ss_cold
      - stability
      - pm4
-     - 76.199
+     - 78.946
      -
      -
    * - ss_cold
      - stability
      - pm_trimmed
-     - 65.72
+     - 65.855
      -
      -
    * - ss_cold
      - stability
      - pm_code0
-     - 60.976
+     - 61.606
      -
      -
    * - ss_cold
      - stability
      - pm_code31
-     - 69.969
+     - 70.577
      -
      -
    * - ss_cold
      - stability
      - code
-     - 13
+     - 12
      -
      -
    * - ss_cold
      - stability
      - pm_min_deg
-     - 60.976
+     - 61.606
      - >= 55 deg
      - met
    * - ss_cold
      - response
      - error_lp
-     - 0.015026
+     - 0.0056756
      -
      -
    * - ss_cold
      - response
      - error_bp
-     - 0.017669
+     - 0.018558
      -
      -
    * - ss_cold
      - response
      - error_hp
-     - 0.03665
+     - 0.036242
      -
      -
    * - ss_cold
      - response
      - error_bs
-     - 0.030592
+     - 0.033731
      -
      -
    * - ss_cold
      - response
      - error_ap
-     - 0.035679
+     - 0.042131
      -
      -
    * - ss_cold
      - response
      - max_error
-     - 0.03665
+     - 0.042131
      - <= 0.05
      - met
    * - ss_cold
      - response
      - f0
-     - 1007.9
+     - 1015.9
      -
      -
    * - ss_cold
      - response
      - q
-     - 0.99789
+     - 0.99052
      -
      -
    * - ss_cold
      - response
      - code
-     - 13
+     - 12
      -
      -
    * - ss_cold
      - response
      - phase_deg
-     - -0.72116
+     - -1.275
      -
      -
    * - ss_cold
@@ -511,25 +517,25 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - response
      - phase_f0_deg
-     - -0.93969
+     - -0.6802
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 0.78646
+     - 1.5944
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=-20 vdd=1.08)
-     - 13
+     - 12
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - -0.72116
+     - -1.275
      -
      -
    * - ss_cold
@@ -541,31 +547,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1007.9
+     - 1015.9
      -
      -
    * - ss_cold
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.99786
+     - 0.9905
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 0.83058
+     - 1.7045
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=-20 vdd=1.2)
-     - 13
+     - 12
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - -0.72116
+     - -1.275
      -
      -
    * - ss_cold
@@ -577,31 +583,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1008.3
+     - 1017
      -
      -
    * - ss_cold
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.99612
+     - 0.98862
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 0.82109
+     - 1.7087
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=-20 vdd=1.32)
-     - 13
+     - 12
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - -0.72116
+     - -1.275
      -
      -
    * - ss_cold
@@ -613,31 +619,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1008.2
+     - 1017.1
      -
      -
    * - ss_cold
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.99616
+     - 0.98857
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 0.14684
+     - 0.99579
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=27 vdd=1.08)
-     - 13
+     - 12
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - -0.72116
+     - -1.275
      -
      -
    * - ss_cold
@@ -649,31 +655,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1001.5
+     - 1010
      -
      -
    * - ss_cold
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.99826
+     - 0.9908
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 0.15531
+     - 1.0325
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=27 vdd=1.2)
-     - 13
+     - 12
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - -0.72116
+     - -1.275
      -
      -
    * - ss_cold
@@ -685,31 +691,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1001.6
+     - 1010.3
      -
      -
    * - ss_cold
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.9978
+     - 0.99023
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 0.14171
+     - 1.027
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=27 vdd=1.32)
-     - 13
+     - 12
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - -0.72116
+     - -1.275
      -
      -
    * - ss_cold
@@ -721,31 +727,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1001.4
+     - 1010.3
      -
      -
    * - ss_cold
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99794
+     - 0.99032
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -0.89145
+     - -0.038505
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=85 vdd=1.08)
-     - 13
+     - 12
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - -0.72116
+     - -1.275
      -
      -
    * - ss_cold
@@ -757,31 +763,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 991.09
+     - 999.61
      -
      -
    * - ss_cold
      - trim
      - q (temp=85 vdd=1.08)
-     - 0.99957
+     - 0.99201
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -0.89977
+     - -0.034415
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=85 vdd=1.2)
-     - 13
+     - 12
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - -0.72116
+     - -1.275
      -
      -
    * - ss_cold
@@ -793,31 +799,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 991
+     - 999.66
      -
      -
    * - ss_cold
      - trim
      - q (temp=85 vdd=1.2)
-     - 0.99958
+     - 0.99196
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -0.91686
+     - -0.047048
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=85 vdd=1.32)
-     - 13
+     - 12
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - -0.72116
+     - -1.275
      -
      -
    * - ss_cold
@@ -829,13 +835,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 990.83
+     - 999.53
      -
      -
    * - ss_cold
      - trim
      - q (temp=85 vdd=1.32)
-     - 0.99975
+     - 0.9921
      -
      -
    * - ff_hot_low
@@ -901,7 +907,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - ddcc
      - copy_error_na
-     - -0.0060713
+     - -0.0060746
      -
      -
    * - ff_hot_low
@@ -919,7 +925,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - ddcc
      - offset3_mv
-     - 0.9818
+     - 0.98181
      -
      -
    * - ff_hot_low
@@ -931,13 +937,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - ddcc
      - z_phase_deg
-     - -0.049465
+     - -0.061584
      -
      -
    * - ff_hot_low
      - ddcc
      - integrator_phase_deg
-     - -0.17943
+     - -0.18877
      -
      -
    * - ff_hot_low
@@ -961,13 +967,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - ddcc
      - pm_role1_deg
-     - 65.948
+     - 66.149
      -
      -
    * - ff_hot_low
      - ddcc
      - pm_role3_deg
-     - 66.851
+     - 67.142
      -
      -
    * - ff_hot_low
@@ -979,19 +985,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - ddcc
      - bandwidth1_khz
-     - 43.738
+     - 43.809
      -
      -
    * - ff_hot_low
      - ddcc
      - bandwidth3_khz
-     - 112.98
+     - 112.61
      -
      -
    * - ff_hot_low
      - ddcc
      - z_rout_min_gohm
-     - 1.3339
+     - 1.3308
      -
      -
    * - ff_hot_low
@@ -1135,139 +1141,139 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - q
      - q
-     - 1.0036
+     - 0.9986
      - 0.9 to 1.1
      - met
    * - ff_hot_low
      - q
      - peak_gain
-     - 1.0015
+     - 0.99355
      -
      -
    * - ff_hot_low
      - q
      - f0
-     - 985.51
+     - 993.73
      -
      -
    * - ff_hot_low
      - q
      - code
-     - 13
+     - 12
      -
      -
    * - ff_hot_low
      - stability
      - pm1
-     - 60.353
+     - 60.461
      -
      -
    * - ff_hot_low
      - stability
      - pm2
-     - 59.183
+     - 59.173
      -
      -
    * - ff_hot_low
      - stability
      - pm3
-     - 66.837
+     - 68.599
      -
      -
    * - ff_hot_low
      - stability
      - pm4
-     - 72.775
+     - 74.546
      -
      -
    * - ff_hot_low
      - stability
      - pm_trimmed
-     - 64.128
+     - 63.544
      -
      -
    * - ff_hot_low
      - stability
      - pm_code0
-     - 59.183
+     - 59.173
      -
      -
    * - ff_hot_low
      - stability
      - pm_code31
-     - 66.837
+     - 68.599
      -
      -
    * - ff_hot_low
      - stability
      - code
-     - 13
+     - 12
      -
      -
    * - ff_hot_low
      - stability
      - pm_min_deg
-     - 59.183
+     - 59.173
      - >= 55 deg
      - met
    * - ff_hot_low
      - response
      - error_lp
-     - 0.018545
+     - 0.010176
      -
      -
    * - ff_hot_low
      - response
      - error_bp
-     - 0.017763
+     - 0.014324
      -
      -
    * - ff_hot_low
      - response
      - error_hp
-     - 0.038198
+     - 0.037369
      -
      -
    * - ff_hot_low
      - response
      - error_bs
-     - 0.031095
+     - 0.033524
      -
      -
    * - ff_hot_low
      - response
      - error_ap
-     - 0.034122
+     - 0.035377
      -
      -
    * - ff_hot_low
      - response
      - max_error
-     - 0.038198
+     - 0.037369
      - <= 0.05
      - met
    * - ff_hot_low
      - response
      - f0
-     - 985.51
+     - 993.74
      -
      -
    * - ff_hot_low
      - response
      - q
-     - 1.0036
+     - 0.99861
      -
      -
    * - ff_hot_low
      - response
      - code
-     - 13
+     - 12
      -
      -
    * - ff_hot_low
      - response
      - phase_deg
-     - -0.87166
+     - -1.4209
      -
      -
    * - ff_hot_low
@@ -1279,25 +1285,25 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - response
      - phase_f0_deg
-     - -0.9553
+     - -0.69996
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 0.61328
+     - 1.5014
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=-20 vdd=1.08)
-     - 13
+     - 12
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - -0.87166
+     - -1.4209
      -
      -
    * - ff_hot_low
@@ -1309,31 +1315,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1006.1
+     - 1015
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.99745
+     - 0.99004
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 0.62428
+     - 1.5127
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=-20 vdd=1.2)
-     - 13
+     - 12
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - -0.87166
+     - -1.4209
      -
      -
    * - ff_hot_low
@@ -1345,31 +1351,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1006.2
+     - 1015.1
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.99738
+     - 0.98995
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 0.63158
+     - 1.5173
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=-20 vdd=1.32)
-     - 13
+     - 12
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - -0.87166
+     - -1.4209
      -
      -
    * - ff_hot_low
@@ -1381,31 +1387,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1006.3
+     - 1015.2
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.99735
+     - 0.98993
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - -0.05617
+     - 0.80943
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=27 vdd=1.08)
-     - 13
+     - 12
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - -0.87166
+     - -1.4209
      -
      -
    * - ff_hot_low
@@ -1417,31 +1423,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 999.44
+     - 1008.1
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.99874
+     - 0.99122
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - -0.048726
+     - 0.81423
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=27 vdd=1.2)
-     - 13
+     - 12
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - -0.87166
+     - -1.4209
      -
      -
    * - ff_hot_low
@@ -1453,31 +1459,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 999.51
+     - 1008.1
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.99865
+     - 0.99114
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - -0.044425
+     - 0.81363
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=27 vdd=1.32)
-     - 13
+     - 12
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - -0.87166
+     - -1.4209
      -
      -
    * - ff_hot_low
@@ -1489,31 +1495,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 999.56
+     - 1008.1
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99859
+     - 0.9911
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -1.449
+     - -0.62718
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=85 vdd=1.08)
-     - 13
+     - 12
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - -0.87166
+     - -1.4209
      -
      -
    * - ff_hot_low
@@ -1525,31 +1531,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 985.51
+     - 993.73
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=85 vdd=1.08)
-     - 1.0036
+     - 0.9986
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -1.4476
+     - -0.6312
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=85 vdd=1.2)
-     - 13
+     - 12
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - -0.87166
+     - -1.4209
      -
      -
    * - ff_hot_low
@@ -1561,31 +1567,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 985.52
+     - 993.69
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=85 vdd=1.2)
-     - 1.0034
+     - 0.99848
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -1.4465
+     - -0.63837
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=85 vdd=1.32)
-     - 13
+     - 12
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - -0.87166
+     - -1.4209
      -
      -
    * - ff_hot_low
@@ -1597,13 +1603,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 985.53
+     - 993.62
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=85 vdd=1.32)
-     - 1.0032
+     - 0.99837
      -
      -
    * - ss_bcs_cold
@@ -1663,13 +1669,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - ddcc
      - offset_mv
-     - 0.57896
+     - 0.57891
      -
      -
    * - ss_bcs_cold
      - ddcc
      - copy_error_na
-     - -0.0020775
+     - -0.0020834
      -
      -
    * - ss_bcs_cold
@@ -1687,7 +1693,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - ddcc
      - offset3_mv
-     - 0.54887
+     - 0.54885
      -
      -
    * - ss_bcs_cold
@@ -1699,13 +1705,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - ddcc
      - z_phase_deg
-     - -0.10861
+     - -0.11922
      -
      -
    * - ss_bcs_cold
      - ddcc
      - integrator_phase_deg
-     - 0.022814
+     - 0.014401
      -
      -
    * - ss_bcs_cold
@@ -1729,37 +1735,37 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - ddcc
      - pm_role1_deg
-     - 66.492
+     - 66.714
      -
      -
    * - ss_bcs_cold
      - ddcc
      - pm_role3_deg
-     - 63.322
+     - 66.908
      -
      -
    * - ss_bcs_cold
      - ddcc
      - loop_gain1_db
-     - 60.439
+     - 60.44
      -
      -
    * - ss_bcs_cold
      - ddcc
      - bandwidth1_khz
-     - 56.702
+     - 56.801
      -
      -
    * - ss_bcs_cold
      - ddcc
      - bandwidth3_khz
-     - 149.01
+     - 148.37
      -
      -
    * - ss_bcs_cold
      - ddcc
      - z_rout_min_gohm
-     - 1.5942
+     - 1.5945
      -
      -
    * - ss_bcs_cold
@@ -1903,19 +1909,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - q
      - q
-     - 0.99737
+     - 0.98834
      - 0.9 to 1.1
      - met
    * - ss_bcs_cold
      - q
      - peak_gain
-     - 0.99465
+     - 0.98305
      -
      -
    * - ss_bcs_cold
      - q
      - f0
-     - 1015.8
+     - 1007.6
      -
      -
    * - ss_bcs_cold
@@ -1927,43 +1933,43 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - stability
      - pm1
-     - 61.112
+     - 61.706
      -
      -
    * - ss_bcs_cold
      - stability
      - pm2
-     - 60.097
+     - 60.535
      -
      -
    * - ss_bcs_cold
      - stability
      - pm3
-     - 66.546
+     - 69.061
      -
      -
    * - ss_bcs_cold
      - stability
      - pm4
-     - 73.438
+     - 75.999
      -
      -
    * - ss_bcs_cold
      - stability
      - pm_trimmed
-     - 66.546
+     - 68.916
      -
      -
    * - ss_bcs_cold
      - stability
      - pm_code0
-     - 60.097
+     - 60.535
      -
      -
    * - ss_bcs_cold
      - stability
      - pm_code31
-     - 66.546
+     - 69.062
      -
      -
    * - ss_bcs_cold
@@ -1975,55 +1981,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - stability
      - pm_min_deg
-     - 60.097
+     - 60.535
      - >= 55 deg
      - met
    * - ss_bcs_cold
      - response
      - error_lp
-     - 0.013396
+     - 0.0036935
      -
      -
    * - ss_bcs_cold
      - response
      - error_bp
-     - 0.016668
+     - 0.019604
      -
      -
    * - ss_bcs_cold
      - response
      - error_hp
-     - 0.030387
+     - 0.029633
      -
      -
    * - ss_bcs_cold
      - response
      - error_bs
-     - 0.025092
+     - 0.028838
      -
      -
    * - ss_bcs_cold
      - response
      - error_ap
-     - 0.036544
+     - 0.045406
      -
      -
    * - ss_bcs_cold
      - response
      - max_error
-     - 0.036544
+     - 0.045406
      - <= 0.05
      - met
    * - ss_bcs_cold
      - response
      - f0
-     - 1015.8
+     - 1007.6
      -
      -
    * - ss_bcs_cold
      - response
      - q
-     - 0.99738
+     - 0.98838
      -
      -
    * - ss_bcs_cold
@@ -2035,7 +2041,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - response
      - phase_deg
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_cold
@@ -2047,13 +2053,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - response
      - phase_f0_deg
-     - -0.87821
+     - -0.56234
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 1.5762
+     - 0.75634
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2065,7 +2071,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_cold
@@ -2077,19 +2083,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1015.8
+     - 1007.6
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.99737
+     - 0.98834
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 1.5659
+     - 0.7458
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2101,7 +2107,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_cold
@@ -2113,19 +2119,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1015.7
+     - 1007.5
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.99694
+     - 0.98793
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 1.5355
+     - 0.71537
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2137,7 +2143,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_cold
@@ -2149,19 +2155,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1015.4
+     - 1007.2
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.99726
+     - 0.98825
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 0.89045
+     - 0.076805
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2173,7 +2179,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_cold
@@ -2185,19 +2191,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1008.9
+     - 1000.8
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.99863
+     - 0.98963
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 0.86692
+     - 0.053266
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2209,7 +2215,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_cold
@@ -2221,19 +2227,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1008.7
+     - 1000.5
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.99869
+     - 0.98971
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 0.83854
+     - 0.024951
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2245,7 +2251,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_cold
@@ -2257,19 +2263,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1008.4
+     - 1000.2
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99901
+     - 0.99005
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -0.16749
+     - -0.97116
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2281,7 +2287,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_cold
@@ -2293,19 +2299,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 998.33
+     - 990.29
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=85 vdd=1.08)
-     - 1.0003
+     - 0.99115
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -0.19539
+     - -0.99901
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2317,7 +2323,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_cold
@@ -2329,19 +2335,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 998.05
+     - 990.01
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=85 vdd=1.2)
-     - 1.0005
+     - 0.99142
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -0.2232
+     - -1.0268
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2353,7 +2359,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_cold
@@ -2365,13 +2371,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 997.77
+     - 989.73
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=85 vdd=1.32)
-     - 1.0008
+     - 0.99173
      -
      -
    * - ss_bcs_hot
@@ -2431,13 +2437,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - ddcc
      - offset_mv
-     - 0.82157
+     - 0.82159
      -
      -
    * - ss_bcs_hot
      - ddcc
      - copy_error_na
-     - -0.015095
+     - -0.015087
      -
      -
    * - ss_bcs_hot
@@ -2455,25 +2461,25 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - ddcc
      - offset3_mv
-     - 0.78785
+     - 0.78782
      -
      -
    * - ss_bcs_hot
      - ddcc
      - gm_flatness
-     - 0.96619
+     - 0.9662
      -
      -
    * - ss_bcs_hot
      - ddcc
      - z_phase_deg
-     - -0.0076247
+     - -0.018514
      -
      -
    * - ss_bcs_hot
      - ddcc
      - integrator_phase_deg
-     - -0.056991
+     - -0.065256
      -
      -
    * - ss_bcs_hot
@@ -2497,43 +2503,43 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - ddcc
      - pm_role1_deg
-     - 65.199
+     - 65.412
      -
      -
    * - ss_bcs_hot
      - ddcc
      - pm_role3_deg
-     - 61.392
+     - 61.717
      -
      -
    * - ss_bcs_hot
      - ddcc
      - loop_gain1_db
-     - 61.625
+     - 61.626
      -
      -
    * - ss_bcs_hot
      - ddcc
      - bandwidth1_khz
-     - 49.309
+     - 49.396
      -
      -
    * - ss_bcs_hot
      - ddcc
      - bandwidth3_khz
-     - 151.33
+     - 150.94
      -
      -
    * - ss_bcs_hot
      - ddcc
      - z_rout_min_gohm
-     - 1.3054
+     - 1.3047
      -
      -
    * - ss_bcs_hot
      - ddcc
      - z_noise_fa
-     - 257.29
+     - 257.28
      -
      -
    * - ss_bcs_hot
@@ -2671,19 +2677,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - q
      - q
-     - 1.0003
+     - 0.99115
      - 0.9 to 1.1
      - met
    * - ss_bcs_hot
      - q
      - peak_gain
-     - 0.99873
+     - 0.98707
      -
      -
    * - ss_bcs_hot
      - q
      - f0
-     - 998.33
+     - 990.29
      -
      -
    * - ss_bcs_hot
@@ -2695,43 +2701,43 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - stability
      - pm1
-     - 59.649
+     - 59.412
      -
      -
    * - ss_bcs_hot
      - stability
      - pm2
-     - 58.317
+     - 57.976
      -
      -
    * - ss_bcs_hot
      - stability
      - pm3
-     - 61.358
+     - 62.143
      -
      -
    * - ss_bcs_hot
      - stability
      - pm4
-     - 69.541
+     - 70.924
      -
      -
    * - ss_bcs_hot
      - stability
      - pm_trimmed
-     - 61.358
+     - 62.144
      -
      -
    * - ss_bcs_hot
      - stability
      - pm_code0
-     - 58.317
+     - 57.976
      -
      -
    * - ss_bcs_hot
      - stability
      - pm_code31
-     - 61.358
+     - 62.143
      -
      -
    * - ss_bcs_hot
@@ -2743,55 +2749,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - stability
      - pm_min_deg
-     - 58.317
+     - 57.976
      - >= 55 deg
      - met
    * - ss_bcs_hot
      - response
      - error_lp
-     - 0.018287
+     - 0.0069205
      -
      -
    * - ss_bcs_hot
      - response
      - error_bp
-     - 0.018765
+     - 0.01808
      -
      -
    * - ss_bcs_hot
      - response
      - error_hp
-     - 0.033672
+     - 0.032333
      -
      -
    * - ss_bcs_hot
      - response
      - error_bs
-     - 0.026387
+     - 0.029356
      -
      -
    * - ss_bcs_hot
      - response
      - error_ap
-     - 0.038961
+     - 0.04236
      -
      -
    * - ss_bcs_hot
      - response
      - max_error
-     - 0.038961
+     - 0.04236
      - <= 0.05
      - met
    * - ss_bcs_hot
      - response
      - f0
-     - 998.33
+     - 990.29
      -
      -
    * - ss_bcs_hot
      - response
      - q
-     - 0.99996
+     - 0.99117
      -
      -
    * - ss_bcs_hot
@@ -2803,7 +2809,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - response
      - phase_deg
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_hot
@@ -2815,13 +2821,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - response
      - phase_f0_deg
-     - -1.0255
+     - -0.71032
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 1.5762
+     - 0.75634
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2833,7 +2839,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_hot
@@ -2845,19 +2851,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1015.8
+     - 1007.6
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.99737
+     - 0.98834
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 1.5659
+     - 0.7458
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2869,7 +2875,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_hot
@@ -2881,19 +2887,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1015.7
+     - 1007.5
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.99694
+     - 0.98793
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 1.5355
+     - 0.71537
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2905,7 +2911,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_hot
@@ -2917,19 +2923,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1015.4
+     - 1007.2
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.99726
+     - 0.98825
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 0.89045
+     - 0.076805
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2941,7 +2947,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_hot
@@ -2953,19 +2959,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1008.9
+     - 1000.8
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.99863
+     - 0.98963
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 0.86692
+     - 0.053266
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2977,7 +2983,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_hot
@@ -2989,19 +2995,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1008.7
+     - 1000.5
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.99869
+     - 0.98971
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 0.83854
+     - 0.024951
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -3013,7 +3019,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_hot
@@ -3025,19 +3031,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1008.4
+     - 1000.2
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99901
+     - 0.99005
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -0.16749
+     - -0.97116
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -3049,7 +3055,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_hot
@@ -3061,19 +3067,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 998.33
+     - 990.29
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=85 vdd=1.08)
-     - 1.0003
+     - 0.99115
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -0.19539
+     - -0.99901
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -3085,7 +3091,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_hot
@@ -3097,19 +3103,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 998.05
+     - 990.01
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=85 vdd=1.2)
-     - 1.0005
+     - 0.99142
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -0.2232
+     - -1.0268
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -3121,7 +3127,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - 22.136
+     - 21.41
      -
      -
    * - ss_bcs_hot
@@ -3133,13 +3139,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 997.77
+     - 989.73
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=85 vdd=1.32)
-     - 1.0008
+     - 0.99173
      -
      -
    * - ff_wcs_hot
@@ -3199,13 +3205,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - ddcc
      - offset_mv
-     - 1.5238
+     - 1.5237
      -
      -
    * - ff_wcs_hot
      - ddcc
      - copy_error_na
-     - 0.024265
+     - 0.024253
      -
      -
    * - ff_wcs_hot
@@ -3229,19 +3235,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - ddcc
      - gm_flatness
-     - 0.97368
+     - 0.97369
      -
      -
    * - ff_wcs_hot
      - ddcc
      - z_phase_deg
-     - -0.075269
+     - -0.088581
      -
      -
    * - ff_wcs_hot
      - ddcc
      - integrator_phase_deg
-     - -0.27202
+     - -0.2824
      -
      -
    * - ff_wcs_hot
@@ -3265,13 +3271,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - ddcc
      - pm_role1_deg
-     - 66.661
+     - 66.853
      -
      -
    * - ff_wcs_hot
      - ddcc
      - pm_role3_deg
-     - 71.132
+     - 71.396
      -
      -
    * - ff_wcs_hot
@@ -3283,19 +3289,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - ddcc
      - bandwidth1_khz
-     - 39.407
+     - 39.465
      -
      -
    * - ff_wcs_hot
      - ddcc
      - bandwidth3_khz
-     - 88.024
+     - 87.82
      -
      -
    * - ff_wcs_hot
      - ddcc
      - z_rout_min_gohm
-     - 3.5859
+     - 3.6079
      -
      -
    * - ff_wcs_hot
@@ -3439,19 +3445,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - q
      - q
-     - 1.0072
+     - 1.0007
      - 0.9 to 1.1
      - met
    * - ff_wcs_hot
      - q
      - peak_gain
-     - 1.0053
+     - 0.99671
      -
      -
    * - ff_wcs_hot
      - q
      - f0
-     - 985.76
+     - 979.32
      -
      -
    * - ff_wcs_hot
@@ -3463,43 +3469,43 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - stability
      - pm1
-     - 60.941
+     - 61.288
      -
      -
    * - ff_wcs_hot
      - stability
      - pm2
-     - 59.873
+     - 60.091
      -
      -
    * - ff_wcs_hot
      - stability
      - pm3
-     - 71.148
+     - 73.625
      -
      -
    * - ff_wcs_hot
      - stability
      - pm4
-     - 75.388
+     - 77.422
      -
      -
    * - ff_wcs_hot
      - stability
      - pm_trimmed
-     - 60.589
+     - 60.754
      -
      -
    * - ff_wcs_hot
      - stability
      - pm_code0
-     - 59.873
+     - 60.091
      -
      -
    * - ff_wcs_hot
      - stability
      - pm_code31
-     - 69.541
+     - 69.718
      -
      -
    * - ff_wcs_hot
@@ -3511,55 +3517,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - stability
      - pm_min_deg
-     - 59.873
+     - 60.091
      - >= 55 deg
      - met
    * - ff_wcs_hot
      - response
      - error_lp
-     - 0.022167
+     - 0.01344
      -
      -
    * - ff_wcs_hot
      - response
      - error_bp
-     - 0.020348
+     - 0.015347
      -
      -
    * - ff_wcs_hot
      - response
      - error_hp
-     - 0.045182
+     - 0.044627
      -
      -
    * - ff_wcs_hot
      - response
      - error_bs
-     - 0.036698
+     - 0.039138
      -
      -
    * - ff_wcs_hot
      - response
      - error_ap
-     - 0.039245
+     - 0.040472
      -
      -
    * - ff_wcs_hot
      - response
      - max_error
-     - 0.045182
+     - 0.044627
      - <= 0.05
      - met
    * - ff_wcs_hot
      - response
      - f0
-     - 985.75
+     - 979.31
      -
      -
    * - ff_wcs_hot
      - response
      - q
-     - 1.0072
+     - 1.0003
      -
      -
    * - ff_wcs_hot
@@ -3571,7 +3577,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - response
      - phase_deg
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_hot
@@ -3583,13 +3589,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - response
      - phase_f0_deg
-     - -1.0388
+     - -0.79118
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 1.1258
+     - 0.46072
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3601,7 +3607,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_hot
@@ -3613,19 +3619,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1011.3
+     - 1004.6
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.99889
+     - 0.99208
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 1.1382
+     - 0.47216
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3637,7 +3643,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_hot
@@ -3649,19 +3655,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1011.4
+     - 1004.7
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.99872
+     - 0.99193
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 1.1392
+     - 0.47202
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3673,7 +3679,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_hot
@@ -3685,19 +3691,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1011.4
+     - 1004.7
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.99864
+     - 0.99188
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 0.40936
+     - -0.25015
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3709,7 +3715,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_hot
@@ -3721,19 +3727,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1004.1
+     - 997.5
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=27 vdd=1.08)
-     - 1.0001
+     - 0.9934
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 0.41177
+     - -0.2491
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3745,7 +3751,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_hot
@@ -3757,19 +3763,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1004.1
+     - 997.51
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.99997
+     - 0.99327
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 0.40421
+     - -0.25818
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3781,7 +3787,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_hot
@@ -3793,19 +3799,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1004
+     - 997.42
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99985
+     - 0.99319
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -1.3932
+     - -2.0337
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3817,7 +3823,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_hot
@@ -3829,19 +3835,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 986.07
+     - 979.66
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=85 vdd=1.08)
-     - 1.0076
+     - 1.0009
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -1.4044
+     - -2.0463
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3853,7 +3859,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_hot
@@ -3865,19 +3871,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 985.96
+     - 979.54
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=85 vdd=1.2)
-     - 1.0074
+     - 1.0008
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -1.4244
+     - -2.068
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3889,7 +3895,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_hot
@@ -3901,13 +3907,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 985.76
+     - 979.32
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=85 vdd=1.32)
-     - 1.0072
+     - 1.0007
      -
      -
    * - ff_wcs_cold
@@ -3967,13 +3973,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - ddcc
      - offset_mv
-     - 0.44858
+     - 0.44857
      -
      -
    * - ff_wcs_cold
      - ddcc
      - copy_error_na
-     - 0.011103
+     - 0.011113
      -
      -
    * - ff_wcs_cold
@@ -3991,7 +3997,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - ddcc
      - offset3_mv
-     - 0.29639
+     - 0.2964
      -
      -
    * - ff_wcs_cold
@@ -4003,13 +4009,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - ddcc
      - z_phase_deg
-     - -0.062703
+     - -0.075798
      -
      -
    * - ff_wcs_cold
      - ddcc
      - integrator_phase_deg
-     - -0.034292
+     - -0.044919
      -
      -
    * - ff_wcs_cold
@@ -4033,37 +4039,37 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - ddcc
      - pm_role1_deg
-     - 67.2
+     - 67.402
      -
      -
    * - ff_wcs_cold
      - ddcc
      - pm_role3_deg
-     - 75.044
+     - 75.299
      -
      -
    * - ff_wcs_cold
      - ddcc
      - loop_gain1_db
-     - 65.842
+     - 65.846
      -
      -
    * - ff_wcs_cold
      - ddcc
      - bandwidth1_khz
-     - 44.264
+     - 44.327
      -
      -
    * - ff_wcs_cold
      - ddcc
      - bandwidth3_khz
-     - 88.099
+     - 87.948
      -
      -
    * - ff_wcs_cold
      - ddcc
      - z_rout_min_gohm
-     - 5.6897
+     - 5.7465
      -
      -
    * - ff_wcs_cold
@@ -4207,19 +4213,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - q
      - q
-     - 0.99864
+     - 0.99188
      - 0.9 to 1.1
      - met
    * - ff_wcs_cold
      - q
      - peak_gain
-     - 0.99682
+     - 0.98787
      -
      -
    * - ff_wcs_cold
      - q
      - f0
-     - 1011.4
+     - 1004.7
      -
      -
    * - ff_wcs_cold
@@ -4231,43 +4237,43 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - stability
      - pm1
-     - 61.159
+     - 62.239
      -
      -
    * - ff_wcs_cold
      - stability
      - pm2
-     - 60.281
+     - 61.184
      -
      -
    * - ff_wcs_cold
      - stability
      - pm3
-     - 75.07
+     - 79.201
      -
      -
    * - ff_wcs_cold
      - stability
      - pm4
-     - 78.192
+     - 81.227
      -
      -
    * - ff_wcs_cold
      - stability
      - pm_trimmed
-     - 61.108
+     - 61.964
      -
      -
    * - ff_wcs_cold
      - stability
      - pm_code0
-     - 60.281
+     - 61.184
      -
      -
    * - ff_wcs_cold
      - stability
      - pm_code31
-     - 70.044
+     - 71.036
      -
      -
    * - ff_wcs_cold
@@ -4279,55 +4285,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - stability
      - pm_min_deg
-     - 60.281
+     - 61.184
      - >= 55 deg
      - met
    * - ff_wcs_cold
      - response
      - error_lp
-     - 0.014022
+     - 0.0053053
      -
      -
    * - ff_wcs_cold
      - response
      - error_bp
-     - 0.016063
+     - 0.016129
      -
      -
    * - ff_wcs_cold
      - response
      - error_hp
-     - 0.041813
+     - 0.041529
      -
      -
    * - ff_wcs_cold
      - response
      - error_bs
-     - 0.035862
+     - 0.038901
      -
      -
    * - ff_wcs_cold
      - response
      - error_ap
-     - 0.038919
+     - 0.042437
      -
      -
    * - ff_wcs_cold
      - response
      - max_error
-     - 0.041813
+     - 0.042437
      - <= 0.05
      - met
    * - ff_wcs_cold
      - response
      - f0
-     - 1011.4
+     - 1004.7
      -
      -
    * - ff_wcs_cold
      - response
      - q
-     - 0.99867
+     - 0.99179
      -
      -
    * - ff_wcs_cold
@@ -4339,7 +4345,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - response
      - phase_deg
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_cold
@@ -4351,13 +4357,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - response
      - phase_f0_deg
-     - -0.83159
+     - -0.58207
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 1.1258
+     - 0.46072
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4369,7 +4375,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_cold
@@ -4381,19 +4387,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1011.3
+     - 1004.6
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.99889
+     - 0.99208
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 1.1382
+     - 0.47216
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4405,7 +4411,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_cold
@@ -4417,19 +4423,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1011.4
+     - 1004.7
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.99872
+     - 0.99193
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 1.1392
+     - 0.47202
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4441,7 +4447,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_cold
@@ -4453,19 +4459,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1011.4
+     - 1004.7
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.99864
+     - 0.99188
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 0.40936
+     - -0.25015
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4477,7 +4483,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_cold
@@ -4489,19 +4495,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1004.1
+     - 997.5
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=27 vdd=1.08)
-     - 1.0001
+     - 0.9934
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 0.41177
+     - -0.2491
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4513,7 +4519,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_cold
@@ -4525,19 +4531,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1004.1
+     - 997.51
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.99997
+     - 0.99327
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 0.40421
+     - -0.25818
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4549,7 +4555,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_cold
@@ -4561,19 +4567,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1004
+     - 997.42
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99985
+     - 0.99319
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -1.3932
+     - -2.0337
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4585,7 +4591,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_cold
@@ -4597,19 +4603,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 986.07
+     - 979.66
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=85 vdd=1.08)
-     - 1.0076
+     - 1.0009
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -1.4044
+     - -2.0463
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4621,7 +4627,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_cold
@@ -4633,19 +4639,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 985.96
+     - 979.54
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=85 vdd=1.2)
-     - 1.0074
+     - 1.0008
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -1.4244
+     - -2.068
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4657,7 +4663,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - -21.867
+     - -22.095
      -
      -
    * - ff_wcs_cold
@@ -4669,13 +4675,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 985.76
+     - 979.32
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=85 vdd=1.32)
-     - 1.0072
+     - 1.0007
      -
      -
 
