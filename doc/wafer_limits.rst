@@ -24,7 +24,7 @@ code. The code must not be clipped at 0 or 31, and f0 must stay within the f0 li
 Results
 -------
 
-Run of ``make wafer-limits`` on 2026-12-25, on commit 9b5e418. It took 0.4 minutes.
+Trial run of ``make wafer-limits`` on 2026-12-25, on commit c3808cb with uncommitted changes in the work tree. It took 0.6 minutes.
 
 Limits, from the rows of ``runs/wafer.toml``: wafer_f0 -3 to 3 %, wafer_clipped <= 0.
 
@@ -45,81 +45,81 @@ Limits, from the rows of ``runs/wafer.toml``: wafer_f0 -3 to 3 %, wafer_clipped 
      - 235
      - -30
      - 1.35
-     - 15.419
-     - 23
+     - 14.697
+     - 22
      - no
-     - 996.14
-     - -0.39
+     - 1001.9
+     - +0.19
      - met
    * - sheet_low_narrow_mim_high
      - 235
      - -30
      - 1.65
-     - -6.9745
-     - 10
+     - -7.4154
+     - 9
      - no
-     - 997.21
-     - -0.28
+     - 1007.6
+     - +0.76
      - met
    * - sheet_low_wide_mim_low
      - 235
      - 30
      - 1.35
-     - 27.189
+     - 26.481
      - 31
      - no
-     - 1008.9
-     - +0.89
+     - 1000.8
+     - +0.08
      - met
    * - sheet_low_wide_mim_high
      - 235
      - 30
      - 1.65
-     - 6.5394
+     - 5.9767
      - 17
      - no
-     - 1003.6
-     - +0.36
+     - 996.92
+     - -0.31
      - met
    * - sheet_high_narrow_mim_low
      - 285
      - -30
      - 1.35
-     - -6.277
+     - -6.8115
      - 10
      - no
-     - 1000.2
-     - +0.02
+     - 992.12
+     - -0.79
      - met
    * - sheet_high_narrow_mim_high
      - 285
      - -30
      - 1.65
-     - -27.436
+     - -27.568
      - 0
      - yes
-     - 988.21
-     - -1.18
+     - 981.71
+     - -1.83
      - missed (wafer_clipped)
    * - sheet_high_wide_mim_low
      - 285
      - 30
      - 1.35
-     - 7.0806
+     - 6.4021
      - 17
      - no
-     - 1006.2
-     - +0.62
+     - 998.13
+     - -0.19
      - met
    * - sheet_high_wide_mim_high
      - 285
      - 30
      - 1.65
-     - -15.387
+     - -15.714
      - 5
      - no
-     - 1009.2
-     - +0.92
+     - 1002.6
+     - +0.26
      - met
 
 Failed runs
