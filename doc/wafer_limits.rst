@@ -24,7 +24,7 @@ code. The code must not be clipped at 0 or 31, and f0 must stay within the f0 li
 Results
 -------
 
-Trial run of ``make wafer-limits`` on 2026-12-25, on commit c3808cb with uncommitted changes in the work tree. It took 0.6 minutes.
+Run of ``make wafer-limits`` on 2026-12-25, on commit 29204a4. It took 0.6 minutes.
 
 Limits, from the rows of ``runs/wafer.toml``: wafer_f0 -3 to 3 %, wafer_clipped <= 0.
 
