@@ -40,7 +40,7 @@ Loop gain rising above 1 MHz with the extracted DDCC
    The stability bench opened each loop with a 1 GH inductor and a 1 F capacitor. With the extracted DDCC, DDCC4's loop gain at tt rose again above 1 MHz (0.8 at 1 MHz, 4 at 100 MHz), so the bench read a margin of -178.8 deg at a spurious crossing. The same break had already failed in the DDCC block bench at ss and -20 C. It is an ill-conditioned ac solution, not the circuit: with 1 MH, 1 mF and a sweep that ends at 100 MHz, DDCC4 reads 77.1 deg at tt and the other loops are unchanged to 0.01 deg.
 
 Trim range at the wafer limits
-   With rppd sheet resistance, rppd line width and MIM capacitance all at their process limits in the same direction, the trim reading falls beyond code 31 on one wafer and below code 0 on another (``make wafer-limits``). The centre frequency after trim still stays within 1.1% of 1 kHz on both, because the reading is close to the range, but the code clips. The trim range of +-24% was sized for the three quantities in quadrature. It is listed in ``signoff/pending``.
+   With rppd sheet resistance, rppd line width and MIM capacitance all at their process limits in the same direction, the trim reading of one wafer falls below code 0 (``make wafer-limits``, DDCC extracted). The centre frequency after trim still stays within 1.9% of 1 kHz there, because the reading is close to the range, but the code clips, and the wafer at the other extreme reads code 31. The trim range of +-24% was sized for the three quantities in quadrature. It is listed in ``signoff/pending``.
 
 First cut
 ---------

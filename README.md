@@ -39,7 +39,7 @@ All figures are from one `make signoff` at commit 26c7a81, every analog block as
 | noise, BP 10 Hz to 10 kHz (stretch, estimated from .noise) | <= 60 uV | 168 uV | fast | missed, gates nothing |
 | ddcc.toml: phase margin of the extracted DDCC alone in DDCC3's role, into 2 pF | >= 55 deg | 62.6 deg | fast | met, with zero DRC errors and an LVS match |
 
-The runs kept out of CI below were made on the schematic of the same DDCC, before its layout was taken into the filter's benches. They are recorded in doc/: `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst), and `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst). At the crossings every row is met (trimmed f0 within -1.45 and +1.58%, Q 0.997 to 1.007, phase margin at least 58.3 deg, response error at most 0.045). On the wafers f0 after trim stays within 1.1% of 1 kHz, but two of the eight, with all three quantities at their limits in the same direction, clip the code at 0 or 31, which `signoff/pending` lists.
+Runs kept out of CI are recorded in doc/, with the filter benches on the extracted DDCC: `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst), and `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst). At the crossings every row is met (trimmed f0 within -2.07 and +1.71%, Q 0.988 to 1.001, phase margin at least 58.0 deg, response error at most 0.045). On the wafers f0 after trim stays within 1.9% of 1 kHz, but one of the eight, with rppd at 285 Ohm/sq and -30 nm and MIM at 1.65 fF/um2, clips the code at 0, which `signoff/pending` lists.
 
 ## Sign-off
 
