@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import sys
 import tempfile
 import unittest
@@ -105,28 +106,28 @@ class BreakLoop(unittest.TestCase):
 
 
 class LoopGain(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        (self.folder / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
+        (self.folder / "cells.spice").write_text(AMPLIFIER)
+        self.corner = harness.Corner("tt", self.folder / "header.spice", self.folder / "cells.spice", self.folder,
+                                     1.2, 27.0)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
     def test_margins_of_known_amplifiers(self):
-        with tempfile.TemporaryDirectory() as folder:
-            folder = Path(folder)
-            (folder / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
-            (folder / "cells.spice").write_text(AMPLIFIER)
-            corner = harness.Corner("tt", folder / "header.spice", folder / "cells.spice", folder, 1.2, 27.0)
-            for index, second in SECOND_POLES.items():
-                with self.subTest(loop=index):
-                    frequency, gain = stability.loop_gain(corner, index, biquad_text())
-                    self.assertAlmostEqual(measure.phase_margin(frequency, gain), expected_margin(second), delta=0.5)
+        for index, second in SECOND_POLES.items():
+            with self.subTest(loop=index):
+                frequency, gain = stability.loop_gain(self.corner, index, biquad_text())
+                self.assertAlmostEqual(measure.phase_margin(frequency, gain), expected_margin(second), delta=0.5)
 
     def test_deck_runs_at_the_code_asked_for(self):
-        with tempfile.TemporaryDirectory() as folder:
-            folder = Path(folder)
-            (folder / "header.spice").write_text(".temp 27\n.param vdd=1.2\n")
-            (folder / "cells.spice").write_text(AMPLIFIER)
-            corner = harness.Corner("tt", folder / "header.spice", folder / "cells.spice", folder, 1.2, 27.0)
-            for code in (0, 31):
-                stability.loop_gain(corner, 2, biquad_text(), code)
-                deck = (folder / f"loop2_code{code}.sp").read_text()
-                self.assertIn(f".param code={code} ", deck)
-                self.assertNotIn(".param code=13 ", deck)
+        for code in (0, 31):
+            stability.loop_gain(self.corner, 2, biquad_text(), code)
+            deck = (self.folder / f"loop2_code{code}.sp").read_text()
+            self.assertIn(f".param code={code} ", deck)
+            self.assertNotIn(".param code=13 ", deck)
 
 
 if __name__ == "__main__":
