@@ -7,8 +7,8 @@ OFFSET_DEG := -0.55
 all: netlists layout
 
 include mk/xschem.mk
-include mk/runs.mk
 include mk/layout.mk
+include mk/runs.mk
 
 netlists: $(XSCHEM_NETLISTS)
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each failure met while the DDCC was designed, with its cause and fix. Figures marked as design runs come from single-DDCC decks that were run by hand while sizing and are not part of the repository; the others name their bench. The revised DDCC (the z copy behind the z low-pass) comes first, the first cut after it.
+Each failure met while the DDCC was designed, with its cause and fix. Figures marked as design runs come from single-DDCC decks that were run by hand while sizing and are not part of the repository; the others name their bench. Every figure in the sections on the revised DDCC and the first cut comes from schematic netlists; the layout section says where a figure comes from the extracted DDCC. The revised DDCC (the z copy behind the z low-pass) comes first, the first cut after it.
 
 Revised DDCC
 ------------

@@ -49,7 +49,7 @@ wafer-runs: $(WAFER_RUNS)
 # exit status are kept in the log and tools/runs.py tells the two apart
 # $(1) configuration, $(2) bench, $(3) corner, $(4) folder
 define signoff_bench_rule
-$(4)/$(2).log: $(1) $$(XSCHEM_NETLISTS)
+$(4)/$(2).log: $(1) $$(XSCHEM_NETLISTS) $$(LAYOUTS)
 	@mkdir -p $$(@D)
 	signoff sim $(1) $(2) --corner $(3) --samples 0 -j 1 --out $(4)/$(2) > $$@.partial 2>&1; \
 	echo "signoff exit $$$$?" >> $$@.partial

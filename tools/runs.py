@@ -173,7 +173,9 @@ runs once through the cell-bench rules of ``mk/xschem.mk``, and the ``q``, ``sta
 ``trim`` benches of the whole filter run through ``signoff sim runs/crossings.toml`` without mismatch. Each of
 them trims the filter first, from its BP phase at 27 C and 1.2 V as on the tester. The q, stability and response
 benches then measure at the trimmed code and the crossing's own supply and temperature, and the trim bench at
--20, 27 and 85 C with 1.08, 1.2 and 1.32 V, with the crossing's transistors and passives. Where a crossing leaves the passives open they are typical, because
+-20, 27 and 85 C with 1.08, 1.2 and 1.32 V, with the crossing's transistors and passives.
+The filter benches simulate the DDCC as extracted from its layout (capacitance only) and the other blocks
+as schematics, as in ``signoff/biquad.toml``. The block benches simulate the schematics. Where a crossing leaves the passives open they are typical, because
 the sign-off corners already pair each transistor corner with its own passive corner.
 """
 
@@ -236,7 +238,8 @@ resistors over +-24%. Each wafer below puts the rppd sheet resistance, the rppd 
 capacitance at a limit of the SG13G2 Process Specification (Rev. 1.2), section 2.8 Rppd (sheet resistance 235
 to 285 Ohm per square, line width delta -24 to 36 nm about a 6 nm target) and section 2.12 MIM Capacitor
 (specific area capacitance 1.35 to 1.65 fF/um2). All eight run at typical transistors, 27 C and 1.2 V, by
-``make wafer-limits``.
+``make wafer-limits``. The DDCC is simulated as extracted from its layout (capacitance only) and the other
+blocks as schematics, as in ``signoff/biquad.toml``.
 
 The kit's resistor and capacitor corner libraries set the sheet resistance and the area capacitance as the
 parameters rsh_rppd and cap_carea. A later .param overrides them, so each wafer is a corner of

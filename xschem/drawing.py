@@ -147,3 +147,29 @@ def draw_inverter(schematic, number, bit, y, port_x, inverter_x):
     schematic.wire(port_x, y, inverter_x + INVERTER_PINS["a"][0], y, f"t{bit}")
     schematic.wire(inverter_x + INVERTER_PINS["y"][0], y, inverter_x + 80, y, f"t{bit}_n")
     schematic.label(inverter_x + 80, y, f"t{bit}_n", right=True)
+
+
+def draw_switch_row(schematic, string, switches, last_net, taps, columns, sizes, reasons):
+    """Labels of the string's inner nets, the bypass switch and bit inverter of every segment, and the body
+    lines; columns holds the x of the string, nmos, pmos, wire loads, inverters and ports, and reasons the
+    texts beside the first switch and inverter."""
+    string_x, nmos_x, pmos_x, cap_x, inverter_x, port_x, reason_x = columns
+    for _, net, _ in string[:-1]:
+        schematic.label(string_x, taps[net], net, symbol="devices/lab_wire.sym")
+
+    # bypass switches, one per bit
+    switched = [above for _, above, _ in switches]
+    stops = [nmos_x + NMOS_FLIPPED["d"][0], cap_x, string_x, pmos_x + PMOS_TURNED["d"][0]]
+    draw_taps(schematic, switched + [last_net], taps, stops)
+    for index, (bit, net_above, net_below) in enumerate(switches):
+        draw_switch(schematic, 2 * index + 1, bit, net_above, net_below, taps, nmos_x, pmos_x, *sizes)
+        centre = (taps[net_above] + taps[net_below]) // 2
+        schematic.text(reasons[0] if index == 0 else f"m{2 * index + 1}, m{2 * index + 2}: as m1, m2",
+                       reason_x, centre - 30)
+        draw_inverter(schematic, index + 1, bit, centre, port_x, inverter_x)
+        schematic.text(reasons[1] if index == 0 else "same inverter", inverter_x - 40, centre + 30)
+
+    # body lines, vss on the nmos column, vdd on the pmos column
+    centres = [(taps[above] + taps[below]) // 2 for _, above, below in switches]
+    draw_body_lines(schematic, taps[switched[0]] - 40, centres, nmos_x, pmos_x)
+    return switched, centres

@@ -8,8 +8,7 @@ rather than editing the .sch in xschem.
 import sys
 from pathlib import Path
 
-from drawing import (CAP_PINS, NMOS_FLIPPED, PMOS_TURNED, RENDS, RSH, WEFF, Schematic,
-                     draw_body_lines, draw_inverter, draw_string, draw_switch, draw_taps)
+from drawing import CAP_PINS, RENDS, RSH, WEFF, Schematic, draw_string, draw_switch_row
 
 OUTPUT = Path(__file__).resolve().with_suffix(".sch")
 BANNER = "typed out by xschem/trim_res.py, edit the script and run it again"
@@ -96,26 +95,10 @@ def trim_res():
     schematic.wire(PORT_X, end, STRING_X, end, "b")
     schematic.port("devices/iopin.sym", PORT_X, end, "b", flip=1)
 
-    # internal nets keep their names
-    for _, net, _ in STRING[:-1]:
-        schematic.label(STRING_X, taps[net], net, symbol="devices/lab_wire.sym")
-
-    # bypass switches, one per bit
-    switched = [above for _, above, _ in SWITCHES]
-    stops = [NMOS_X + NMOS_FLIPPED["d"][0], CAP_X, STRING_X, PMOS_X + PMOS_TURNED["d"][0]]
-    draw_taps(schematic, switched + [SWITCHES[-1][2]], taps, stops)
-    for index, (bit, net_above, net_below) in enumerate(SWITCHES):
-        draw_switch(schematic, 2 * index + 1, bit, net_above, net_below, taps,
-                    NMOS_X, PMOS_X, SWITCH_NMOS, SWITCH_PMOS)
-        centre = (taps[net_above] + taps[net_below]) // 2
-        schematic.text(SWITCH_REASON if index == 0 else f"m{2 * index + 1}, m{2 * index + 2}: as m1, m2",
-                       SWITCH_REASON_X, centre - 30)
-        draw_inverter(schematic, index + 1, bit, centre, PORT_X, INVERTER_X)
-        schematic.text(INVERTER_REASON if index == 0 else "same inverter", INVERTER_X - 40, centre + 30)
-
-    # body lines, vss on the nmos column, vdd on the pmos column
-    centres = [(taps[above] + taps[below]) // 2 for _, above, below in SWITCHES]
-    draw_body_lines(schematic, taps[switched[0]] - 40, centres, NMOS_X, PMOS_X)
+    # internal nets keep their names, then the switch row
+    switched, _ = draw_switch_row(schematic, STRING, SWITCHES, SWITCHES[-1][2], taps,
+                                  (STRING_X, NMOS_X, PMOS_X, CAP_X, INVERTER_X, PORT_X, SWITCH_REASON_X),
+                                  (SWITCH_NMOS, SWITCH_PMOS), (SWITCH_REASON, INVERTER_REASON))
 
     # wire loads where the lines leave the string
     schematic.text(WIRE_LOAD_REASON, NMOS_X - 60, taps[switched[0]] - 90)
