@@ -8,7 +8,9 @@ runs once through the cell-bench rules of ``mk/xschem.mk``, and the ``q``, ``sta
 ``trim`` benches of the whole filter run through ``signoff sim runs/crossings.toml`` without mismatch. Each of
 them trims the filter first, from its BP phase at 27 C and 1.2 V as on the tester. The q, stability and response
 benches then measure at the trimmed code and the crossing's own supply and temperature, and the trim bench at
--20, 27 and 85 C with 1.08, 1.2 and 1.32 V, with the crossing's transistors and passives. Where a crossing leaves the passives open they are typical, because
+-20, 27 and 85 C with 1.08, 1.2 and 1.32 V, with the crossing's transistors and passives.
+The filter benches simulate the DDCC as extracted from its layout (capacitance only) and the other blocks
+as schematics, as in ``signoff/biquad.toml``. The block benches simulate the schematics. Where a crossing leaves the passives open they are typical, because
 the sign-off corners already pair each transistor corner with its own passive corner.
 
 Crossings
@@ -63,7 +65,7 @@ Crossings
 Results
 -------
 
-Run of ``make crossings`` on 2026-12-25, on commit 3a0939c. It took 6.6 minutes.
+Run of ``make crossings`` on 2026-12-25, on commit 018d2b5. It took 7.0 minutes.
 
 Figures with a row in the specification are judged against it (response, f0_trimmed, q, phase_margin). The q row asks for every mismatch sample, and the crossings run the nominal circuit only. Block figures have no row and are given as they are.
 
