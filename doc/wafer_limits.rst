@@ -6,7 +6,8 @@ resistors over +-24%. Each wafer below puts the rppd sheet resistance, the rppd 
 capacitance at a limit of the SG13G2 Process Specification (Rev. 1.2), section 2.8 Rppd (sheet resistance 235
 to 285 Ohm per square, line width delta -24 to 36 nm about a 6 nm target) and section 2.12 MIM Capacitor
 (specific area capacitance 1.35 to 1.65 fF/um2). All eight run at typical transistors, 27 C and 1.2 V, by
-``make wafer-limits``.
+``make wafer-limits``. The DDCC is simulated as extracted from its layout (capacitance only) and the other
+blocks as schematics, as in ``signoff/biquad.toml``.
 
 The kit's resistor and capacitor corner libraries set the sheet resistance and the area capacitance as the
 parameters rsh_rppd and cap_carea. A later .param overrides them, so each wafer is a corner of
@@ -24,7 +25,7 @@ code. The code must not be clipped at 0 or 31, and f0 must stay within the f0 li
 Results
 -------
 
-Run of ``make wafer-limits`` on 2026-12-25, on commit 29204a4. It took 0.6 minutes.
+Run of ``make wafer-limits`` on 2026-12-25, on commit 26a3117. It took 0.6 minutes.
 
 Limits, from the rows of ``runs/wafer.toml``: wafer_f0 -3 to 3 %, wafer_clipped <= 0.
 
