@@ -2,7 +2,7 @@
 # the response bench at tt in `make signoff` at commit 2239598, the DDCC extracted from its layout
 OFFSET_DEG := -0.55
 
-.PHONY: all netlists layout layout-rules thresholds unit signoff test demo clean
+.PHONY: all netlists layout layout-rules thresholds model-defaults unit signoff test demo clean
 
 all: netlists layout
 
@@ -14,6 +14,12 @@ netlists: $(XSCHEM_NETLISTS)
 
 thresholds:
 	python3 tools/trim_thresholds.py --offset-deg $(OFFSET_DEG) --output rtl/trim_thresholds.svh
+
+# the model's typical parameters, from the block runs of the model bench at tt
+model-defaults: netlists layout
+	rm -rf build/model-defaults
+	signoff sim signoff/biquad.toml model --corner tt --samples 0 -j 1 --out build/model-defaults
+	python3 tools/model_defaults.py build/model-defaults/spec/model/tt/model_parameters.json
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
