@@ -1,15 +1,14 @@
 Micropower universal biquad, datasheet
 ======================================
 
-The macro is a 1 kHz, Q = 1 voltage-mode universal biquad on IHP SG13G2. Every figure below comes from one ``make signoff`` at commit 26c7a81, with every analog block as transistors: the DDCC as extracted from its layout (capacitance only), the other blocks as schematics.
+The macro is a 1 kHz, Q = 1 voltage-mode universal biquad on IHP SG13G2 for a wearable biopotential chip. Four differential difference current conveyors (DDCCs), two grounded rppd resistors and two grounded MIM capacitors give the LP, BP, HP, BS and AP responses, chosen by three mode pins. One production trim sets both resistors through five trim pins, so that the band-pass centre frequency stays within 3% of 1 kHz from 1.08 to 1.32 V and -20 to 85 C. A small trim calculator in sg13g2_stdcell turns the tester's one reading into the code.
 
-Conditions
-----------
+Unless a figure says otherwise, it comes from ``signoff run signoff/biquad.toml`` at commit 8afe0e2, with every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. Model figures are marked as such. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, rppd and MIM wcs) and fast (ff, 1.32 V, 85 C, rppd and MIM bcs).
 
-Unless stated otherwise: vdd = 1.2 V, 27 C, typical process, ibias = 1 uA into the pin, vin fed through 10 kOhm from vdd/2 plus the signal, mode and trim pins driven through 1 kOhm, vout loaded with 2 pF, trim at the code that trim_calc computes for the part.
+Symbol and pins
+---------------
 
-Pins
-----
+``xschem/biquad.sym`` places the macro in an xschem schematic. Its netlist line carries the pins in the order of the ``biquad`` subcircuit and includes ``spice/biquad.spice``, which in turn needs the leaf cells' netlists (``make netlists``) and the DDCC's extracted netlist or schematic.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +20,7 @@ Pins
      - Description
    * - vdd, vss
      - supply
-     - 
+     -
      - 1.08 to 1.32 V
      - core supply
    * - ibias
@@ -33,12 +32,12 @@ Pins
      - analog
      - in
      - vdd/2 +- 150 mV
-     - filter input, a DDCC gate through a transmission gate
+     - filter input, a DDCC gate behind a transmission gate
    * - vout
      - analog
      - out
      - vdd/2 +- 150 mV
-     - filter output, up to 2 pF
+     - filter output, DDCC3's x terminal, up to 2 pF
    * - vcm
      - analog
      - out
@@ -53,12 +52,17 @@ Pins
      - digital
      - in
      - 0 or vdd
-     - resistor trim code, R = R0 (0.76 + 0.015484 code)
+     - resistor trim code, from trim_calc
+
+Conditions
+----------
+
+Unless stated otherwise: vdd = 1.2 V, 27 C, typical process, ibias = 1 uA into the pin, vin fed through 10 kOhm from vdd/2 plus the signal, mode and trim pins driven through 1 kOhm, vout loaded with 2 pF, trim at the code that trim_calc computes for the part (tt reads code 12, slow code 2, fast code 27).
 
 Transfer functions
 ------------------
 
-With D(s) = s^2 + s w0/Q + w0^2, w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1/(R2 C2)). The error column is the worst complex error against the ideal function with f0 and Q fitted from the BP response, from 100 Hz to 3 kHz.
+With D(s) = s^2 + s w0/Q + w0^2, w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1/(R2 C2)), where R1 = R2 = R0 (0.76 + 0.015484 code). Each error is the largest complex difference between the measured vout/vin and the ideal function from 100 Hz to 3 kHz, with f0 and Q fitted from the BP response at that corner and unity passband gain (response bench, AC at the trimmed code). The transient column is the whole circuit at tt through all five modes with live mode changes, two tones each (500 Hz and 1.5 kHz, 50 mV each), at code 13.
 
 .. list-table::
    :header-rows: 1
@@ -66,45 +70,56 @@ With D(s) = s^2 + s w0/Q + w0^2, w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1/(R2
    * - m[2:0]
      - Response
      - Transfer function
-     - Worst error at tt
+     - tt
+     - slow
+     - fast
+     - transient, tt
    * - 000
      - LP
      - w0^2 / D(s)
      - 0.005
+     - 0.011
+     - 0.006
+     - 0.009
    * - 001
      - BP
      - s (w0/Q) / D(s)
      - 0.016
+     - 0.018
+     - 0.014
+     - 0.007
    * - 010
      - HP, inverting
      - -s^2 / D(s)
      - 0.036
+     - 0.044
+     - 0.030
+     - 0.017
    * - 011
      - BS, inverting
      - -(s^2 + w0^2) / D(s)
      - 0.034
+     - 0.039
+     - 0.028
+     - 0.019
    * - 1xx
      - AP, inverting
      - -(s^2 - s w0/Q + w0^2) / D(s)
      - 0.039
+     - 0.043
+     - 0.036
+     - 0.022
 
-At tt the fitted centre frequency is 1009.2 Hz with Q = 0.991 at code 12. At slow (code 2) the worst error is 0.044 and at fast (code 27) 0.036. The largest errors lie at the top of the band (3 kHz) in the modes with a passband there, where the output DDCC's own lag shows.
+The fitted centre frequency is 1009.2 Hz (tt), 1004.3 Hz (slow) and 986.1 Hz (fast), with Q of 0.991 to 0.994. The largest errors lie at the top of the band (3 kHz) in the modes with a passband there, where the output DDCC's own lag shows. The mode pins can change while the filter runs. The transient bench fits each mode from 3.5 ms after its change, and the lower panel of the plot shows the change from BP to HP.
 
 .. image:: response_tt.png
 
-Trimmed centre frequency
-------------------------
+.. image:: transient_modes.png
 
-The part is trimmed once at 27 C and 1.2 V, then measured at every combination of -20, 27 and 85 C with 1.08, 1.2 and 1.32 V. The centre frequency stays within -1.39% and +1.57% (tt, -20 C, 1.32 V) of 1 kHz. The typical corner reads code 12, slow code 2 and fast code 27.
+Electrical characteristics
+--------------------------
 
-.. image:: trim_f0.png
-
-The trim register resets to 13. The tester reads the computed code back and stores it in the non-volatile memory of the host chip, which must write it back through load after every reset and power-up.
-
-Characteristics
----------------
-
-Minimum and maximum are over the three corners (tt, slow, fast) and, where stated, the mismatch samples.
+Minimum and maximum are over the three corners and, where stated, the mismatch samples. Every row of the specification is met.
 
 .. list-table::
    :header-rows: 1
@@ -114,43 +129,164 @@ Minimum and maximum are over the three corners (tt, slow, fast) and, where state
      - Typical (tt)
      - Maximum
      - Unit
-   * - Supply current, bias reference excluded
-     -
-     - 6.9
-     -
-     - uA
-   * - THD, BP, 100 mV peak at 1 kHz
-     - 0.011
-     - 0.017
-     - 0.035
+     - Specification
+   * - BP centre frequency after trim, error against 1 kHz, at -20, 27 and 85 C and 1.08, 1.2 and 1.32 V
+     - -1.39
+     - +0.92
+     - +1.57
      - %
+     - +-3
    * - Q, 10 mismatch samples at each corner
      - 0.991
      - 0.991
      - 0.997
      -
+     - 0.9 to 1.1
+   * - BP peak gain at the trimmed code
+     - 0.987
+     - 0.987
+     - 0.990
+     -
+     -
+   * - THD, BP, 100 mV peak at 1 kHz about vdd/2
+     - 0.011
+     - 0.017
+     - 0.035
+     - %
+     - <= 1
    * - LP output offset, 30 mismatch samples at tt (mean 1.8 mV, sigma 3.1 mV)
      - -7.4
      -
      - 11.0
      - mV, mean -+ 3 sigma
+     - +-15
    * - Worst DDCC phase margin in place, at the trimmed code and codes 0 and 31
      - 58.1
      - 59.7
-     -
+     - 62.4
      - deg
-   * - Start-up to within 1 mV of the final output
+     - >= 55
+   * - Supply current, bias reference excluded
+     -
+     - 6.9
+     -
+     - uA
+     - <= 40
+   * - Start-up, supply ramp of 10 us from 0 V to within 1 mV of the final output
      - 1.61
      - 1.92
      - 2.18
      - ms
+     - <= 5
    * - Output noise, BP, 10 Hz to 10 kHz, estimated from .noise
      - 146
      - 156
      - 168
      - uV rms
+     - <= 60 (stretch, unmet)
 
-The noise is an estimate from ngspice's .noise analysis and misses the 60 uV stretch goal. Behaviour at the crossings of the specification's ranges (slow transistors with hot or best-case passives and the like) is recorded in ``doc/crossings.rst``, and trimming at the process limits of rppd and MIM in ``doc/wafer_limits.rst``.
+The noise is an estimate from ngspice's .noise analysis. It misses the 60 uV stretch goal, and ``doc/design_notes.rst`` gives its analysis. Behaviour at the crossings of the specification's ranges (slow transistors with hot or best-case passives and the like) is recorded in ``doc/crossings.rst``, and trimming at the process limits of rppd and MIM in ``doc/wafer_limits.rst``.
+
+.. image:: trim_f0.png
+
+.. image:: mismatch.png
+
+Trim
+----
+
+The part is trimmed once, on the tester, at 27 C and 1.2 V:
+
+1. Reset trim_calc (rst_n low), which sets the trim register and the trim pins to code 13.
+2. Apply a sine of small amplitude at 1 kHz about vdd/2 in BP (m[2:0] = 001) and measure the phase of vout against vin.
+3. Write the phase to phase[11:0] (two's complement, 1/16 deg per LSB) and pulse start for one clock cycle. busy is high for five cycles while trim_calc searches its 31 thresholds, and the code is then in the register and on the trim pins.
+4. Read the code back (trim[4:0]) and clipped. Store the code in the host chip's non-volatile memory.
+
+A positive phase asks for a larger code. If the reading lies beyond the trim range, the code stops at 0 or 31 and clipped is set. The thresholds sit at the geometric means of neighbouring codes for Q = 1, aim at 1.002 kHz to centre the rppd drift over temperature, and include the BP phase at the centre frequency of the typical run (-0.55 deg, from the response bench at tt). They are generated by ``tools/trim_thresholds.py`` into ``rtl/trim_thresholds.svh``.
+
+The trim register is volatile. After every reset and power-up the host must write the stored code back through load (code_in[4:0] with a one-cycle pulse of load, clock running). Until it does, the filter runs at code 13, where f0 can be up to about 28% off on a wafer at the process limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - tester clock, 20 MHz at most
+   * - rst_n
+     - in
+     - asynchronous reset, active low, sets trim to 13 and clears busy and clipped
+   * - phase[11:0]
+     - in
+     - BP phase at 1 kHz at code 13, two's complement, 1/16 deg per LSB
+   * - start
+     - in
+     - one-cycle pulse, computes a code from phase; ignored while busy
+   * - load
+     - in
+     - one-cycle pulse, writes code_in into the register and clears clipped; ignored while busy
+   * - code_in[4:0]
+     - in
+     - code written directly by the host
+   * - trim[4:0]
+     - out
+     - trim register, to the macro's trim pins
+   * - busy
+     - out
+     - high for the five cycles of a search
+   * - clipped
+     - out
+     - the phase lay beyond the trim range, so the code stopped at 0 or 31
+
+Each code step changes both resistors by 1.5484% of R0, about 1.6% of f0 at code 13. The typical corner trims to code 12, slow to 2 and fast to 27. The trim range of +-24% covers the rppd sheet resistance, the rppd line width and the MIM capacitance at their process limits in quadrature. With all three at their limits in the same direction the reading falls 0.9 deg beyond the end of the range on one of the eight wafers of ``make wafer-limits``, which clips at code 0 and still lands at -1.83% (``doc/wafer_limits.rst``).
+
+trim_calc is hardened through the kit's stock OpenROAD flow by ``flow/trim_calc.sh`` (sg13g2_stdcell, 351 cells, 4,304 um2 of cells on a die of 115 by 115 um). With a 5% derate, its worst setup slack is 37.2 ns at the slow corner (1.08 V, 125 C) and its worst hold slack 0.13 ns at the fast corner (1.32 V, -40 C), and detailed routing leaves no violation. Inputs are constrained at 10 ns before and 0 ns after the clock edge, outputs at 10 ns into 20 fF, and rst_n is timed for recovery and removal. The self-checking testbench of trim_calc against the real-number model (``benches/logic_tb.sv``) passes all of its 100 checks: reset, the search over 15 wafers of rppd sheet resistance, line width and MIM capacitance with the model's centre frequency after trim within -1.70 and +0.88% of 1 kHz, every threshold and both ends of the range, reload through load after a reset, start while busy, two starts back to back, and the readings +90 deg, -90 deg, 0x800 and 0x7FF. The Icarus reset test finds no output bit unknown after reset.
+
+Real-number model
+-----------------
+
+``model/biquad_rnm.sv`` is a real-number SystemVerilog model of the macro for chip-level benches, with real-valued ports named as the macro's pins (vdd, vss, ibias, vin, vout, vcm) and logic mode[2:0] and trim[4:0]. It runs in Verilator 5 (``verilator --binary --timing`` with the files of ``model/biquad_rnm.f``). It integrates the state equations of the four DDCCs, the two rppd lines as twelve RC sections each with the trim law, and the two capacitors, at a fixed step of 10 ns. Each DDCC is its closed loop with tracking gains, bandwidth, an x output impedance, the large-signal transfer of each input pair as a table from a DC sweep, and in DDCC1 and DDCC2 the z copy of the line current and of the current into the Miller capacitance and the x node, delayed by tau_z of z_lowpass at the code in use. Its defaults (``model/biquad_rnm_typical.sv``) are the block runs at tt, written by ``make model-defaults``. The parameters RPPD_SCALE, BODY_SCALE and MIM_SCALE move a part across the process spread of rppd and MIM.
+
+The model bench measures every parameter from block runs at the corner, runs the model, and compares it with the transistors at the same corner and code 13 in BP:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0, model (Hz)
+     - f0, transistors (Hz)
+     - f0 error (%)
+     - Peak gain, model
+     - Peak gain, transistors
+     - Gain error (%)
+     - Phase at 1 kHz, model minus transistors (deg)
+   * - tt
+     - 992.42
+     - 993.07
+     - -0.066
+     - 0.9871
+     - 0.9867
+     - +0.037
+     - -0.093
+   * - slow
+     - 828.44
+     - 829.10
+     - -0.080
+     - 0.9887
+     - 0.9883
+     - +0.042
+     - -0.094
+   * - fast
+     - 1205.21
+     - 1205.22
+     - -0.001
+     - 0.9885
+     - 0.9881
+     - +0.043
+     - -0.058
+
+The specification allows 2% for both. The mode muxes are ideal in the model, the loop bandwidths follow RPPD_SCALE and MIM_SCALE by assumption rather than by a block run, and the model holds the DDCC parameters of one corner and temperature at a time.
 
 DDCC layout
 -----------
@@ -158,4 +294,3 @@ DDCC layout
 One DDCC cell, 320 by 321 um, serves all four roles. Both input pairs are common-centroid and cross-coupled, the x device and its z copy are interleaved with dummies at the ends, matched resistors lie side by side as serpentines, and guard rings with substrate and well ties surround each group. ``signoff run signoff/ddcc.toml`` at commit 26c7a81 finds no error in the kit's KLayout DRC deck, matches the layout to the schematic, and reads a phase margin of 62.6 deg (fast) to 79.2 deg (slow) for the extracted cell alone in DDCC3's role, into 2 pF.
 
 .. image:: ddcc_layout.png
-

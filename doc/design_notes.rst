@@ -42,6 +42,24 @@ Loop gain rising above 1 MHz with the extracted DDCC
 Trim range at the wafer limits
    With rppd sheet resistance, rppd line width and MIM capacitance all at their process limits in the same direction, the trim reading of one wafer falls below code 0 (``make wafer-limits``, DDCC extracted). The centre frequency after trim still stays within 1.9% of 1 kHz there, because the reading is close to the range, but the code clips, and the wafer at the other extreme reads code 31. The trim range of +-24% was sized for the three quantities in quadrature. It is listed in ``signoff/pending``.
 
+Real-number model and trim logic
+--------------------------------
+
+Model reading 0.3 to 0.5% low with a resistive x output
+   The first cut of the model gave DDCC1 and DDCC2 one pole and a resistive x output. Against the transistors it read f0 and the BP peak gain 0.3 to 0.5% low, because the closed-loop output impedance of x at 1 kHz is about 7 kOhm + j150 kOhm, inductive as the loop gain falls, and moves the phase at x by about 1 deg into the 8 MOhm line. The x output is now RX in series with LX parallel to RP, fitted from the block run of the integrator role, and the loop got a second-order term because the voltage behind that impedance rises by about 0.1% at 1 kHz. The model bench reads both errors within 0.1% at every corner since.
+
+tau_z ill-conditioned in the fit of Iz/Ix
+   Fitting the z transfer with tau_z free returned 3.1 us and a negative gate capacitance, because the copied capacitive current and the low-pass cancel to first order and the fit can trade one against the other. tau_z is now measured from v(za)/v(cc) in the same block run, and only the copied capacitance is fitted.
+
+Integrator phase of the role run and of the DDCC block bench
+   The model bench's role run of DDCC1 uses the filter's own bias cell and reads an integrator phase of +0.28 deg at tt and code 13. The DDCC block bench, with ideal 100 nA and 60 nA sources, reads -0.024 deg. The model takes its figures from the role run, whose bias is the one in the filter.
+
+Tones that never settled on the fixed-step model
+   The logic testbench first stepped its input sine at the model's own 10 ns step with a frequency that gave no whole number of steps per period. Near the -3 dB points the demodulated gain then wandered by more than its settling tolerance of 2e-5 and the search never ended. The input now steps every 1 us with a whole number of steps in every period.
+
+Synthesis mapped for speed with a target of 0 ps
+   The stock flow finds synthesis's target period in the SDC by the name clk_period. With the period given only in create_clock, synthesis ran with a target of 0 and mapped for speed. The SDC now sets clk_period to 50 ns first.
+
 First cut
 ---------
 

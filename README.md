@@ -2,7 +2,7 @@
 
 A hard macro for IHP SG13G2: a 1 kHz, Q = 1 voltage-mode universal biquad for a wearable biopotential chip. Three differential difference current conveyors (DDCCs) with two grounded rppd resistors and two grounded MIM capacitors give LP, BP, HP, BS and AP responses, selected by CMOS transmission gates. A fourth DDCC buffers the mid-supply reference. A 5-bit code scales both resistors together over +-24%, and a small trim calculator turns one tester reading (the BP phase at 1 kHz) into that code, so that the band-pass centre frequency stays within +-3% of 1 kHz from 1.08 to 1.32 V and -20 to 85 C.
 
-Every analog block is at transistor level as a drawn xschem schematic, and the filter works through all five modes at every corner. The DDCC is drawn in Magic (`layout/ddcc.tcl`, built by `make layout`) and signed off alone by `signoff run signoff/ddcc.toml` (DRC, LVS, extraction and its margin into 2 pF), and every bench of the filter simulates it as extracted from its layout. The real-number model and the trim logic's sign-off are still open (see the results below and `signoff/pending`).
+Every analog block is at transistor level as a drawn xschem schematic, and the filter works through all five modes at every corner. The DDCC is drawn in Magic (`layout/ddcc.tcl`, built by `make layout`) and signed off alone by `signoff run signoff/ddcc.toml` (DRC, LVS, extraction and its margin into 2 pF), and every bench of the filter simulates it as extracted from its layout. A real-number SystemVerilog model (`model/`) takes its parameters from block runs at each corner and agrees with the transistors within 0.1% in f0 and BP peak gain. The trim calculator (`rtl/trim_calc.sv`) is checked against that model by a self-checking testbench, passes a reset test in Icarus, and goes through the kit's stock OpenROAD flow (`flow/trim_calc.sh`).
 
 ```
             v1 v2 v3 v4  <- amux2 x4 (vin, vcm or n1), mode_decoder from m[2:0]
@@ -21,7 +21,7 @@ The rppd body makes the current of each filter resistor lead its voltage, and th
 
 ## Results
 
-All figures are from one `make signoff` at commit 26c7a81, every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
+All figures are from one `signoff run signoff/biquad.toml` at commit 8afe0e2 (SIGNOFF PASS), every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. The model rows compare the model with those transistors, and the logic rows come from the RTL and its routed layout. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -34,10 +34,14 @@ All figures are from one `make signoff` at commit 26c7a81, every analog block as
 | phase_margin, each DDCC loop opened at xs in place, trimmed code and codes 0 and 31 | >= 55 deg | 58.1 deg | fast, DDCC2 at code 0 | met |
 | supply_current, bias reference excluded | <= 40 uA | 6.9 uA | tt | met |
 | startup, supply ramp from 0 V to within 1 mV | <= 5 ms | 2.18 ms | slow | met |
-| model_f0, model_gain | +-2% | not built | | open |
-| logic_bench, logic_reset, logic_slack, logic_route | 0 | not built | | open |
+| model_f0, model BP centre frequency against the transistors, code 13 | +-2% | -0.080 to -0.001% | slow | met |
+| model_gain, model BP peak gain against the transistors, code 13 | +-2% | +0.037 to +0.043% | fast | met |
+| logic_bench, failed checks of trim_calc against the model (100 checks, 15 wafers) | 0 | 0 | | met |
+| logic_reset, output bits unknown after reset in Icarus | 0 | 0 | | met |
+| logic_slack, worst setup or hold slack of the routed trim_calc, slow and fast, 5% derate | >= 0 ns | 0.130 ns | fast, hold | met |
+| logic_route, violations after detailed routing | 0 | 0 | | met |
 | noise, BP 10 Hz to 10 kHz (stretch, estimated from .noise) | <= 60 uV | 168 uV | fast | missed, gates nothing |
-| ddcc.toml: phase margin of the extracted DDCC alone in DDCC3's role, into 2 pF | >= 55 deg | 62.6 deg | fast | met, with zero DRC errors and an LVS match |
+| ddcc.toml: phase margin of the extracted DDCC alone in DDCC3's role, into 2 pF (`signoff run signoff/ddcc.toml` at commit 26c7a81) | >= 55 deg | 62.6 deg | fast | met, with zero DRC errors and an LVS match |
 
 Runs kept out of CI are recorded in doc/, with the filter benches on the extracted DDCC: `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst), and `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst). At the crossings every row is met (trimmed f0 within -2.07 and +1.71%, Q 0.988 to 1.001, phase margin at least 58.0 deg, response error at most 0.045). On the wafers f0 after trim stays within 1.9% of 1 kHz, but one of the eight, with rppd at 285 Ohm/sq and -30 nm and MIM at 1.65 fF/um2, clips the code at 0, which `signoff/pending` lists.
 
@@ -47,12 +51,12 @@ The project needs `signoff`, the sign-off command installed on the team's machin
 
 ## Use
 
-On a machine with the chip tools (ngspice 45, xschem, Magic, Icarus Verilog, Python 3 with NumPy (and matplotlib for the plot scripts), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`), two commands do everything from a fresh clone:
+On a machine with the chip tools (ngspice 45, xschem, Magic, Icarus Verilog, Verilator 5, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy (and matplotlib for the plot scripts), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`), two commands do everything from a fresh clone:
 
     make demo          # the whole filter at tt: trims it and prints its five responses against the ideal
     bash .ci/run       # installs what is missing, then the unit tests and the whole sign-off run
 
-`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, the project's own checks of the latch-up tie distance (LU.b) and the wide-line spacing rules on the drawn DDCC (`tools/layout_rules.py`), then `signoff run signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, the DDCC among them in its roles (pair Gm, offset, copy error, z transfer, loop margin and bandwidth, z output resistance and noise). A whole sign-off run (`make signoff`, both configurations) takes about seven minutes on 8 cores.
+`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, the project's own checks of the latch-up tie distance (LU.b) and the wide-line spacing rules on the drawn DDCC (`tools/layout_rules.py`), then `signoff run` on `signoff/ddcc.toml` and `signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, the DDCC among them in its roles (pair Gm, offset, copy error, z transfer, loop margin and bandwidth, z output resistance and noise). A whole sign-off run (`make signoff`, both configurations) takes about seven minutes on 8 cores.
 
 ## Pins
 
@@ -92,7 +96,10 @@ The trim register is volatile and resets to 13. The tester must read the trimmed
 | xschem/trim_res.py, xschem/z_lowpass.py | scripts that type out the two regular cells, trim_res.sch and z_lowpass.sch, with xschem/drawing.py |
 | spice/biquad.spice | the top level in SPICE |
 | layout/ | the DDCC's layout as a Magic Tcl script |
+| xschem/biquad.sym | symbol of the macro for an integrator's schematic, its netlist including spice/biquad.spice |
 | rtl/ | trim_calc and its generated threshold table |
+| flow/ | trim_calc through the stock OpenROAD flow (`flow/trim_calc.sh`), its constraints and the timing at slow and fast |
+| model/ | the real-number SystemVerilog model, its blocks and its typical parameters (generated by `make model-defaults`) |
 | benches/ | sign-off benches of the filter (decks and command scripts), and benches/cells/ for the leaf cells |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | tests/ | unit tests, and tests/cases/ with their inputs |
