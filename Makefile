@@ -9,6 +9,7 @@ all: netlists layout
 include mk/xschem.mk
 include mk/layout.mk
 include mk/runs.mk
+include mk/model.mk
 
 netlists: $(XSCHEM_NETLISTS)
 

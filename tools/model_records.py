@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -18,6 +19,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import logic  # noqa: E402
+import model  # noqa: E402
 import runs  # noqa: E402
 
 MODEL_LIST = ROOT / "model" / "biquad_rnm.f"
@@ -38,6 +40,7 @@ KEPT_PERIODS = 2
 SAMPLES = 1000
 HIGHEST_HARMONIC = 9
 SETTLE_TOLERANCE = 1.0e-6
+SETTLE_TEXT = "1e-6"
 THD_LIMIT_PCT = 1.0
 CORNER_ORDER = ("tt", "slow", "fast")
 
@@ -59,7 +62,7 @@ FOURIER_ROW = re.compile(r"\s*(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*")
 EXIT = re.compile(r"exit (\d+)")
 YIELD_MARKER = "yield bench finished"
 COUNT = re.compile(r"(failures|wafers) = (\d+)")
-PER_WAFER_CHECK = re.compile(r"\w+_wafer(\d+)")
+PER_WAFER_CHECK = re.compile(r"\w+_wafer\d+")
 
 
 class RecordError(RuntimeError):
@@ -114,7 +117,7 @@ def signoff_figures(log, command_log, what):
 
 
 def exit_status(log):
-    """Exit status on the last line of a run's log, and the last message before it."""
+    """Exit status on the last line of a run's log, and the driver's first message or else the last line."""
     log = Path(log)
     if not log.is_file():
         return None, "no log, so the run did not start (see the make output)"
@@ -122,8 +125,9 @@ def exit_status(log):
     match = EXIT.fullmatch(lines[-1]) if lines else None
     if not match:
         return None, f"{log} does not end with the run's exit status"
-    messages = [line for line in lines[:-1] if not line.startswith("-")]
-    return int(match.group(1)), messages[-1] if messages else "no message"
+    own = [line for line in lines[:-1] if line.startswith("model_records:")]
+    others = [line for line in lines[:-1] if not line.startswith("-")]
+    return int(match.group(1)), own[0] if own else others[-1] if others else "no message"
 
 
 # distortion
@@ -281,8 +285,6 @@ def corner_folders(folder, corner):
 
 def corner_wrapper(paths, corner):
     """The model bench's wrapper of this corner, which must set exactly its parameters."""
-    import model
-
     signoff_figures(paths["model_log"], paths["model_command"], f"the model bench at {corner}")
     record = read_json(paths["parameters"], f"model parameters of {corner}")
     if record.get("corner") != corner:
@@ -308,7 +310,7 @@ def thd_run(arguments):
         raise RecordError(f"the THD bench at {corner} gives no trim code ({code!r})")
     code = int(code)
 
-    folder = paths["run"]
+    folder = paths["run"].resolve()
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     shutil.copy(paths["wrapper"], folder / f"{WRAPPER_NAME}.sv")
@@ -344,8 +346,14 @@ def thd_corner(folder, corner):
     else:
         try:
             sweep = read_json(paths["result"], f"model THD result of {corner}")
+            pair = read_json(paths["parameters"], f"model parameters of {corner}")["parameters"]["PAIR_A"]
+            sweep["pair_ends"] = [float(pair[0]), float(pair[-1])]
         except RecordError as error:
             failures.append((corner, "model THD run", str(error)))
+            sweep = None
+        except (KeyError, IndexError, TypeError) as error:
+            failures.append((corner, "model THD run", f"the result or parameters are malformed ({error!r})"))
+            sweep = None
     try:
         figures = signoff_figures(paths["thd_log"], paths["thd_command"], "the THD bench")
         if "thd_pct" not in figures or "code" not in figures:
@@ -368,7 +376,28 @@ def thd_corner(folder, corner):
 
 
 def percent(value):
-    return f"{value:.3g}" if value >= 0.001 else f"{value:.2g}"
+    """Three significant digits without an exponent."""
+    if value == 0 or not math.isfinite(value):
+        return f"{value:g}"
+    return f"{value:.{max(0, 2 - math.floor(math.log10(abs(value))))}f}"
+
+
+def ratio_text(value):
+    return f"{value:.2f}" if value < 10 else f"{value:.0f}"
+
+
+def paragraphs(text, width=110):
+    """Text with each paragraph filled to width, for the record's source to read evenly."""
+    # inline literals are kept on one line, with their spaces held as no-break spaces while filling
+    def kept(match):
+        return match.group(0).replace(" ", "\u00a0")
+
+    lines = []
+    for paragraph in text.strip().split("\n\n"):
+        joined_text = re.sub(r"``[^`]+``", kept, " ".join(paragraph.split()))
+        lines += [line.replace("\u00a0", " ") for line in textwrap.wrap(joined_text, width, break_on_hyphens=False)]
+        lines.append("")
+    return lines
 
 
 def joined(words):
@@ -378,12 +407,13 @@ def joined(words):
 
 THD_METHOD = f"""\
 The model runs in BP (mode 001) at each corner with the parameters that the model bench extracts from the
-block runs there (``signoff sim signoff/biquad.toml model``), at the corner's supply, and at the trim code
+block runs there (``signoff sim signoff/biquad.toml model``), which hold the corner's process, supply and
+temperature. It runs at the corner's supply and at the trim code
 that the transistor THD bench takes for that corner from the trim_calc RTL. A sine at 1 kHz about vdd/2 is
 applied at each amplitude of the sweep in turn, from {AMPLITUDES_MV[0]} to {AMPLITUDES_MV[-1]} mV peak. Every
 amplitude settles for {SETTLE_PERIODS} periods, and {KEPT_PERIODS} more are kept with {SAMPLES} samples a period.
 The THD is taken from harmonics 2 to {HIGHEST_HARMONIC} of the last period, and the run fails unless the two kept
-periods agree to {SETTLE_TOLERANCE:g} of the fundamental in every harmonic.
+periods agree to {SETTLE_TEXT} of the fundamental in every harmonic.
 
 The check against the transistors is the THD bench of the sign-off at each corner, at {CHECK_MV} mV peak with the
 same code. It settles ten cycles and takes ngspice's Fourier analysis of the last one, with the DDCC as
@@ -414,7 +444,7 @@ def thd_part(folder, corners, plot_name):
             failures.append((corner, "model THD run", f"code {sweeps[corner]['code']} is not the THD bench's "
                                                       f"{checks[corner]['code']}"))
 
-    lines = runs.section(THD_PART) + THD_METHOD.splitlines() + [""]
+    lines = runs.section(THD_PART) + paragraphs(THD_METHOD)
     lines += subsection("Results") + [runs.provenance(folder), ""]
     if sweeps:
         lines += thd_tables(sweeps, checks, plot_name)
@@ -440,13 +470,16 @@ def thd_tables(sweeps, checks, plot_name):
         below, above, crossing = limit_crossing(amplitudes, [p["thd_pct"] for p in sweeps[corner]["points"]])
         if crossing is not None:
             crossings[corner] = crossing
+        ends = sweeps[corner]["pair_ends"]
         rows.append([corner, f"{sweeps[corner]['vdd']:g}", str(sweeps[corner]["code"]),
+                     f"{ends[0]:+.3f}, {ends[1]:+.3f}",
                      f"{below:g}" if below is not None else f"below {amplitudes[0]:g}",
                      f"{above:g}" if above is not None else f"above {max(amplitudes):g}",
                      f"{crossing:.0f}" if crossing is not None else ""])
     lines += [f"Where the model reaches {THD_LIMIT_PCT:g}%, with the crossing interpolated on log scales between "
-              "the two amplitudes of the sweep that hold it:", ""]
-    lines += runs.table(["Corner", "vdd (V)", "Code", f"Last below {THD_LIMIT_PCT:g}% (mV)",
+              "the two amplitudes of the sweep that hold it. The pair ends are the equivalent input of the "
+              "corner's pair table at -0.4 and +0.4 V:", ""]
+    lines += runs.table(["Corner", "vdd (V)", "Code", "Pair ends (V)", f"Last below {THD_LIMIT_PCT:g}% (mV)",
                          f"First at {THD_LIMIT_PCT:g}% or more (mV)", "Crossing (mV)"], rows)
     if crossings:
         corner, lowest = worst(crossings, pick=min)
@@ -459,8 +492,7 @@ def thd_tables(sweeps, checks, plot_name):
     if checks:
         lines += [f"The check at {CHECK_MV} mV peak, model beside transistors (harmonics in % of the fundamental):", ""]
         body = []
-        for corner in [corner for corner in CORNER_ORDER if corner in checks] + \
-                [corner for corner in checks if corner not in CORNER_ORDER]:
+        for corner in sorted(checks, key=lambda name: CORNER_ORDER.index(name) if name in CORNER_ORDER else 99):
             check = checks[corner]
             model_point = point.get(corner, {}).get(CHECK_MV)
             body.append([corner, "extracted", str(check["code"]), percent(check["thd_pct"]),
@@ -480,25 +512,30 @@ def thd_comparison(sweeps, checks, point):
         return []
     model_values = {corner: point[corner][CHECK_MV]["thd_pct"] for corner in both}
     transistor_values = {corner: checks[corner]["thd_9_pct"] for corner in both}
-    ratios = [model_values[corner] / transistor_values[corner] for corner in both]
-    worst_model, worst_model_value = worst(model_values)
-    worst_transistors, worst_transistor_value = worst(transistor_values)
-    lines = [f"At {CHECK_MV} mV the model reads {joined(percent(model_values[c]) + '%' for c in both)} at "
-             f"{joined(both)}, against {joined(percent(transistor_values[c]) + '%' for c in both)} on the "
-             f"transistors over the same harmonics, so the model gives "
-             f"{joined(f'{ratio:.2g}' for ratio in ratios)} times the transistors' figure. "
-             f"The worst corner is {worst_model} on the model ({percent(worst_model_value)}%) and "
-             f"{worst_transistors} on the transistors ({percent(worst_transistor_value)}%). Both stay far inside "
-             f"the {THD_LIMIT_PCT:g}% limit" if max(worst_model_value, worst_transistor_value) < THD_LIMIT_PCT
-             else f"At {CHECK_MV} mV the limit of {THD_LIMIT_PCT:g}% is missed on at least one view"]
-    lines[-1] += ", and the second harmonic dominates in both views." \
-        if all(point[c][CHECK_MV]["h2_pct"] > point[c][CHECK_MV]["h3_pct"] and
-               checks[c]["h2_pct"] > checks[c]["h3_pct"] for c in both) else "."
-    far = [corner for corner, ratio in zip(both, ratios) if not 0.5 <= ratio <= 2.0]
-    if far:
-        lines[-1] += (f" At {joined(far)} the two views differ by more than a factor of 2, so the model's THD is "
-                      "no estimate of the transistors' there, and only its large-signal margin is of use.")
-    return lines + [""]
+    ratios = {corner: model_values[corner] / transistor_values[corner] for corner in both}
+    text = (f"At {CHECK_MV} mV the model reads {joined(percent(model_values[c]) + '%' for c in both)} at "
+            f"{joined(both)}, and the transistors {joined(percent(transistor_values[c]) + '%' for c in both)} "
+            f"over the same harmonics. The model gives {joined(ratio_text(ratios[c]) for c in both)} times the "
+            f"transistors' figure.")
+    worst_model, _ = worst(model_values)
+    worst_transistors, _ = worst(transistor_values)
+    if len(both) > 1:
+        text += (f" The worst corner is {worst_model} on both views." if worst_model == worst_transistors else
+                 f" The worst corner is {worst_model} on the model but {worst_transistors} on the transistors.")
+    for corner in both:
+        if not 0.5 <= ratios[corner] <= 2.0:
+            model_point = point[corner][CHECK_MV]
+            text += (f" At {corner} the views differ by more than a factor of 2 "
+                     f"(H2 {percent(model_point['h2_pct'])}% on the model against "
+                     f"{percent(checks[corner]['h2_pct'])}%, H3 {percent(model_point['h3_pct'])}% against "
+                     f"{percent(checks[corner]['h3_pct'])}%), "
+                     f"so the model's THD there is no estimate of the transistors'.")
+    highest = max(max(model_values.values()), max(transistor_values.values()))
+    if highest < THD_LIMIT_PCT:
+        text += f" Both views stay below the {THD_LIMIT_PCT:g}% limit at every corner compared."
+    else:
+        text += f" The {THD_LIMIT_PCT:g}% limit is missed on at least one view."
+    return [text, ""]
 
 
 def plot_thd(sweeps, checks, path, title):
@@ -650,7 +687,7 @@ def parse_yield(output, wafers):
 
 
 def yield_run(arguments):
-    folder = Path(arguments.folder)
+    folder = Path(arguments.folder).resolve()
     layout = read_json(folder.parent / "wafers.json", "wafer table")
     name = folder.name.removeprefix("batch_")
     if name not in layout["batches"]:
@@ -692,6 +729,27 @@ def largest_error(wafers):
     return max(measured, key=lambda wafer: abs(wafer.error_pct))
 
 
+def loss_bound(losses, wafers, confidence=0.95):
+    """One-sided upper bound of the loss rate (Clopper-Pearson) at the given confidence."""
+    if not (isinstance(losses, int) and isinstance(wafers, int) and 0 <= losses <= wafers and wafers > 0):
+        raise RecordError(f"{losses!r} losses in {wafers!r} wafers")
+    if losses == wafers:
+        return 1.0
+
+    def at_most(rate):
+        return sum(math.comb(wafers, count) * rate ** count * (1 - rate) ** (wafers - count)
+                   for count in range(losses + 1))
+
+    low, high = losses / wafers, 1.0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if at_most(middle) > 1 - confidence:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def yield_figures(wafers, limit=YIELD_LIMIT_PCT):
     """Yield, clipping and the spread of the f0 error over wafers, where an unmeasured wafer is a loss."""
     if not wafers:
@@ -712,6 +770,7 @@ def yield_figures(wafers, limit=YIELD_LIMIT_PCT):
         "clipped_within": sum(1 for wafer in within if wafer.clipped),
     }
     figures["clipped_pct"] = 100.0 * figures["clipped"] / len(wafers)
+    figures["loss_bound_pct"] = 100.0 * loss_bound(len(wafers) - len(within), len(wafers))
     if errors.size:
         largest = largest_error(measured)
         figures |= {"mean_pct": float(errors.mean()), "sd_pct": float(errors.std(ddof=1)) if errors.size > 1 else 0.0,
@@ -759,11 +818,14 @@ def yield_part(folder, batches, plot_name):
     if check_model is None:
         failures.append((layout["check"]["name"], "model", "the model gave no figure for the check wafer"))
 
-    lines = runs.section(YIELD_PART) + yield_method(layout).splitlines() + [""]
+    lines = runs.section(YIELD_PART) + paragraphs(yield_method(layout))
     lines += subsection("Results") + [runs.provenance(folder), ""]
     figures = None
     if wafers:
         figures = yield_figures(wafers)
+        ran = {wafer.index for wafer in wafers}
+        figures["beyond_limits"] = sum(1 for drawn_wafer in layout["wafers"] if drawn_wafer["index"] in ran and any(
+            not low <= drawn_wafer[name] <= high for name, (_, low, high) in layout["spread"].items()))
         lines += yield_tables(figures, drawn, plot_name)
     else:
         lines += ["No batch gave a wafer.", ""]
@@ -780,12 +842,12 @@ def yield_method(layout):
 The trim yield is read on the model over {layout['count']} wafers drawn with a fixed seed ({layout['seed']}). The
 rppd sheet resistance, the rppd line width delta on the drawn 0.5 um and the MIM area capacitance are drawn
 independently of each other, each from a normal distribution about its nominal value whose +-3 sigma lie at
-the process limits: {spread['sheet'][1]:g} to {spread['sheet'][2]:g} Ohm/sq (sigma {sigma['sheet']:.3g}),
+the process limits: {spread['sheet'][1]:g} to {spread['sheet'][2]:g} Ohm/sq (sigma {sigma['sheet']:.3g} Ohm/sq),
 {spread['width'][1]:+g} to {spread['width'][2]:+g} um (sigma {sigma['width']:.3g} um) and {spread['mim'][1]:g} to
 {spread['mim'][2]:g} fF/um2 (sigma {sigma['mim']:.3g} fF/um2). That distribution is an assumption, because the
 process specification gives limits only. The draws are not truncated, so a few lie beyond the limits. Each
-wafer sets the model's RPPD_SCALE = (rsh / 260) 0.5 / (0.5 + dw), BODY_SCALE = (0.5 + dw) / 0.5 and
-MIM_SCALE = cm / 1.5.
+wafer sets the model's ``RPPD_SCALE = (rsh / 260) * 0.5 / (0.5 + dw)``, ``BODY_SCALE = (0.5 + dw) / 0.5`` and
+``MIM_SCALE = cm / 1.5``.
 
 Every wafer is trimmed as on the tester. Its BP phase at 1 kHz is read at code 13, trim_calc (RTL) turns the
 reading into a code, and the centre frequency is measured at that code as the geometric mean of the -3 dB
@@ -809,11 +871,15 @@ def yield_tables(figures, drawn, plot_name):
         lines += [f"Only {figures['wafers']} of the {drawn} wafers ran ({share:.0f}%), so the figures below "
                   "cover those alone.", ""]
     rows = [["Wafers", str(figures["wafers"])],
-            [f"Within +-{YIELD_LIMIT_PCT:g}% of {TARGET_HZ:g} Hz", f"{figures['within']} ({figures['yield_pct']:.1f}%)"],
+            [f"Within +-{YIELD_LIMIT_PCT:g}% of {TARGET_HZ:g} Hz",
+             f"{figures['within']} ({figures['yield_pct']:.1f}%)"],
             ["Code clipped at 0 or 31",
-             f"{figures['clipped']} ({figures['clipped_pct']:.1f}%): {figures['clipped_low']} at 0, "
-             f"{figures['clipped_high']} at 31, {figures['clipped_within']} still within the limit"],
+             f"{figures['clipped']} ({figures['clipped_pct']:.1f}%), {figures['clipped_low']} at 0 and "
+             f"{figures['clipped_high']} at 31, {figures['clipped_within']} of them within the limit"],
+            ["Loss rate, upper bound at 95% confidence", f"{figures['loss_bound_pct']:.1f}%"],
             ["Not measured", str(figures["unmeasured"])]]
+    if "beyond_limits" in figures:
+        rows.insert(1, ["Drawn beyond a process limit", str(figures["beyond_limits"])])
     if "mean_pct" in figures:
         rows += [["f0 error, mean and standard deviation", f"{figures['mean_pct']:+.2f}% and {figures['sd_pct']:.2f}%"],
                  ["f0 error, median", f"{figures['median_pct']:+.2f}%"],
@@ -860,7 +926,7 @@ def plot_yield(wafers, figures, path, title):
     high = max(YIELD_LIMIT_PCT + 0.5, math.ceil(max(errors)))
     edges = numpy.arange(low, high + 0.125, 0.125)
     left.hist([wafer.error_pct for wafer in measured if not wafer.clipped], bins=edges, color="tab:blue",
-              label="code 1 to 30 or not clipped")
+              label="not clipped")
     left.hist([wafer.error_pct for wafer in measured if wafer.clipped], bins=edges, color="tab:red",
               label="clipped at 0 or 31")
     for limit in (-YIELD_LIMIT_PCT, YIELD_LIMIT_PCT):
@@ -912,7 +978,7 @@ def write_record(path, title, lines):
     path = Path(path)
     parts = split_parts(path.read_text()) if path.is_file() else {}
     parts[title] = lines
-    text = [FIRST_LINE, ""] + runs.title(DOC_TITLE) + INTRO.splitlines() + [""]
+    text = [FIRST_LINE, ""] + runs.title(DOC_TITLE) + paragraphs(INTRO)
     for name, command in ((THD_PART, "make model-thd"), (YIELD_PART, "make model-yield")):
         part = parts.get(name) or runs.section(name) + [f"Not recorded yet; ``{command}`` writes this part.", ""]
         while part and not part[-1].strip():
@@ -932,7 +998,7 @@ def thd_record(arguments):
     lines, failures, sweeps, checks = thd_part(arguments.folder, corners, Path(arguments.plot).name)
     if sweeps:
         plot_thd(sweeps, checks, arguments.plot,
-                 run_title(arguments.folder, "make model-thd", "model, squares extracted"))
+                 run_title(arguments.folder, "make model-thd", "lines model, squares extracted"))
     write_record(arguments.output, THD_PART, lines)
     return report(arguments.output, failures)
 
