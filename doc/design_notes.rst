@@ -40,7 +40,130 @@ Loop gain rising above 1 MHz with the extracted DDCC
    The stability bench opened each loop with a 1 GH inductor and a 1 F capacitor. With the extracted DDCC, DDCC4's loop gain at tt rose again above 1 MHz (0.8 at 1 MHz, 4 at 100 MHz), so the bench read a margin of -178.8 deg at a spurious crossing. The same break had already failed in the DDCC block bench at ss and -20 C. It is an ill-conditioned ac solution, not the circuit: with 1 MH, 1 mF and a sweep that ends at 100 MHz, DDCC4 reads 77.1 deg at tt and the other loops are unchanged to 0.01 deg.
 
 Trim range at the wafer limits
-   With rppd sheet resistance, rppd line width and MIM capacitance all at their process limits in the same direction, the trim reading of one wafer falls below code 0 (``make wafer-limits``, DDCC extracted). The centre frequency after trim still stays within 1.9% of 1 kHz there, because the reading is close to the range, but the code clips, and the wafer at the other extreme reads code 31. The trim range of +-24% was sized for the three quantities in quadrature. It is listed in ``signoff/pending``.
+   The code range is fixed at R0 (0.76 + 0.015484 code), so R(31)/R(0) is 1.632, or 1.659 with half a step at each end. At the limits of the process specification the sheet resistance moves R by 9.6% either way, a line width of 30 nm either way moves a 0.5 um line by +6.2 and -5.5%, and the MIM area capacitance moves C by 10% either way. Their linear sums are +25.8 and -25.2%, and the extremes span 1.667 in RC, 0.5% more than the range. The wafers read a slightly smaller spread, because the MIM perimeter and the line ends stay typical. The readings at code 13 run from -27.57 to +26.48 deg, against -26.69 to +27.44 deg between the code 0 and code 31 limits of the threshold table (``make wafer-limits`` on commit 042716b). They fit with 0.08 deg to spare in all (0.13% of f0), but sit 0.9% of f0 below the middle of the range, because the typical part reads -1.35 deg and trims to code 12. The wafer with all three quantities high lies 0.88 deg beyond code 0, and the wafer with all three low 0.96 deg inside code 31.
+
+   Each change below was applied on top of commit 8afe0e2 and run by ``make wafer-limits``, by ``signoff sim signoff/biquad.toml trim --corner tt,slow,fast --samples 0`` and by the trim bench at the six crossings of ``runs/crossings.toml``. The wafer codes are listed in the order of the wafer table (sheet low before high, narrow before wide, MIM low before high).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Wafer codes
+        - Clipped wafers
+        - Wafer f0 after trim (%)
+        - Codes at tt, slow, fast
+        - f0 after trim, corners and crossings (%)
+      * - none
+        - 22 9 31 17 10 0 17 5
+        - 1
+        - -1.83 to +0.76
+        - 12, 2, 27
+        - -2.07 to +1.71
+      * - R0 8.12 MOhm, Rg R0 2.03 MOhm
+        - 23 10 31 17 10 0 17 6
+        - 1 (by 0.003 deg)
+        - -0.84 to +1.09
+        - not run
+        - not run
+      * - R0 8.116 MOhm, Rg R0 2.029 MOhm
+        - 23 10 31 17 10 0 17 6
+        - 0
+        - -0.79 to +1.14
+        - 13, 2, 27
+        - -1.13 to +1.82
+      * - OFFSET_DEG -1.46 instead of -0.55, thresholds generated again
+        - 22 10 31 17 10 0 17 6
+        - 0
+        - -1.83 to +0.19
+        - 13, 2, 27
+        - -2.16 to +0.76
+      * - trim_res lines 0.7 um wide, Cg bank 1.44 times larger
+        - 23 10 29 16 11 0 16 4
+        - 0
+        - -0.52 to +1.19
+        - 12, 2, 27
+        - -1.97 to +1.74
+
+   Moving R0 or the offset only centres the readings. Both leave less than one LSB of the phase word at each end (0.017 and 0.016 deg with R0 at 8.116 MOhm, 0.026 and 0.11 deg with the offset), so a later change of the DDCC or of its extraction can clip a wafer again, as 8.12 MOhm did. The offset also moves every trimmed part about 0.8% low. Wider trim lines shrink the spread itself. At 0.7 um the line width moves R by +4.4 and -4.0%, the body capacitance per ohm nearly doubles, and a Cg bank 1.44 times larger cancels the larger lead (integrator phase -0.05 deg at tt and ff in the DDCC block bench). Every wafer then lies inside the range, 0.67 deg from code 0 and 2.4 deg from code 31, with 60.4 deg of margin at fast and a response error of at most 0.042. With R0 centred as well, about 1.7% of f0 should remain at each end (estimate, not run). The rppd area of R1 and R2 roughly doubles, and the change needs the review of an architecture change, because the width was kept at 0.5 um for the body capacitance.
+
+   The design takes R0 of 8.116 MOhm for trim_res and 2.029 MOhm for the Rg string of z_lowpass, because it also gives the typical corner the reading code 13, which R0 is meant to give. Its margin at the linear worst case is under one LSB of the phase word at each end, so the wafer run is repeated after every change of the DDCC, the lines or the extraction. Wider lines would give real margin but reverse the width that the design review chose for the body capacitance, and they would need the review of an architecture change first.
+
+Output noise
+------------
+
+Output noise in BP mode
+   The stretch row reads 145.7, 155.7 and 167.5 uV at slow, tt and fast against 60 uV (``signoff sim signoff/biquad.toml noise --corner CORNER --samples 0 -j 1`` on commit 042716b, DDCC extracted, estimated from .noise at code 13). The breakdown below comes from a design run of the same deck at tt with ``noise v(vout) vsignal dec 50 10 10k 1`` and a script that integrates the spectra, neither of which is part of the repository. The per-device totals of its integrated plot were not used, because for the kit's OSDI devices (PSP and r3_cmc) they disagree with the integrals of the same devices' spectra and add up to 869 uV. The noise1 spectra were integrated instead, and their sum matches the total within 0.03 uV. The rppd figures are thermal noise only. The rppd model card has a flicker coefficient, but a coefficient a million times larger leaves the total unchanged, so ngspice 45 computes no flicker noise for r3_cmc, and lines that carry DC current will add to these figures on silicon.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Source at tt
+        - Noise (uV)
+        - Share of the power (%)
+      * - DDCC3 input stage (pairs, tails, fold, mirror)
+        - 101.7
+        - 42.7
+      * - DDCC1 and DDCC2 x-stage and copy source resistors
+        - 60.7
+        - 15.2
+      * - DDCC1 and DDCC2 input stages
+        - 59.8
+        - 14.8
+      * - DDCC4 input stage
+        - 56.1
+        - 13.0
+      * - DDCC1 and DDCC2 x-stage and copy devices
+        - 45.9
+        - 8.7
+      * - DDCC1 and DDCC2 Rg
+        - 30.0
+        - 3.7
+      * - R1 and R2
+        - 19.6
+        - 1.6
+      * - bias, divider and switches
+        - 10.1
+        - 0.4
+
+   Flicker noise is 14% of the power, most of it in the signal device and copy of DDCC2 and in the fold sources. DDCC3 is the largest block because its input noise reaches the output with unity gain over the whole band, while the noise of DDCC1 and DDCC2 is shaped by the band-pass. Its input stage gives 77 uV from the fold (the 300 kOhm source resistors and the fold devices, referred to the input through the pair Gm), 43 uV from the pairs (41 uV of it from the 4.1 MOhm resistors), 42 uV from the tails and 27 uV from the mirror. The x stage and copy of DDCC1 and DDCC2 give 81.8 uV together, which does not depend on the pair Gm. At z this is about 4.3 times the current noise of R1 (the DDCC block bench reads 229 fA/sqrt(Hz) at tt against 45 fA/sqrt(Hz) for R1). Each source resistor adds about 4kT/Rs at the copy's output, and the drop across it is fixed by the headroom at 1.08 V, so the noise power follows the x-stage current. The 60 uV row allows 3,600 uV2, and the copies alone take 6,700 uV2.
+
+   Three changes were applied on top of commit 042716b, and two combinations on top of commit 8afe0e2, which differs only in the model and logic benches. Noise comes from the noise bench and the margin from ``signoff sim signoff/biquad.toml stability --corner fast --samples 0 -j 2``, whose worst loop was DDCC2 at code 0 with 58.1 deg before the change.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Noise at tt (uV)
+        - Noise at slow and fast (uV)
+        - Phase margin at fast (deg)
+        - Other figures
+      * - Pair resistors of the DDCC (R12, R34) 4.1 to 1.4 MOhm in schematic and layout, Gm 0.369 to 0.824 uS
+        - 103.6
+        - not run
+        - 32.7
+        - response 0.085 at tt (AP), block bench Gm flatness 0.01 and integrator phase +0.77 deg at tt
+      * - ibx1 and ibx2 60 to 40 nA, x-stage and copy source resistors 1.5 times longer (same drops)
+        - 147.6
+        - 138.0, 159.1
+        - 60.1
+        - response 0.036, 0.043, 0.035, THD 0.018, 0.032, 0.071%
+      * - Rg halved (R0 1.025 MOhm) and Cg doubled (2.52 pF and 127.6 fF a step)
+        - 155.1
+        - 145.1, 167.0
+        - 60.5
+        - response 0.036, 0.044, 0.040
+      * - Second and third together
+        - 148.1
+        - 138.5, 159.9
+        - 62.6
+        -
+      * - All three together
+        - 89.8
+        - not run
+        - not run
+        - x stage and copies alone 61.5 uV
+
+   None of them reaches 60 uV. With all three the copies still exceed the limit by themselves. Reaching 60 uV would need the copy noise at about a third of its power and the four input stages near their floor together. A third of the power at the same drops means an x-stage current near 19 nA, the peak current of a 150 mV swing into the 8 MOhm line, so the class-A x stage would clip, and three times the drops does not fit at 1.08 V. Scaled from the first change, the input stages fall to about 33 uV only as the pair resistors vanish and Gm approaches the pair's own gm of about 1.5 uS. At 2.2 times the present Gm the margin is already 32.7 deg, and the Gm no longer holds over the input range. The row is out of reach with one DDCC cell for all four roles, the 8 MOhm lines and the 20 pF capacitors. The best figure is 138 to 159 uV, from the second change, which kept every row that was run. It was not taken into the design, because it gains 5% of noise for a THD at fast of 0.071% instead of 0.011%, and the design as built reads 146 to 168 uV. The row stays in ``signoff/pending`` as out of reach.
 
 Real-number model and trim logic
 --------------------------------
