@@ -25,7 +25,7 @@ code. The code must not be clipped at 0 or 31, and f0 must stay within the f0 li
 Results
 -------
 
-Run of ``make wafer-limits`` on 2026-12-25, on commit 26a3117. It took 0.6 minutes.
+Run of ``make wafer-limits`` on 2026-12-25, on commit 7d719ec. It took 3.2 minutes.
 
 Limits, from the rows of ``runs/wafer.toml``: wafer_f0 -3 to 3 %, wafer_clipped <= 0.
 
@@ -46,81 +46,81 @@ Limits, from the rows of ``runs/wafer.toml``: wafer_f0 -3 to 3 %, wafer_clipped 
      - 235
      - -30
      - 1.35
-     - 14.697
-     - 22
+     - 15.802
+     - 23
      - no
-     - 1001.9
-     - +0.19
+     - 998.61
+     - -0.14
      - met
    * - sheet_low_narrow_mim_high
      - 235
      - -30
      - 1.65
-     - -7.4154
-     - 9
+     - -6.2637
+     - 10
      - no
-     - 1007.6
-     - +0.76
+     - 1001.1
+     - +0.11
      - met
    * - sheet_low_wide_mim_low
      - 235
      - 30
      - 1.35
-     - 26.481
+     - 27.453
      - 31
      - no
-     - 1000.8
-     - +0.08
+     - 1011.4
+     - +1.14
      - met
    * - sheet_low_wide_mim_high
      - 235
      - 30
      - 1.65
-     - 5.9767
+     - 7.1408
      - 17
      - no
-     - 996.92
-     - -0.31
+     - 1007.5
+     - +0.75
      - met
    * - sheet_high_narrow_mim_low
      - 285
      - -30
      - 1.35
-     - -6.8115
+     - -5.6753
      - 10
      - no
-     - 992.12
-     - -0.79
+     - 1002.6
+     - +0.26
      - met
    * - sheet_high_narrow_mim_high
      - 285
      - -30
      - 1.65
-     - -27.568
+     - -26.639
      - 0
-     - yes
-     - 981.71
-     - -1.83
-     - missed (wafer_clipped)
+     - no
+     - 992.11
+     - -0.79
+     - met
    * - sheet_high_wide_mim_low
      - 285
      - 30
      - 1.35
-     - 6.4021
+     - 7.5502
      - 17
      - no
-     - 998.13
-     - -0.19
+     - 1008.7
+     - +0.87
      - met
    * - sheet_high_wide_mim_high
      - 285
      - 30
      - 1.65
-     - -15.714
-     - 5
+     - -14.631
+     - 6
      - no
-     - 1002.6
-     - +0.26
+     - 994.85
+     - -0.51
      - met
 
 Failed runs
