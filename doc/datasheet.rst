@@ -3,7 +3,7 @@ Micropower universal biquad, datasheet
 
 The macro is a 1 kHz, Q = 1 voltage-mode universal biquad on IHP SG13G2 for a wearable biopotential chip. Four differential difference current conveyors (DDCCs), two grounded rppd resistors and two grounded MIM capacitors give the LP, BP, HP, BS and AP responses, chosen by three mode pins. One production trim sets both resistors through five trim pins, so that the band-pass centre frequency stays within 3% of 1 kHz from 1.08 to 1.32 V and -20 to 85 C. A small trim calculator in sg13g2_stdcell turns the tester's one reading into the code.
 
-Unless a figure says otherwise, it comes from ``signoff run signoff/biquad.toml`` at commit 8afe0e2, with every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. Model figures are marked as such. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, rppd and MIM wcs) and fast (ff, 1.32 V, 85 C, rppd and MIM bcs).
+Unless a figure says otherwise, it comes from ``signoff run signoff/biquad.toml`` at commit 7d719ec, with every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. Model figures are marked as such. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, rppd and MIM wcs) and fast (ff, 1.32 V, 85 C, rppd and MIM bcs).
 
 Symbol and pins
 ---------------
@@ -57,7 +57,7 @@ Symbol and pins
 Conditions
 ----------
 
-Unless stated otherwise: vdd = 1.2 V, 27 C, typical process, ibias = 1 uA into the pin, vin fed through 10 kOhm from vdd/2 plus the signal, mode and trim pins driven through 1 kOhm, vout loaded with 2 pF, trim at the code that trim_calc computes for the part (tt reads code 12, slow code 2, fast code 27).
+Unless stated otherwise: vdd = 1.2 V, 27 C, typical process, ibias = 1 uA into the pin, vin fed through 10 kOhm from vdd/2 plus the signal, mode and trim pins driven through 1 kOhm, vout loaded with 2 pF, trim at the code that trim_calc computes for the part (tt reads code 13, slow code 2, fast code 27).
 
 Transfer functions
 ------------------
@@ -78,9 +78,9 @@ With D(s) = s^2 + s w0/Q + w0^2, w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1/(R2
      - LP
      - w0^2 / D(s)
      - 0.005
-     - 0.011
-     - 0.006
-     - 0.009
+     - 0.012
+     - 0.008
+     - 0.008
    * - 001
      - BP
      - s (w0/Q) / D(s)
@@ -94,23 +94,23 @@ With D(s) = s^2 + s w0/Q + w0^2, w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1/(R2
      - 0.036
      - 0.044
      - 0.030
-     - 0.017
+     - 0.016
    * - 011
      - BS, inverting
      - -(s^2 + w0^2) / D(s)
      - 0.034
-     - 0.039
-     - 0.028
-     - 0.019
+     - 0.038
+     - 0.027
+     - 0.018
    * - 1xx
      - AP, inverting
      - -(s^2 - s w0/Q + w0^2) / D(s)
-     - 0.039
+     - 0.038
      - 0.043
-     - 0.036
-     - 0.022
+     - 0.035
+     - 0.020
 
-The fitted centre frequency is 1009.2 Hz (tt), 1004.3 Hz (slow) and 986.1 Hz (fast), with Q of 0.991 to 0.994. The largest errors lie at the top of the band (3 kHz) in the modes with a passband there, where the output DDCC's own lag shows. The mode pins can change while the filter runs. The transient bench fits each mode from 3.5 ms after its change, and the lower panel of the plot shows the change from BP to HP.
+The fitted centre frequency is 1003.6 Hz (tt), 1014.9 Hz (slow) and 996.6 Hz (fast), with Q of 0.992 to 0.995. The largest errors lie at the top of the band (3 kHz) in the modes with a passband there, where the output DDCC's own lag shows. The mode pins can change while the filter runs. The transient bench fits each mode from 3.5 ms after its change, and the lower panel of the plot shows the change from BP to HP.
 
 .. image:: response_tt.png
 
@@ -131,25 +131,25 @@ Minimum and maximum are over the three corners and, where stated, the mismatch s
      - Unit
      - Specification
    * - BP centre frequency after trim, error against 1 kHz, at -20, 27 and 85 C and 1.08, 1.2 and 1.32 V
-     - -1.39
-     - +0.92
-     - +1.57
+     - -0.75
+     - +0.36
+     - +1.71
      - %
      - +-3
    * - Q, 10 mismatch samples at each corner
      - 0.991
-     - 0.991
-     - 0.997
+     - 0.992
+     - 0.996
      -
      - 0.9 to 1.1
-   * - BP peak gain at the trimmed code
-     - 0.987
-     - 0.987
-     - 0.990
+   * - BP peak gain at the trimmed code, 10 mismatch samples at each corner
+     - 0.988
+     - 0.988
+     - 0.992
      -
      -
    * - THD, BP, 100 mV peak at 1 kHz about vdd/2
-     - 0.011
+     - 0.012
      - 0.017
      - 0.035
      - %
@@ -161,9 +161,9 @@ Minimum and maximum are over the three corners and, where stated, the mismatch s
      - mV, mean -+ 3 sigma
      - +-15
    * - Worst DDCC phase margin in place, at the trimmed code and codes 0 and 31
-     - 58.1
-     - 59.7
-     - 62.4
+     - 58.3
+     - 59.8
+     - 62.5
      - deg
      - >= 55
    * - Supply current, bias reference excluded
@@ -173,9 +173,9 @@ Minimum and maximum are over the three corners and, where stated, the mismatch s
      - uA
      - <= 40
    * - Start-up, supply ramp of 10 us from 0 V to within 1 mV of the final output
-     - 1.61
-     - 1.92
-     - 2.18
+     - 1.60
+     - 1.90
+     - 2.16
      - ms
      - <= 5
    * - Output noise, BP, 10 Hz to 10 kHz, estimated from .noise
@@ -239,9 +239,9 @@ The trim register is volatile. After every reset and power-up the host must writ
      - out
      - the phase lay beyond the trim range, so the code stopped at 0 or 31
 
-Each code step changes both resistors by 1.5484% of R0, about 1.6% of f0 at code 13. The typical corner trims to code 12, slow to 2 and fast to 27. The trim range of +-24% covers the rppd sheet resistance, the rppd line width and the MIM capacitance at their process limits in quadrature. With all three at their limits in the same direction the reading falls 0.9 deg beyond the end of the range on one of the eight wafers of ``make wafer-limits``, which clips at code 0 and still lands at -1.83% (``doc/wafer_limits.rst``).
+Each code step changes both resistors by 1.5484% of R0, about 1.6% of f0 at code 13. The typical corner trims to code 13, slow to 2 and fast to 27. The trim range of +-24% covers the rppd sheet resistance, the rppd line width and the MIM capacitance at their process limits in quadrature. With all three at their limits in the same direction, the eight wafers of ``make wafer-limits`` read from -26.64 to +27.45 deg at code 13, within a sixtieth of a degree of the ends of the range (-26.69 and +27.44 deg), and none clips (``doc/wafer_limits.rst``, transistors). The model, whose line ends and MIM perimeter follow the scale parameters too, reads those two extreme wafers 2 and 4 LSB beyond the range, so they clip there, and still trim to within 0.9% of 1 kHz. The linear worst case of the process limits therefore lies at the end of the trim range. Over 240 wafers drawn with the limits at 3 sigma, none clips (``doc/model_records.rst``, model).
 
-trim_calc is hardened through the kit's stock OpenROAD flow by ``flow/trim_calc.sh`` (sg13g2_stdcell, 351 cells, 4,304 um2 of cells on a die of 115 by 115 um). With a 5% derate, its worst setup slack is 37.2 ns at the slow corner (1.08 V, 125 C) and its worst hold slack 0.13 ns at the fast corner (1.32 V, -40 C), and detailed routing leaves no violation. Inputs are constrained at 10 ns before and 0 ns after the clock edge, outputs at 10 ns into 20 fF, and rst_n is timed for recovery and removal. The self-checking testbench of trim_calc against the real-number model (``benches/logic_tb.sv``) passes all of its 100 checks: reset, the search over 15 wafers of rppd sheet resistance, line width and MIM capacitance with the model's centre frequency after trim within -1.70 and +0.88% of 1 kHz, every threshold and both ends of the range, reload through load after a reset, start while busy, two starts back to back, and the readings +90 deg, -90 deg, 0x800 and 0x7FF. The Icarus reset test finds no output bit unknown after reset.
+trim_calc is hardened through the kit's stock OpenROAD flow by ``flow/trim_calc.sh`` (sg13g2_stdcell, 351 cells, 4,304 um2 of cells on a die of 115 by 115 um). With a 5% derate, its worst setup slack is 37.2 ns at the slow corner (1.08 V, 125 C) and its worst hold slack 0.13 ns at the fast corner (1.32 V, -40 C), and detailed routing leaves no violation. Inputs are constrained at 10 ns before and 0 ns after the clock edge, outputs at 10 ns into 20 fF, and rst_n is timed for recovery and removal. The self-checking testbench of trim_calc against the real-number model (``benches/logic_tb.sv``) passes all of its 100 checks: reset, the search over 15 wafers of rppd sheet resistance, line width and MIM capacitance with the model's centre frequency after trim within -0.66 and +0.90% of 1 kHz, every threshold and both ends of the range, reload through load after a reset, start while busy, two starts back to back, and the readings +90 deg, -90 deg, 0x800 and 0x7FF. The Icarus reset test finds no output bit unknown after reset.
 
 Real-number model
 -----------------
@@ -262,29 +262,29 @@ The model bench measures every parameter from block runs at the corner, runs the
      - Gain error (%)
      - Phase at 1 kHz, model minus transistors (deg)
    * - tt
-     - 992.42
-     - 993.07
+     - 1002.94
+     - 1003.60
      - -0.066
-     - 0.9871
-     - 0.9867
-     - +0.037
+     - 0.9884
+     - 0.9880
+     - +0.041
      - -0.093
    * - slow
-     - 828.44
-     - 829.10
-     - -0.080
-     - 0.9887
-     - 0.9883
-     - +0.042
+     - 837.17
+     - 837.83
+     - -0.079
+     - 0.9898
+     - 0.9894
+     - +0.045
      - -0.094
    * - fast
-     - 1205.21
-     - 1205.22
+     - 1218.02
+     - 1218.03
      - -0.001
-     - 0.9885
-     - 0.9881
-     - +0.043
-     - -0.058
+     - 0.9896
+     - 0.9892
+     - +0.046
+     - -0.057
 
 The specification allows 2% for both. The mode muxes are ideal in the model, the loop bandwidths follow RPPD_SCALE and MIM_SCALE by assumption rather than by a block run, and the model holds the DDCC parameters of one corner and temperature at a time.
 
