@@ -27,6 +27,7 @@ SECTIONS = 12
 PAIR_FIRST = -0.4
 PAIR_STEP = 0.025
 PAIR_POINTS = 33
+PAIR_GAIN_TOLERANCE = 0.05
 FIT_BAND_HZ = (300.0, 3000.0)
 LOW_HZ = 10.0
 CHECK_HZ = 1000.0
@@ -290,21 +291,27 @@ def fit_output_impedance(frequency, impedance, rx):
     return float(lx), float(rp * 1e6)
 
 
-def pair_shape(sweep, current):
-    """A pair's DC transfer as volts of input, zero at zero and rising with unit slope there."""
+def pair_shape(sweep, response):
+    """x of the closed loop against one input as volts of input, zero at zero and rising with unit slope there."""
     sweep = numpy.asarray(sweep, dtype=float)
-    current = numpy.asarray(current, dtype=float)
+    response = numpy.asarray(response, dtype=float)
     grid = PAIR_FIRST + PAIR_STEP * numpy.arange(PAIR_POINTS)
-    if sweep.shape != grid.shape or numpy.any(numpy.abs(sweep - grid) > 1e-9):
+    if sweep.shape != grid.shape or response.shape != grid.shape or numpy.any(numpy.abs(sweep - grid) > 1e-9):
         raise BenchError(f"the pair sweep is not {PAIR_POINTS} points from {PAIR_FIRST:g} V in {PAIR_STEP:g} V steps")
     middle = PAIR_POINTS // 2
-    slope = (current[middle + 1] - current[middle - 1]) / (2 * PAIR_STEP)
-    if slope == 0 or not math.isfinite(slope):
-        raise BenchError("the pair has no transconductance at zero input")
-    shape = (current - current[middle]) / slope
-    if numpy.any(numpy.diff(shape) <= 0):
-        raise BenchError("the pair's transfer does not rise over the whole sweep")
-    return shape, abs(float(slope))
+    gain = (response[middle + 1] - response[middle - 1]) / (2 * PAIR_STEP)
+    if not (math.isfinite(gain) and abs(gain - 1) < PAIR_GAIN_TOLERANCE):
+        raise BenchError(f"x follows the input with a DC gain of {gain:g}, so the loop is not closed")
+    shape = (response - response[middle]) / gain
+    if not numpy.all(numpy.isfinite(shape)) or numpy.any(numpy.diff(shape) <= 0):
+        raise BenchError("the transfer does not rise over the whole sweep")
+    return shape, float(gain)
+
+
+def even_part(shape, volts):
+    """Even part of a table at +-volts, which the closed loop should keep small."""
+    grid = PAIR_FIRST + PAIR_STEP * numpy.arange(PAIR_POINTS)
+    return 0.5 * float(numpy.interp(volts, grid, shape) + numpy.interp(-volts, grid, shape))
 
 
 def capacitance(frequency, current, wanted=CHECK_HZ):
@@ -389,8 +396,8 @@ def extract(ac, printed, rg_step, pair_a, pair_b, wire):
         "REFERENCE_RX": float(y2["vr"][0].real), "VCM_OFFSET": printed["reference_offset"], "C_WIRE": wire,
     }
 
-    shape_a, gm_a = pair_shape(*pair_a)
-    shape_b, gm_b = pair_shape(*pair_b)
+    shape_a, gain_a = pair_shape(*pair_a)
+    shape_b, gain_b = pair_shape(*pair_b)
     parameters |= {"PAIR_FIRST": PAIR_FIRST, "PAIR_STEP": PAIR_STEP, "PAIR_A": [float(value) for value in shape_a],
                    "PAIR_B": [float(value) for value in shape_b]}
 
@@ -414,8 +421,10 @@ def extract(ac, printed, rg_step, pair_a, pair_b, wire):
         "integrator_bandwidth_y3_khz": loops[2][0] / 1e3,
         "output_bandwidth_y2_khz": output_loops[1][0] / 1e3,
         "output_bandwidth_y3_khz": output_loops[2][0] / 1e3,
-        "gm_pair_a_us": gm_a / 1e-6,
-        "gm_pair_b_us": gm_b / 1e-6,
+        "pair_a_gain": gain_a,
+        "pair_b_gain": gain_b,
+        "pair_a_even_100mv_uv": even_part(shape_a, 0.1) / 1e-6,
+        "pair_b_even_100mv_uv": even_part(shape_b, 0.1) / 1e-6,
         "cg13_pf": bank[13] / 1e-12,
         "cg13_law_error_pct": 100 * (cg13 / bank[13] - 1),
     }

@@ -246,7 +246,7 @@ trim_calc is hardened through the kit's stock OpenROAD flow by ``flow/trim_calc.
 Real-number model
 -----------------
 
-``model/biquad_rnm.sv`` is a real-number SystemVerilog model of the macro for chip-level benches, with real-valued ports named as the macro's pins (vdd, vss, ibias, vin, vout, vcm) and logic mode[2:0] and trim[4:0]. It runs in Verilator 5 (``verilator --binary --timing`` with the files of ``model/biquad_rnm.f``). It integrates the state equations of the four DDCCs, the two rppd lines as twelve RC sections each with the trim law, and the two capacitors, at a fixed step of 10 ns. Each DDCC is its closed loop with tracking gains, bandwidth, an x output impedance, the large-signal transfer of each input pair as a table from a DC sweep, and in DDCC1 and DDCC2 the z copy of the line current and of the current into the Miller capacitance and the x node, delayed by tau_z of z_lowpass at the code in use. Its defaults (``model/biquad_rnm_typical.sv``) are the block runs at tt, written by ``make model-defaults``. The parameters RPPD_SCALE, BODY_SCALE and MIM_SCALE move a part across the process spread of rppd and MIM.
+``model/biquad_rnm.sv`` is a real-number SystemVerilog model of the macro for chip-level benches, with real-valued ports named as the macro's pins (vdd, vss, ibias, vin, vout, vcm) and logic mode[2:0] and trim[4:0]. It runs in Verilator 5 (``verilator --binary --timing`` with the files of ``model/biquad_rnm.f``). It integrates the state equations of the four DDCCs, the two rppd lines as twelve RC sections each with the trim law, and the two capacitors, at a fixed step of 10 ns. Each DDCC is its closed loop with tracking gains, bandwidth, an x output impedance, the large-signal transfer from y1 - y2 and from y3 as tables from DC sweeps of its closed loop, and in DDCC1 and DDCC2 the z copy of the line current and of the current into the Miller capacitance and the x node, delayed by tau_z of z_lowpass at the code in use. Its defaults (``model/biquad_rnm_typical.sv``) are the block runs at tt, written by ``make model-defaults``. The parameters RPPD_SCALE, BODY_SCALE and MIM_SCALE move a part across the process spread of rppd and MIM.
 
 The model bench measures every parameter from block runs at the corner, runs the model, and compares it with the transistors at the same corner and code 13 in BP:
 
@@ -291,6 +291,6 @@ The specification allows 2% for both. The mode muxes are ideal in the model, the
 DDCC layout
 -----------
 
-One DDCC cell, 320 by 321 um, serves all four roles. Both input pairs are common-centroid and cross-coupled, the x device and its z copy are interleaved with dummies at the ends, matched resistors lie side by side as serpentines, and guard rings with substrate and well ties surround each group. ``signoff run signoff/ddcc.toml`` at commit 26c7a81 finds no error in the kit's KLayout DRC deck, matches the layout to the schematic, and reads a phase margin of 62.6 deg (fast) to 79.2 deg (slow) for the extracted cell alone in DDCC3's role, into 2 pF.
+One DDCC cell, 320 by 321 um, serves all four roles. Both input pairs are common-centroid and cross-coupled, the x device and its z copy are interleaved with dummies at the ends, matched resistors lie side by side as serpentines, and guard rings with substrate and well ties surround each group. ``signoff run signoff/ddcc.toml`` at commit 7d719ec finds no error in the kit's KLayout DRC deck, matches the layout to the schematic, and reads a phase margin of 62.6 deg (fast) to 79.2 deg (slow) for the extracted cell alone in DDCC3's role, into 2 pF.
 
 .. image:: ddcc_layout.png

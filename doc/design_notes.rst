@@ -177,6 +177,9 @@ tau_z ill-conditioned in the fit of Iz/Ix
 Integrator phase of the role run and of the DDCC block bench
    The model bench's role run of DDCC1 uses the filter's own bias cell and reads an integrator phase of +0.28 deg at tt and code 13. The DDCC block bench, with ideal 100 nA and 60 nA sources, reads -0.024 deg. The model takes its figures from the role run, whose bias is the one in the filter.
 
+Model distortion at fast nine times the transistors'
+   The first pair tables were swept with cc held, so the whole differential current of the swept pair ran through the fold cascodes and the mirror (about 19 nA of 40 nA at 0.1 V), and the tables flattened at about 0.28 V where the fold cascode cut off. In the filter's loop the two pairs' currents cancel before the fold, so that curvature never reaches x, but the model's loop put it back. At fast the even part of x at 0.1 V read +247 uV from the tables against +23 uV from the closed loop, and ``make model-thd`` gave 0.095% at 100 mV against the transistors' 0.011%. The tables are now x of the closed loop in the integrator role against y1 - y2 and against y3, and the model reads 0.0105% at fast, 0.0156% at tt (transistors 0.0169%) and 0.0199% at slow (transistors 0.0349%), from the model THD testbench at each corner on the extracted DDCC's parameters. The rest of the slow corner's distortion comes from a part that the model does not hold.
+
 Tones that never settled on the fixed-step model
    The logic testbench first stepped its input sine at the model's own 10 ns step with a frequency that gave no whole number of steps per period. Near the -3 dB points the demodulated gain then wandered by more than its settling tolerance of 2e-5 and the search never ended. The input now steps every 1 us with a whole number of steps in every period.
 

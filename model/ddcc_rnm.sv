@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
-// One DDCC as its closed loop: x follows y1 - y2 + y3 through the large-signal shapes of its two
-// pairs and 1 / (1 + s / (2 pi BANDWIDTH) + (s / (2 pi RESONANCE))^2), with no second term where
-// RESONANCE is zero, and z copies the current that leaves x through a low-pass of tau_z.
+// One DDCC as its closed loop: x follows y1 - y2 + y3 through the closed-loop large-signal transfers
+// from y1 - y2 and from y3 and 1 / (1 + s / (2 pi BANDWIDTH) + (s / (2 pi RESONANCE))^2), with no
+// second term where RESONANCE is zero, and z copies the current that leaves x through a low-pass of tau_z.
 module ddcc_rnm #(
     parameter real TRACK_Y1 = 1.0,
     parameter real TRACK_Y2 = 1.0,
@@ -71,33 +71,22 @@ module ddcc_rnm #(
   localparam real T10 = transition(1'b1, 1'b0);
   localparam real T11 = transition(1'b1, 1'b1);
 
-  // shape of the y1, y2 pair, volts of equivalent input against differential input
-  function automatic real shape(input real vd);
+  // closed-loop transfer from one input, volts of equivalent input, extended along its end segments
+  function automatic real shape(input real points[0:POINTS-1], input real value);
     real position;
     int  index;
-    position = (vd - PAIR_FIRST) / PAIR_STEP;
+    position = (value - PAIR_FIRST) / PAIR_STEP;
     index = $rtoi(position < 0.0 ? 0.0 : position);
     if (index > POINTS - 2) index = POINTS - 2;
-    return PAIR_A[index] + (position - index) * (PAIR_A[index+1] - PAIR_A[index]);
-  endfunction
-
-  // inverse of the rising shape of the y3, xs pair, extended along its end segments
-  function automatic real inverse(input real value);
-    int index;
-    index = $rtoi((value - PAIR_FIRST) / PAIR_STEP);
-    if (index < 0) index = 0;
-    if (index > POINTS - 2) index = POINTS - 2;
-    while (index > 0 && value < PAIR_B[index]) index--;
-    while (index < POINTS - 2 && value > PAIR_B[index+1]) index++;
-    return PAIR_FIRST + PAIR_STEP * (index + (value - PAIR_B[index]) / (PAIR_B[index+1] - PAIR_B[index]));
+    return points[index] + (position - index) * (points[index+1] - points[index]);
   endfunction
 
   // where the loop settles, within the rails
   function automatic real target(input real a, input real b, input real c, input real supply, input real ground);
-    real reference, ratio, value;
+    real reference, value;
     reference = 0.5 * (supply + ground);
-    ratio = 0.5 * (TRACK_Y1 + TRACK_Y2) / TRACK_Y3;
-    value = reference + TRACK_Y3 * ((c - reference) - inverse(-ratio * shape(a - b)))
+    value = reference + TRACK_Y3 * shape(PAIR_B, c - reference)
+            + 0.5 * (TRACK_Y1 + TRACK_Y2) * shape(PAIR_A, a - b)
             + (TRACK_Y1 - TRACK_Y2) * (0.5 * (a + b) - reference) + OFFSET;
     if (value > supply) value = supply;
     if (value < ground) value = ground;

@@ -103,28 +103,45 @@ class Line(unittest.TestCase):
 class PairShape(unittest.TestCase):
     grid = model.PAIR_FIRST + model.PAIR_STEP * numpy.arange(model.PAIR_POINTS)
 
-    def test_known_sweep_gives_its_table(self):
-        current = 2e-9 + 0.37e-6 * 0.28 * numpy.tanh(self.grid / 0.28)
-        shape, gm = model.pair_shape(self.grid, current)
-        slope = 0.28 * (math.tanh(0.025 / 0.28) - math.tanh(-0.025 / 0.28)) / 0.05
-        numpy.testing.assert_allclose(shape, 0.28 * numpy.tanh(self.grid / 0.28) / slope, atol=1e-12)
-        self.assertAlmostEqual(gm / (0.37e-6 * slope), 1, places=9)
+    def transfer(self, volts):
+        return 0.6 + 0.998 * (volts + 0.05 * volts ** 2 - 0.3 * volts ** 3)
+
+    def test_known_transfer_gives_its_table(self):
+        shape, gain = model.pair_shape(self.grid, self.transfer(self.grid))
+        slope = 0.998 * (1 - 0.3 * model.PAIR_STEP ** 2)
+        numpy.testing.assert_allclose(shape, (self.transfer(self.grid) - 0.6) / slope, atol=1e-12)
+        self.assertAlmostEqual(gain, slope, places=12)
         self.assertEqual(shape[model.PAIR_POINTS // 2], 0.0)
 
-    def test_falling_current_is_turned_to_a_rising_table(self):
-        shape, _ = model.pair_shape(self.grid, -0.37e-6 * self.grid)
-        numpy.testing.assert_allclose(shape, self.grid, atol=1e-12)
+    def test_even_part_keeps_its_sign(self):
+        shape, gain = model.pair_shape(self.grid, self.transfer(self.grid))
+        self.assertAlmostEqual(model.even_part(shape, 0.1) / (0.998 * 0.05 * 0.01 / gain), 1, places=9)
+        shape, _ = model.pair_shape(self.grid, 1.2 - self.transfer(-self.grid))
+        self.assertAlmostEqual(model.even_part(shape, 0.1) / -0.0005, 1, delta=0.01)
+
+    def test_falling_or_open_loop_transfer_fails(self):
+        for response in (0.6 - self.grid, 0.6 + 2 * self.grid, 0.6 + 0.5 * self.grid, 0.6 + 1e-3 * self.grid):
+            with self.assertRaises(BenchError):
+                model.pair_shape(self.grid, response)
 
     def test_other_grid_fails(self):
         with self.assertRaises(BenchError):
             model.pair_shape(self.grid * 2, self.grid)
         with self.assertRaises(BenchError):
             model.pair_shape(self.grid[:-1], self.grid[:-1])
+        with self.assertRaises(BenchError):
+            model.pair_shape(self.grid, self.grid[:-1])
+
+    def test_garbled_transfer_fails(self):
+        response = self.transfer(self.grid)
+        response[3] = math.nan
+        with self.assertRaises(BenchError):
+            model.pair_shape(self.grid, response)
 
     def test_folded_back_transfer_fails(self):
-        current = self.grid - 4 * numpy.clip(self.grid - 0.3, 0, None)
+        response = self.grid - 4 * numpy.clip(self.grid - 0.3, 0, None)
         with self.assertRaises(BenchError):
-            model.pair_shape(self.grid, current)
+            model.pair_shape(self.grid, response)
 
 
 if __name__ == "__main__":
@@ -189,8 +206,8 @@ class Extraction(unittest.TestCase):
                    "integrator_z_current": k["INTEGRATOR_Z_GAIN"] * line_current + k["INTEGRATOR_COPY_ERROR"],
                    "output_offset": k["OUTPUT_OFFSET"], "reference_offset": k["VCM_OFFSET"]}
         grid = model.PAIR_FIRST + model.PAIR_STEP * numpy.arange(model.PAIR_POINTS)
-        pair_a = (grid, -0.37e-6 * 0.28 * numpy.tanh(grid / 0.28))
-        pair_b = (grid, 0.36e-6 * 0.3 * numpy.tanh(grid / 0.3))
+        pair_a = (grid, 0.6 + 0.9994 * 0.45 * numpy.tanh(grid / 0.45))
+        pair_b = (grid, 0.6 + 0.9992 * grid)
         return ac, printed, (0.02, 0.02 / rg[13]), pair_a, pair_b
 
     def test_known_parameters_come_back(self):
@@ -203,7 +220,10 @@ class Extraction(unittest.TestCase):
         self.assertEqual(parameters["C_WIRE"], 10e-15)
         self.assertLess(abs(checks["integrator_phase_error_deg"]), 1e-4)
         self.assertLess(abs(checks["integrator_gain_error_pct"]), 1e-4)
-        self.assertAlmostEqual(checks["gm_pair_a_us"], 0.37, delta=0.01)
+        slope = 0.9994 * 0.45 * math.tanh(model.PAIR_STEP / 0.45) / model.PAIR_STEP
+        self.assertAlmostEqual(checks["pair_a_gain"], slope, places=9)
+        self.assertAlmostEqual(checks["pair_b_gain"], 0.9992, delta=1e-9)
+        self.assertLess(abs(checks["pair_a_even_100mv_uv"]), 1e-6)
         self.assertLess(parameters["PAIR_A"][0], 0)
 
     def test_a_run_on_other_frequencies_fails(self):

@@ -422,10 +422,11 @@ below. The bench's figure sums harmonics 2 to 19, so the table also gives harmon
 same analysis, which compare directly with the model's. The specification's limit is THD <= {THD_LIMIT_PCT:g}% at
 {CHECK_MV} mV peak.
 
-The model's only nonlinear parts are the large-signal tables of the DDCC input pairs, taken from a DC sweep of
-the block over +-0.4 V in 25 mV steps and interpolated linearly, and the clamp of every DDCC output to the
-rails. Each pair's equivalent input flattens at about +-0.28 V, so the model's distortion rises steeply once
-the signal across a pair nears that. Distortion from the rest of the circuit is not in the model.
+The model's only nonlinear parts are the large-signal tables of the DDCC inputs and the clamp of every DDCC
+output to the rails. Each table is x of the closed loop in the integrator role against y1 - y2 or against y3,
+taken from a DC sweep of the block over +-0.4 V in 25 mV steps and interpolated linearly. In the closed loop the
+currents of the two pairs cancel before the fold, so the tables hold the curvature that the pairs do not share
+but not that of the fold and mirror. Distortion from the rest of the circuit is not in the model.
 """
 
 
@@ -478,7 +479,7 @@ def thd_tables(sweeps, checks, plot_name):
                      f"{crossing:.0f}" if crossing is not None else ""])
     lines += [f"Where the model reaches {THD_LIMIT_PCT:g}%, with the crossing interpolated on log scales between "
               "the two amplitudes of the sweep that hold it. The pair ends are the equivalent input of the "
-              "corner's pair table at -0.4 and +0.4 V:", ""]
+              "corner's y1 - y2 table at -0.4 and +0.4 V:", ""]
     lines += runs.table(["Corner", "vdd (V)", "Code", "Pair ends (V)", f"Last below {THD_LIMIT_PCT:g}% (mV)",
                          f"First at {THD_LIMIT_PCT:g}% or more (mV)", "Crossing (mV)"], rows)
     if crossings:
@@ -959,8 +960,8 @@ def failed_part(failures):
 
 INTRO = """\
 The real-number model of the biquad (model/biquad_rnm.sv) runs in Verilator at a 10 ns step. Its DDCC
-parameters come from block runs of the transistors at the corner in use, and each input pair's large-signal
-transfer is a table from a DC sweep of the block, so the model can carry records that are too long for CI.
+parameters come from block runs of the transistors at the corner in use, and the large-signal transfer from
+each DDCC input is a table from a DC sweep of the block, so the model can carry records that are too long for CI.
 Each record below is checked against the transistors at one point. Every figure names its view: model for
 the real-number model, and extracted for the transistor check points.
 """

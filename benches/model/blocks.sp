@@ -24,15 +24,14 @@ xnx nx 0 0 rppd w=0.5u l=4923u b=0
 xnz nz 0 0 rppd w=0.5u l=4923u b=0
 xnr nr 0 0 rppd w=0.5u l=4923u b=0
 
-* the same role with cc held at the operating point of xint, for the large-signal transfer of each pair
+* the same role in its own loop, for the large-signal transfer from y1 - y2 (y3 at vcm) and from y3
+* (y1 and y2 at vcm)
 vsweepa sweepa 0 0
 vsweepb sweepb 0 0
 epy1 py1 cm sweepa 0 0.5
 epy2 py2 cm sweepa 0 -0.5
-epy3 py3 cm sweepb 0 0.5
-epxs pxs cm sweepb 0 -0.5
-xpair py1 py2 py3 xp pxs zp ccp zap ppx ppz pnx pnz pnr ib2 ibx2 vdd 0 ddcc
-vhold ccp 0 {vdd-0.35}
+epy3 py3 cm sweepb 0 1
+xpair py1 py2 py3 xp xp zp ccp zap ppx ppz pnx pnz pnr ib2 ibx2 vdd 0 ddcc
 xpline xp cm 0 high high 0 high vdd 0 trim_res
 xplow ccp zap 0 high high 0 high vdd 0 z_lowpass
 vpz zp cm 0
@@ -112,9 +111,6 @@ let output_offset = v(xo) - v(cm)
 let reference_offset = v(xr) - v(cm)
 print integrator_offset integrator_line_current integrator_z_current output_offset reference_offset
 
-* the pair role holds cc where the integrator role has it
-alter vhold dc = v(cc)
-
 * first inputs of every role, the divider tap and the passives
 alter vy1 acmag = 1
 alter vo1 acmag = 1
@@ -164,9 +160,10 @@ wrdata model_ac_z.txt i(vz)
 dc vrgstep -10m 10m 20m
 wrdata model_rg.txt i(vrg)
 
-* each pair into the held cc, the other pair at vcm
+* x of the closed loop against each input, so that the two pairs' currents cancel before the fold as
+* they do in the filter, and the fold's own curvature stays out of the tables
 dc vsweepa -0.4 0.4 0.025
-wrdata model_pair_a.txt i(vhold)
+wrdata model_pair_a.txt v(xp)
 dc vsweepb -0.4 0.4 0.025
-wrdata model_pair_b.txt i(vhold)
+wrdata model_pair_b.txt v(xp)
 .endc

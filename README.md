@@ -21,27 +21,27 @@ The rppd body makes the current of each filter resistor lead its voltage, and th
 
 ## Results
 
-All figures are from one `signoff run signoff/biquad.toml` at commit 8afe0e2 (SIGNOFF PASS), every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. The model rows compare the model with those transistors, and the logic rows come from the RTL and its routed layout. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
+All figures are from one `signoff run signoff/biquad.toml` at commit 7d719ec (SIGNOFF PASS), every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. The model rows compare the model with those transistors, and the logic rows come from the RTL and its routed layout. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | response, worst complex error of the five modes (AC, trimmed code) | <= 0.05 | 0.044 | slow | met |
-| transient_tt, whole circuit through all five modes with live mode changes | <= 0.05 | 0.022 | tt | met |
-| f0_trimmed, BP centre frequency after trim, 27 points a corner | +-3% | -1.39 to +1.57% | tt, -20 C, 1.32 V | met |
-| q, 10 mismatch samples a corner | 0.9 to 1.1 | 0.991 to 0.997 | tt sample 1 | met |
+| transient_tt, whole circuit through all five modes with live mode changes | <= 0.05 | 0.020 | tt | met |
+| f0_trimmed, BP centre frequency after trim, 9 points a corner | +-3% | -0.75 to +1.71% | slow, -20 C, 1.32 V | met |
+| q, 10 mismatch samples a corner | 0.9 to 1.1 | 0.991 to 0.996 | tt sample 1 | met |
 | thd, BP at 100 mV peak, 1 kHz | <= 1% | 0.035% | slow | met |
 | lp_offset, 30 mismatch samples, mean and 3 sigma | +-15 mV | 11.0 mV | tt | met |
-| phase_margin, each DDCC loop opened at xs in place, trimmed code and codes 0 and 31 | >= 55 deg | 58.1 deg | fast, DDCC2 at code 0 | met |
+| phase_margin, each DDCC loop opened at xs in place, trimmed code and codes 0 and 31 | >= 55 deg | 58.3 deg | fast, DDCC2 at code 0 | met |
 | supply_current, bias reference excluded | <= 40 uA | 6.9 uA | tt | met |
-| startup, supply ramp from 0 V to within 1 mV | <= 5 ms | 2.18 ms | slow | met |
-| model_f0, model BP centre frequency against the transistors, code 13 | +-2% | -0.080 to -0.001% | slow | met |
-| model_gain, model BP peak gain against the transistors, code 13 | +-2% | +0.037 to +0.043% | fast | met |
+| startup, supply ramp from 0 V to within 1 mV | <= 5 ms | 2.16 ms | slow | met |
+| model_f0, model BP centre frequency against the transistors, code 13 | +-2% | -0.079 to -0.001% | slow | met |
+| model_gain, model BP peak gain against the transistors, code 13 | +-2% | +0.041 to +0.046% | fast | met |
 | logic_bench, failed checks of trim_calc against the model (100 checks, 15 wafers) | 0 | 0 | | met |
 | logic_reset, output bits unknown after reset in Icarus | 0 | 0 | | met |
 | logic_slack, worst setup or hold slack of the routed trim_calc, slow and fast, 5% derate | >= 0 ns | 0.130 ns | fast, hold | met |
 | logic_route, violations after detailed routing | 0 | 0 | | met |
 | noise, BP 10 Hz to 10 kHz (stretch, estimated from .noise) | <= 60 uV | 168 uV | fast | missed, gates nothing |
-| ddcc.toml: phase margin of the extracted DDCC alone in DDCC3's role, into 2 pF (`signoff run signoff/ddcc.toml` at commit 26c7a81) | >= 55 deg | 62.6 deg | fast | met, with zero DRC errors and an LVS match |
+| ddcc.toml: phase margin of the extracted DDCC alone in DDCC3's role, into 2 pF (`signoff run signoff/ddcc.toml` at commit 7d719ec) | >= 55 deg | 62.6 deg | fast | met, with zero DRC errors and an LVS match |
 
 Runs kept out of CI are recorded in doc/, with the filter benches on the extracted DDCC: `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst), and `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst). At the crossings every row is met (trimmed f0 within -2.07 and +1.71%, Q 0.988 to 1.001, phase margin at least 58.0 deg, response error at most 0.045). On the wafers f0 after trim stays within 1.9% of 1 kHz, but one of the eight, with rppd at 285 Ohm/sq and -30 nm and MIM at 1.65 fF/um2, clips the code at 0, which `signoff/pending` lists.
 
