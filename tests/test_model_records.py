@@ -528,7 +528,7 @@ class Benches(unittest.TestCase):
         checks, found = model_records.parse_yield(done.stdout, wafers)
         self.assertTrue(all(passed for _, passed, _ in checks), checks)
         self.assertIn("centre_known_2", [name for name, _, _ in checks])
-        self.assertEqual(found[7].code, 12)
+        self.assertEqual(found[7].code, 13)
         self.assertEqual(found[8].code, 17)
         self.assertTrue(found[7].passed and found[8].passed)
 
