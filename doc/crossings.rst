@@ -65,7 +65,7 @@ Crossings
 Results
 -------
 
-Run of ``make crossings`` on 2026-12-25, on commit 018d2b5. It took 7.0 minutes.
+Run of ``make crossings`` on 2026-12-25, on commit 6b1e57d. It took 11.9 minutes.
 
 Figures with a row in the specification are judged against it (response, f0_trimmed, q, phase_margin). The q row asks for every mismatch sample, and the crossings run the nominal circuit only. Block figures have no row and are given as they are.
 
@@ -141,7 +141,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - ddcc
      - copy_error_na
-     - -0.0022257
+     - -0.0022012
      -
      -
    * - ss_cold
@@ -159,25 +159,25 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - ddcc
      - offset3_mv
-     - 0.51533
+     - 0.51532
      -
      -
    * - ss_cold
      - ddcc
      - gm_flatness
-     - 0.97515
+     - 0.97517
      -
      -
    * - ss_cold
      - ddcc
      - z_phase_deg
-     - -0.15629
+     - -0.14974
      -
      -
    * - ss_cold
      - ddcc
      - integrator_phase_deg
-     - -0.073714
+     - -0.1053
      -
      -
    * - ss_cold
@@ -201,7 +201,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - ddcc
      - pm_role1_deg
-     - 67.459
+     - 67.55
      -
      -
    * - ss_cold
@@ -213,13 +213,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - ddcc
      - loop_gain1_db
-     - 60.104
+     - 60.017
      -
      -
    * - ss_cold
      - ddcc
      - bandwidth1_khz
-     - 50.11
+     - 49.939
      -
      -
    * - ss_cold
@@ -231,13 +231,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - ddcc
      - z_rout_min_gohm
-     - 1.6957
+     - 1.6932
      -
      -
    * - ss_cold
      - ddcc
      - z_noise_fa
-     - 215.49
+     - 216.13
      -
      -
    * - ss_cold
@@ -261,49 +261,49 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim_res
      - r0_mohm
-     - 6.2244
+     - 6.161
      -
      -
    * - ss_cold
      - trim_res
      - r13_mohm
-     - 7.8414
+     - 7.7612
      -
      -
    * - ss_cold
      - trim_res
      - r31_mohm
-     - 10.096
+     - 9.9925
      -
      -
    * - ss_cold
      - trim_res
      - r0_error_pct
-     - -0.12219
+     - -0.11651
      -
      -
    * - ss_cold
      - trim_res
      - r13_error_pct
-     - -0.52287
+     - -0.52116
      -
      -
    * - ss_cold
      - trim_res
      - r31_error_pct
-     - -0.70929
+     - -0.70941
      -
      -
    * - ss_cold
      - trim_res
      - ratio0_error_pct
-     - 0.59129
+     - 0.59714
      -
      -
    * - ss_cold
      - trim_res
      - ratio13_error_pct
-     - 0.18775
+     - 0.1896
      -
      -
    * - ss_cold
@@ -333,181 +333,181 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - z_lowpass
      - rg_code0_mohm
-     - 1.5919
+     - 1.576
      -
      -
    * - ss_cold
      - z_lowpass
      - rg_code13_mohm
-     - 1.9752
+     - 1.9551
      -
      -
    * - ss_cold
      - z_lowpass
      - rg_code31_mohm
-     - 2.524
+     - 2.4982
      -
      -
    * - ss_cold
      - z_lowpass
      - tau_code0_us
-     - 3.054
+     - 3.0182
      -
      -
    * - ss_cold
      - z_lowpass
      - tau_code13_us
-     - 5.3251
+     - 5.2656
      -
      -
    * - ss_cold
      - z_lowpass
      - tau_code31_us
-     - 9.631
+     - 9.5263
      -
      -
    * - ss_cold
      - z_lowpass
      - tau_ratio_31_0
-     - 3.1536
+     - 3.1563
      -
      -
    * - ss_cold
      - q
      - q
-     - 0.9905
+     - 0.99101
      - 0.9 to 1.1
      - met
    * - ss_cold
      - q
      - peak_gain
-     - 0.9859
+     - 0.98655
      -
      -
    * - ss_cold
      - q
      - f0
-     - 1015.9
+     - 1011.1
      -
      -
    * - ss_cold
      - q
      - code
-     - 12
+     - 13
      -
      -
    * - ss_cold
      - stability
      - pm1
-     - 62.677
+     - 62.82
      -
      -
    * - ss_cold
      - stability
      - pm2
-     - 61.606
+     - 61.736
      -
      -
    * - ss_cold
      - stability
      - pm3
-     - 74.718
+     - 74.672
      -
      -
    * - ss_cold
      - stability
      - pm4
-     - 78.946
+     - 78.966
      -
      -
    * - ss_cold
      - stability
      - pm_trimmed
-     - 65.855
+     - 66.235
      -
      -
    * - ss_cold
      - stability
      - pm_code0
-     - 61.606
+     - 61.736
      -
      -
    * - ss_cold
      - stability
      - pm_code31
-     - 70.577
+     - 70.641
      -
      -
    * - ss_cold
      - stability
      - code
-     - 12
+     - 13
      -
      -
    * - ss_cold
      - stability
      - pm_min_deg
-     - 61.606
+     - 61.736
      - >= 55 deg
      - met
    * - ss_cold
      - response
      - error_lp
-     - 0.0056756
+     - 0.0062744
      -
      -
    * - ss_cold
      - response
      - error_bp
-     - 0.018558
+     - 0.018298
      -
      -
    * - ss_cold
      - response
      - error_hp
-     - 0.036242
+     - 0.036159
      -
      -
    * - ss_cold
      - response
      - error_bs
-     - 0.033731
+     - 0.033424
      -
      -
    * - ss_cold
      - response
      - error_ap
-     - 0.042131
+     - 0.041466
      -
      -
    * - ss_cold
      - response
      - max_error
-     - 0.042131
+     - 0.041466
      - <= 0.05
      - met
    * - ss_cold
      - response
      - f0
-     - 1015.9
+     - 1011.1
      -
      -
    * - ss_cold
      - response
      - q
-     - 0.99052
+     - 0.99101
      -
      -
    * - ss_cold
      - response
      - code
-     - 12
+     - 13
      -
      -
    * - ss_cold
      - response
      - phase_deg
-     - -1.275
+     - -0.11456
      -
      -
    * - ss_cold
@@ -519,25 +519,25 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - response
      - phase_f0_deg
-     - -0.6802
+     - -0.69699
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 1.5944
+     - 1.1072
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=-20 vdd=1.08)
-     - 12
+     - 13
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - -1.275
+     - -0.11456
      -
      -
    * - ss_cold
@@ -549,31 +549,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1015.9
+     - 1011.1
      -
      -
    * - ss_cold
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.9905
+     - 0.99101
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 1.7045
+     - 1.1531
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=-20 vdd=1.2)
-     - 12
+     - 13
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - -1.275
+     - -0.11456
      -
      -
    * - ss_cold
@@ -585,31 +585,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1017
+     - 1011.5
      -
      -
    * - ss_cold
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.98862
+     - 0.9893
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 1.7087
+     - 1.1443
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=-20 vdd=1.32)
-     - 12
+     - 13
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - -1.275
+     - -0.11456
      -
      -
    * - ss_cold
@@ -621,31 +621,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1017.1
+     - 1011.4
      -
      -
    * - ss_cold
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.98857
+     - 0.98934
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 0.99579
+     - 0.46854
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=27 vdd=1.08)
-     - 12
+     - 13
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - -1.275
+     - -0.11456
      -
      -
    * - ss_cold
@@ -657,31 +657,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1010
+     - 1004.7
      -
      -
    * - ss_cold
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.9908
+     - 0.9913
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 1.0325
+     - 0.47812
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=27 vdd=1.2)
-     - 12
+     - 13
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - -1.275
+     - -0.11456
      -
      -
    * - ss_cold
@@ -693,31 +693,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1010.3
+     - 1004.8
      -
      -
    * - ss_cold
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.99023
+     - 0.99085
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 1.027
+     - 0.465
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=27 vdd=1.32)
-     - 12
+     - 13
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - -1.275
+     - -0.11456
      -
      -
    * - ss_cold
@@ -729,31 +729,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1010.3
+     - 1004.6
      -
      -
    * - ss_cold
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99032
+     - 0.991
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -0.038505
+     - -0.56915
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=85 vdd=1.08)
-     - 12
+     - 13
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - -1.275
+     - -0.11456
      -
      -
    * - ss_cold
@@ -765,31 +765,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 999.61
+     - 994.31
      -
      -
    * - ss_cold
      - trim
      - q (temp=85 vdd=1.08)
-     - 0.99201
+     - 0.99257
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -0.034415
+     - -0.57672
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=85 vdd=1.2)
-     - 12
+     - 13
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - -1.275
+     - -0.11456
      -
      -
    * - ss_cold
@@ -801,31 +801,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 999.66
+     - 994.23
      -
      -
    * - ss_cold
      - trim
      - q (temp=85 vdd=1.2)
-     - 0.99196
+     - 0.99259
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -0.047048
+     - -0.59349
      - -3 to 3 %
      - met
    * - ss_cold
      - trim
      - code (temp=85 vdd=1.32)
-     - 12
+     - 13
      -
      -
    * - ss_cold
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - -1.275
+     - -0.11456
      -
      -
    * - ss_cold
@@ -837,13 +837,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 999.53
+     - 994.07
      -
      -
    * - ss_cold
      - trim
      - q (temp=85 vdd=1.32)
-     - 0.9921
+     - 0.99277
      -
      -
    * - ff_hot_low
@@ -909,13 +909,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - ddcc
      - copy_error_na
-     - -0.0060746
+     - -0.0060131
      -
      -
    * - ff_hot_low
      - ddcc
      - copy_vsd_ut
-     - 7.6375
+     - 7.6374
      -
      -
    * - ff_hot_low
@@ -927,25 +927,25 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - ddcc
      - offset3_mv
-     - 0.98181
+     - 0.9818
      -
      -
    * - ff_hot_low
      - ddcc
      - gm_flatness
-     - 0.96808
+     - 0.96806
      -
      -
    * - ff_hot_low
      - ddcc
      - z_phase_deg
-     - -0.061584
+     - -0.055028
      -
      -
    * - ff_hot_low
      - ddcc
      - integrator_phase_deg
-     - -0.18877
+     - -0.22262
      -
      -
    * - ff_hot_low
@@ -969,7 +969,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - ddcc
      - pm_role1_deg
-     - 66.149
+     - 66.253
      -
      -
    * - ff_hot_low
@@ -981,13 +981,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - ddcc
      - loop_gain1_db
-     - 55.055
+     - 54.969
      -
      -
    * - ff_hot_low
      - ddcc
      - bandwidth1_khz
-     - 43.809
+     - 43.671
      -
      -
    * - ff_hot_low
@@ -999,13 +999,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - ddcc
      - z_rout_min_gohm
-     - 1.3308
+     - 1.3373
      -
      -
    * - ff_hot_low
      - ddcc
      - z_noise_fa
-     - 243.99
+     - 244.79
      -
      -
    * - ff_hot_low
@@ -1029,49 +1029,49 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim_res
      - r0_mohm
-     - 6.3043
+     - 6.2398
      -
      -
    * - ff_hot_low
      - trim_res
      - r13_mohm
-     - 7.9702
+     - 7.8885
      -
      -
    * - ff_hot_low
      - trim_res
      - r31_mohm
-     - 10.28
+     - 10.174
      -
      -
    * - ff_hot_low
      - trim_res
      - r0_error_pct
-     - 1.1607
+     - 1.1609
      -
      -
    * - ff_hot_low
      - trim_res
      - r13_error_pct
-     - 1.1111
+     - 1.1112
      -
      -
    * - ff_hot_low
      - trim_res
      - r31_error_pct
-     - 1.0971
+     - 1.0972
      -
      -
    * - ff_hot_low
      - trim_res
      - ratio0_error_pct
-     - 0.062912
+     - 0.06298
      -
      -
    * - ff_hot_low
      - trim_res
      - ratio13_error_pct
-     - 0.013766
+     - 0.013829
      -
      -
    * - ff_hot_low
@@ -1101,79 +1101,79 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - z_lowpass
      - rg_code0_mohm
-     - 1.595
+     - 1.5789
      -
      -
    * - ff_hot_low
      - z_lowpass
      - rg_code13_mohm
-     - 2.0006
+     - 1.9802
      -
      -
    * - ff_hot_low
      - z_lowpass
      - rg_code31_mohm
-     - 2.5704
+     - 2.5441
      -
      -
    * - ff_hot_low
      - z_lowpass
      - tau_code0_us
-     - 3.3375
+     - 3.2986
      -
      -
    * - ff_hot_low
      - z_lowpass
      - tau_code13_us
-     - 5.5168
+     - 5.4552
      -
      -
    * - ff_hot_low
      - z_lowpass
      - tau_code31_us
-     - 9.8076
+     - 9.7009
      -
      -
    * - ff_hot_low
      - z_lowpass
      - tau_ratio_31_0
-     - 2.9386
+     - 2.9409
      -
      -
    * - ff_hot_low
      - q
      - q
-     - 0.9986
+     - 0.99693
      - 0.9 to 1.1
      - met
    * - ff_hot_low
      - q
      - peak_gain
-     - 0.99355
+     - 0.99286
      -
      -
    * - ff_hot_low
      - q
      - f0
-     - 993.73
+     - 988.77
      -
      -
    * - ff_hot_low
      - q
      - code
-     - 12
+     - 13
      -
      -
    * - ff_hot_low
      - stability
      - pm1
-     - 60.461
+     - 60.626
      -
      -
    * - ff_hot_low
      - stability
      - pm2
-     - 59.173
+     - 59.324
      -
      -
    * - ff_hot_low
@@ -1185,19 +1185,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - stability
      - pm4
-     - 74.546
+     - 74.563
      -
      -
    * - ff_hot_low
      - stability
      - pm_trimmed
-     - 63.544
+     - 63.968
      -
      -
    * - ff_hot_low
      - stability
      - pm_code0
-     - 59.173
+     - 59.324
      -
      -
    * - ff_hot_low
@@ -1209,73 +1209,73 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - stability
      - code
-     - 12
+     - 13
      -
      -
    * - ff_hot_low
      - stability
      - pm_min_deg
-     - 59.173
+     - 59.324
      - >= 55 deg
      - met
    * - ff_hot_low
      - response
      - error_lp
-     - 0.010176
+     - 0.010025
      -
      -
    * - ff_hot_low
      - response
      - error_bp
-     - 0.014324
+     - 0.014926
      -
      -
    * - ff_hot_low
      - response
      - error_hp
-     - 0.037369
+     - 0.037549
      -
      -
    * - ff_hot_low
      - response
      - error_bs
-     - 0.033524
+     - 0.03352
      -
      -
    * - ff_hot_low
      - response
      - error_ap
-     - 0.035377
+     - 0.035569
      -
      -
    * - ff_hot_low
      - response
      - max_error
-     - 0.037369
+     - 0.037549
      - <= 0.05
      - met
    * - ff_hot_low
      - response
      - f0
-     - 993.74
+     - 988.77
      -
      -
    * - ff_hot_low
      - response
      - q
-     - 0.99861
+     - 0.99696
      -
      -
    * - ff_hot_low
      - response
      - code
-     - 12
+     - 13
      -
      -
    * - ff_hot_low
      - response
      - phase_deg
-     - -1.4209
+     - -0.2571
      -
      -
    * - ff_hot_low
@@ -1287,25 +1287,25 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - response
      - phase_f0_deg
-     - -0.69996
+     - -0.71703
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 1.5014
+     - 0.94366
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=-20 vdd=1.08)
-     - 12
+     - 13
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - -1.4209
+     - -0.2571
      -
      -
    * - ff_hot_low
@@ -1317,31 +1317,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1015
+     - 1009.4
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.99004
+     - 0.99074
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 1.5127
+     - 0.95367
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=-20 vdd=1.2)
-     - 12
+     - 13
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - -1.4209
+     - -0.2571
      -
      -
    * - ff_hot_low
@@ -1353,31 +1353,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1015.1
+     - 1009.5
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.98995
+     - 0.99069
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 1.5173
+     - 0.95967
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=-20 vdd=1.32)
-     - 12
+     - 13
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - -1.4209
+     - -0.2571
      -
      -
    * - ff_hot_low
@@ -1389,31 +1389,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1015.2
+     - 1009.6
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.98993
+     - 0.99069
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 0.80943
+     - 0.27227
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=27 vdd=1.08)
-     - 12
+     - 13
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - -1.4209
+     - -0.2571
      -
      -
    * - ff_hot_low
@@ -1425,31 +1425,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1008.1
+     - 1002.7
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.99122
+     - 0.99197
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 0.81423
+     - 0.27789
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=27 vdd=1.2)
-     - 12
+     - 13
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - -1.4209
+     - -0.2571
      -
      -
    * - ff_hot_low
@@ -1461,31 +1461,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1008.1
+     - 1002.8
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.99114
+     - 0.99191
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 0.81363
+     - 0.28019
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=27 vdd=1.32)
-     - 12
+     - 13
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - -1.4209
+     - -0.2571
      -
      -
    * - ff_hot_low
@@ -1497,31 +1497,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1008.1
+     - 1002.8
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.9911
+     - 0.99189
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -0.62718
+     - -1.1229
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=85 vdd=1.08)
-     - 12
+     - 13
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - -1.4209
+     - -0.2571
      -
      -
    * - ff_hot_low
@@ -1533,31 +1533,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 993.73
+     - 988.77
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=85 vdd=1.08)
-     - 0.9986
+     - 0.99693
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -0.6312
+     - -1.1241
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=85 vdd=1.2)
-     - 12
+     - 13
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - -1.4209
+     - -0.2571
      -
      -
    * - ff_hot_low
@@ -1569,31 +1569,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 993.69
+     - 988.76
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=85 vdd=1.2)
-     - 0.99848
+     - 0.99683
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -0.63837
+     - -1.1268
      - -3 to 3 %
      - met
    * - ff_hot_low
      - trim
      - code (temp=85 vdd=1.32)
-     - 12
+     - 13
      -
      -
    * - ff_hot_low
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - -1.4209
+     - -0.2571
      -
      -
    * - ff_hot_low
@@ -1605,13 +1605,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 993.62
+     - 988.73
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=85 vdd=1.32)
-     - 0.99837
+     - 0.99673
      -
      -
    * - ss_bcs_cold
@@ -1671,19 +1671,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - ddcc
      - offset_mv
-     - 0.57891
+     - 0.57894
      -
      -
    * - ss_bcs_cold
      - ddcc
      - copy_error_na
-     - -0.0020834
+     - -0.0020513
      -
      -
    * - ss_bcs_cold
      - ddcc
      - copy_vsd_ut
-     - 9.1276
+     - 9.1275
      -
      -
    * - ss_bcs_cold
@@ -1695,25 +1695,25 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - ddcc
      - offset3_mv
-     - 0.54885
+     - 0.54887
      -
      -
    * - ss_bcs_cold
      - ddcc
      - gm_flatness
-     - 0.96732
+     - 0.96733
      -
      -
    * - ss_bcs_cold
      - ddcc
      - z_phase_deg
-     - -0.11922
+     - -0.11374
      -
      -
    * - ss_bcs_cold
      - ddcc
      - integrator_phase_deg
-     - 0.014401
+     - -0.014097
      -
      -
    * - ss_bcs_cold
@@ -1737,7 +1737,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - ddcc
      - pm_role1_deg
-     - 66.714
+     - 66.799
      -
      -
    * - ss_bcs_cold
@@ -1749,13 +1749,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - ddcc
      - loop_gain1_db
-     - 60.44
+     - 60.352
      -
      -
    * - ss_bcs_cold
      - ddcc
      - bandwidth1_khz
-     - 56.801
+     - 56.632
      -
      -
    * - ss_bcs_cold
@@ -1767,13 +1767,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - ddcc
      - z_rout_min_gohm
-     - 1.5945
+     - 1.5927
      -
      -
    * - ss_bcs_cold
      - ddcc
      - z_noise_fa
-     - 225.79
+     - 226.48
      -
      -
    * - ss_bcs_cold
@@ -1797,31 +1797,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim_res
      - r0_mohm
-     - 5.6057
+     - 5.5486
      -
      -
    * - ss_bcs_cold
      - trim_res
      - r13_mohm
-     - 7.0589
+     - 6.9867
      -
      -
    * - ss_bcs_cold
      - trim_res
      - r31_mohm
-     - 9.0866
+     - 8.9935
      -
      -
    * - ss_bcs_cold
      - trim_res
      - r0_error_pct
-     - -10.05
+     - -10.045
      -
      -
    * - ss_bcs_cold
      - trim_res
      - r13_error_pct
-     - -10.45
+     - -10.448
      -
      -
    * - ss_bcs_cold
@@ -1833,13 +1833,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim_res
      - ratio0_error_pct
-     - 0.65493
+     - 0.6614
      -
      -
    * - ss_bcs_cold
      - trim_res
      - ratio13_error_pct
-     - 0.20814
+     - 0.2102
      -
      -
    * - ss_bcs_cold
@@ -1869,61 +1869,61 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - z_lowpass
      - rg_code0_mohm
-     - 1.4368
+     - 1.4225
      -
      -
    * - ss_bcs_cold
      - z_lowpass
      - rg_code13_mohm
-     - 1.7794
+     - 1.7614
      -
      -
    * - ss_bcs_cold
      - z_lowpass
      - rg_code31_mohm
-     - 2.2717
+     - 2.2485
      -
      -
    * - ss_bcs_cold
      - z_lowpass
      - tau_code0_us
-     - 2.5744
+     - 2.5439
      -
      -
    * - ss_bcs_cold
      - z_lowpass
      - tau_code13_us
-     - 4.4254
+     - 4.3756
      -
      -
    * - ss_bcs_cold
      - z_lowpass
      - tau_code31_us
-     - 7.933
+     - 7.8462
      -
      -
    * - ss_bcs_cold
      - z_lowpass
      - tau_ratio_31_0
-     - 3.0815
+     - 3.0843
      -
      -
    * - ss_bcs_cold
      - q
      - q
-     - 0.98834
+     - 0.98933
      - 0.9 to 1.1
      - met
    * - ss_bcs_cold
      - q
      - peak_gain
-     - 0.98305
+     - 0.98431
      -
      -
    * - ss_bcs_cold
      - q
      - f0
-     - 1007.6
+     - 1018.2
      -
      -
    * - ss_bcs_cold
@@ -1935,13 +1935,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - stability
      - pm1
-     - 61.706
+     - 61.851
      -
      -
    * - ss_bcs_cold
      - stability
      - pm2
-     - 60.535
+     - 60.665
      -
      -
    * - ss_bcs_cold
@@ -1953,19 +1953,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - stability
      - pm4
-     - 75.999
+     - 76.017
      -
      -
    * - ss_bcs_cold
      - stability
      - pm_trimmed
-     - 68.916
+     - 68.968
      -
      -
    * - ss_bcs_cold
      - stability
      - pm_code0
-     - 60.535
+     - 60.665
      -
      -
    * - ss_bcs_cold
@@ -1983,55 +1983,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - stability
      - pm_min_deg
-     - 60.535
+     - 60.665
      - >= 55 deg
      - met
    * - ss_bcs_cold
      - response
      - error_lp
-     - 0.0036935
+     - 0.0036503
      -
      -
    * - ss_bcs_cold
      - response
      - error_bp
-     - 0.019604
+     - 0.018876
      -
      -
    * - ss_bcs_cold
      - response
      - error_hp
-     - 0.029633
+     - 0.029775
      -
      -
    * - ss_bcs_cold
      - response
      - error_bs
-     - 0.028838
+     - 0.028441
      -
      -
    * - ss_bcs_cold
      - response
      - error_ap
-     - 0.045406
+     - 0.043989
      -
      -
    * - ss_bcs_cold
      - response
      - max_error
-     - 0.045406
+     - 0.043989
      - <= 0.05
      - met
    * - ss_bcs_cold
      - response
      - f0
-     - 1007.6
+     - 1018.2
      -
      -
    * - ss_bcs_cold
      - response
      - q
-     - 0.98838
+     - 0.98936
      -
      -
    * - ss_bcs_cold
@@ -2043,7 +2043,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - response
      - phase_deg
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_cold
@@ -2055,13 +2055,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - response
      - phase_f0_deg
-     - -0.56234
+     - -0.59878
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 0.75634
+     - 1.8195
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2073,7 +2073,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_cold
@@ -2085,19 +2085,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1007.6
+     - 1018.2
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.98834
+     - 0.98933
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 0.7458
+     - 1.8104
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2109,7 +2109,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_cold
@@ -2121,19 +2121,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1007.5
+     - 1018.1
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.98793
+     - 0.98892
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 0.71537
+     - 1.7806
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2145,7 +2145,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_cold
@@ -2157,19 +2157,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1007.2
+     - 1017.8
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.98825
+     - 0.98925
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 0.076805
+     - 1.1353
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2181,7 +2181,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_cold
@@ -2193,19 +2193,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1000.8
+     - 1011.4
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.98963
+     - 0.99068
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 0.053266
+     - 1.1125
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2217,7 +2217,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_cold
@@ -2229,19 +2229,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1000.5
+     - 1011.1
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.98971
+     - 0.99075
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 0.024951
+     - 1.0846
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2253,7 +2253,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_cold
@@ -2265,19 +2265,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1000.2
+     - 1010.8
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99005
+     - 0.99107
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -0.97116
+     - 0.077903
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2289,7 +2289,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_cold
@@ -2301,19 +2301,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 990.29
+     - 1000.8
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=85 vdd=1.08)
-     - 0.99115
+     - 0.99227
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -0.99901
+     - 0.050547
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2325,7 +2325,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_cold
@@ -2337,19 +2337,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 990.01
+     - 1000.5
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=85 vdd=1.2)
-     - 0.99142
+     - 0.99252
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -1.0268
+     - 0.023113
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2361,7 +2361,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_cold
@@ -2373,13 +2373,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 989.73
+     - 1000.2
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=85 vdd=1.32)
-     - 0.99173
+     - 0.99282
      -
      -
    * - ss_bcs_hot
@@ -2439,19 +2439,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - ddcc
      - offset_mv
-     - 0.82159
+     - 0.82161
      -
      -
    * - ss_bcs_hot
      - ddcc
      - copy_error_na
-     - -0.015087
+     - -0.014933
      -
      -
    * - ss_bcs_hot
      - ddcc
      - copy_vsd_ut
-     - 6.7519
+     - 6.7518
      -
      -
    * - ss_bcs_hot
@@ -2463,25 +2463,25 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - ddcc
      - offset3_mv
-     - 0.78782
+     - 0.78783
      -
      -
    * - ss_bcs_hot
      - ddcc
      - gm_flatness
-     - 0.9662
+     - 0.96623
      -
      -
    * - ss_bcs_hot
      - ddcc
      - z_phase_deg
-     - -0.018514
+     - -0.013295
      -
      -
    * - ss_bcs_hot
      - ddcc
      - integrator_phase_deg
-     - -0.065256
+     - -0.095982
      -
      -
    * - ss_bcs_hot
@@ -2505,7 +2505,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - ddcc
      - pm_role1_deg
-     - 65.412
+     - 65.513
      -
      -
    * - ss_bcs_hot
@@ -2517,13 +2517,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - ddcc
      - loop_gain1_db
-     - 61.626
+     - 61.54
      -
      -
    * - ss_bcs_hot
      - ddcc
      - bandwidth1_khz
-     - 49.396
+     - 49.267
      -
      -
    * - ss_bcs_hot
@@ -2535,13 +2535,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - ddcc
      - z_rout_min_gohm
-     - 1.3047
+     - 1.3064
      -
      -
    * - ss_bcs_hot
      - ddcc
      - z_noise_fa
-     - 257.28
+     - 258.16
      -
      -
    * - ss_bcs_hot
@@ -2559,37 +2559,37 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim_res
      - leak_max_pa
-     - 23.167
+     - 23.168
      -
      -
    * - ss_bcs_hot
      - trim_res
      - r0_mohm
-     - 5.6819
+     - 5.6238
      -
      -
    * - ss_bcs_hot
      - trim_res
      - r13_mohm
-     - 7.1776
+     - 7.1041
      -
      -
    * - ss_bcs_hot
      - trim_res
      - r31_mohm
-     - 9.253
+     - 9.1582
      -
      -
    * - ss_bcs_hot
      - trim_res
      - r0_error_pct
-     - -8.827
+     - -8.8256
      -
      -
    * - ss_bcs_hot
      - trim_res
      - r13_error_pct
-     - -8.9432
+     - -8.9428
      -
      -
    * - ss_bcs_hot
@@ -2601,13 +2601,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim_res
      - ratio0_error_pct
-     - 0.18873
+     - 0.19034
      -
      -
    * - ss_bcs_hot
      - trim_res
      - ratio13_error_pct
-     - 0.061108
+     - 0.061586
      -
      -
    * - ss_bcs_hot
@@ -2637,61 +2637,61 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - z_lowpass
      - rg_code0_mohm
-     - 1.4554
+     - 1.4408
      -
      -
    * - ss_bcs_hot
      - z_lowpass
      - rg_code13_mohm
-     - 1.8088
+     - 1.7904
      -
      -
    * - ss_bcs_hot
      - z_lowpass
      - rg_code31_mohm
-     - 2.3135
+     - 2.2898
      -
      -
    * - ss_bcs_hot
      - z_lowpass
      - tau_code0_us
-     - 2.611
+     - 2.58
      -
      -
    * - ss_bcs_hot
      - z_lowpass
      - tau_code13_us
-     - 4.5003
+     - 4.4496
      -
      -
    * - ss_bcs_hot
      - z_lowpass
      - tau_code31_us
-     - 8.081
+     - 7.9926
      -
      -
    * - ss_bcs_hot
      - z_lowpass
      - tau_ratio_31_0
-     - 3.095
+     - 3.0979
      -
      -
    * - ss_bcs_hot
      - q
      - q
-     - 0.99115
+     - 0.99227
      - 0.9 to 1.1
      - met
    * - ss_bcs_hot
      - q
      - peak_gain
-     - 0.98707
+     - 0.98847
      -
      -
    * - ss_bcs_hot
      - q
      - f0
-     - 990.29
+     - 1000.8
      -
      -
    * - ss_bcs_hot
@@ -2703,13 +2703,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - stability
      - pm1
-     - 59.412
+     - 59.58
      -
      -
    * - ss_bcs_hot
      - stability
      - pm2
-     - 57.976
+     - 58.129
      -
      -
    * - ss_bcs_hot
@@ -2721,7 +2721,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - stability
      - pm4
-     - 70.924
+     - 70.939
      -
      -
    * - ss_bcs_hot
@@ -2733,7 +2733,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - stability
      - pm_code0
-     - 57.976
+     - 58.129
      -
      -
    * - ss_bcs_hot
@@ -2751,55 +2751,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - stability
      - pm_min_deg
-     - 57.976
+     - 58.129
      - >= 55 deg
      - met
    * - ss_bcs_hot
      - response
      - error_lp
-     - 0.0069205
+     - 0.0083232
      -
      -
    * - ss_bcs_hot
      - response
      - error_bp
-     - 0.01808
+     - 0.017737
      -
      -
    * - ss_bcs_hot
      - response
      - error_hp
-     - 0.032333
+     - 0.032686
      -
      -
    * - ss_bcs_hot
      - response
      - error_bs
-     - 0.029356
+     - 0.029095
      -
      -
    * - ss_bcs_hot
      - response
      - error_ap
-     - 0.04236
+     - 0.041568
      -
      -
    * - ss_bcs_hot
      - response
      - max_error
-     - 0.04236
+     - 0.041568
      - <= 0.05
      - met
    * - ss_bcs_hot
      - response
      - f0
-     - 990.29
+     - 1000.8
      -
      -
    * - ss_bcs_hot
      - response
      - q
-     - 0.99117
+     - 0.99183
      -
      -
    * - ss_bcs_hot
@@ -2811,7 +2811,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - response
      - phase_deg
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_hot
@@ -2823,13 +2823,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - response
      - phase_f0_deg
-     - -0.71032
+     - -0.75058
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 0.75634
+     - 1.8195
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2841,7 +2841,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_hot
@@ -2853,19 +2853,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1007.6
+     - 1018.2
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.98834
+     - 0.98933
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 0.7458
+     - 1.8104
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2877,7 +2877,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_hot
@@ -2889,19 +2889,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1007.5
+     - 1018.1
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.98793
+     - 0.98892
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 0.71537
+     - 1.7806
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2913,7 +2913,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_hot
@@ -2925,19 +2925,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1007.2
+     - 1017.8
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.98825
+     - 0.98925
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 0.076805
+     - 1.1353
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2949,7 +2949,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_hot
@@ -2961,19 +2961,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1000.8
+     - 1011.4
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.98963
+     - 0.99068
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 0.053266
+     - 1.1125
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2985,7 +2985,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_hot
@@ -2997,19 +2997,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1000.5
+     - 1011.1
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.98971
+     - 0.99075
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 0.024951
+     - 1.0846
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -3021,7 +3021,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_hot
@@ -3033,19 +3033,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1000.2
+     - 1010.8
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99005
+     - 0.99107
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -0.97116
+     - 0.077903
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -3057,7 +3057,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_hot
@@ -3069,19 +3069,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 990.29
+     - 1000.8
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=85 vdd=1.08)
-     - 0.99115
+     - 0.99227
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -0.99901
+     - 0.050547
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -3093,7 +3093,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_hot
@@ -3105,19 +3105,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 990.01
+     - 1000.5
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=85 vdd=1.2)
-     - 0.99142
+     - 0.99252
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -1.0268
+     - 0.023113
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -3129,7 +3129,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - 21.41
+     - 22.444
      -
      -
    * - ss_bcs_hot
@@ -3141,13 +3141,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 989.73
+     - 1000.2
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=85 vdd=1.32)
-     - 0.99173
+     - 0.99282
      -
      -
    * - ff_wcs_hot
@@ -3213,13 +3213,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - ddcc
      - copy_error_na
-     - 0.024253
+     - 0.024003
      -
      -
    * - ff_wcs_hot
      - ddcc
      - copy_vsd_ut
-     - 8.544
+     - 8.5439
      -
      -
    * - ff_wcs_hot
@@ -3231,25 +3231,25 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - ddcc
      - offset3_mv
-     - 1.1916
+     - 1.1915
      -
      -
    * - ff_wcs_hot
      - ddcc
      - gm_flatness
-     - 0.97369
+     - 0.97365
      -
      -
    * - ff_wcs_hot
      - ddcc
      - z_phase_deg
-     - -0.088581
+     - -0.08081
      -
      -
    * - ff_wcs_hot
      - ddcc
      - integrator_phase_deg
-     - -0.2824
+     - -0.31933
      -
      -
    * - ff_wcs_hot
@@ -3273,7 +3273,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - ddcc
      - pm_role1_deg
-     - 66.853
+     - 66.959
      -
      -
    * - ff_wcs_hot
@@ -3285,13 +3285,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - ddcc
      - loop_gain1_db
-     - 52.715
+     - 52.629
      -
      -
    * - ff_wcs_hot
      - ddcc
      - bandwidth1_khz
-     - 39.465
+     - 39.321
      -
      -
    * - ff_wcs_hot
@@ -3303,13 +3303,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - ddcc
      - z_rout_min_gohm
-     - 3.6079
+     - 3.5865
      -
      -
    * - ff_wcs_hot
      - ddcc
      - z_noise_fa
-     - 233.71
+     - 234.45
      -
      -
    * - ff_wcs_hot
@@ -3333,19 +3333,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim_res
      - r0_mohm
-     - 6.9331
+     - 6.8621
      -
      -
    * - ff_wcs_hot
      - trim_res
      - r13_mohm
-     - 8.7649
+     - 8.6751
      -
      -
    * - ff_wcs_hot
      - trim_res
      - r31_mohm
-     - 11.307
+     - 11.191
      -
      -
    * - ff_wcs_hot
@@ -3369,13 +3369,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim_res
      - ratio0_error_pct
-     - 0.047704
+     - 0.047474
      -
      -
    * - ff_wcs_hot
      - trim_res
      - ratio13_error_pct
-     - -0.0035127
+     - -0.0034168
      -
      -
    * - ff_wcs_hot
@@ -3405,61 +3405,61 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - z_lowpass
      - rg_code0_mohm
-     - 1.7444
+     - 1.7267
      -
      -
    * - ff_wcs_hot
      - z_lowpass
      - rg_code13_mohm
-     - 2.1965
+     - 2.174
      -
      -
    * - ff_wcs_hot
      - z_lowpass
      - rg_code31_mohm
-     - 2.8273
+     - 2.7983
      -
      -
    * - ff_wcs_hot
      - z_lowpass
      - tau_code0_us
-     - 3.86
+     - 3.8151
      -
      -
    * - ff_wcs_hot
      - z_lowpass
      - tau_code13_us
-     - 6.507
+     - 6.4346
      -
      -
    * - ff_wcs_hot
      - z_lowpass
      - tau_code31_us
-     - 11.701
+     - 11.574
      -
      -
    * - ff_wcs_hot
      - z_lowpass
      - tau_ratio_31_0
-     - 3.0313
+     - 3.0337
      -
      -
    * - ff_wcs_hot
      - q
      - q
-     - 1.0007
+     - 1.0015
      - 0.9 to 1.1
      - met
    * - ff_wcs_hot
      - q
      - peak_gain
-     - 0.99671
+     - 0.99788
      -
      -
    * - ff_wcs_hot
      - q
      - f0
-     - 979.32
+     - 989.68
      -
      -
    * - ff_wcs_hot
@@ -3471,13 +3471,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - stability
      - pm1
-     - 61.288
+     - 61.447
      -
      -
    * - ff_wcs_hot
      - stability
      - pm2
-     - 60.091
+     - 60.238
      -
      -
    * - ff_wcs_hot
@@ -3489,25 +3489,25 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - stability
      - pm4
-     - 77.422
+     - 77.44
      -
      -
    * - ff_wcs_hot
      - stability
      - pm_trimmed
-     - 60.754
+     - 60.89
      -
      -
    * - ff_wcs_hot
      - stability
      - pm_code0
-     - 60.091
+     - 60.238
      -
      -
    * - ff_wcs_hot
      - stability
      - pm_code31
-     - 69.718
+     - 69.808
      -
      -
    * - ff_wcs_hot
@@ -3519,55 +3519,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - stability
      - pm_min_deg
-     - 60.091
+     - 60.238
      - >= 55 deg
      - met
    * - ff_wcs_hot
      - response
      - error_lp
-     - 0.01344
+     - 0.014801
      -
      -
    * - ff_wcs_hot
      - response
      - error_bp
-     - 0.015347
+     - 0.015821
      -
      -
    * - ff_wcs_hot
      - response
      - error_hp
-     - 0.044627
+     - 0.044673
      -
      -
    * - ff_wcs_hot
      - response
      - error_bs
-     - 0.039138
+     - 0.038666
      -
      -
    * - ff_wcs_hot
      - response
      - error_ap
-     - 0.040472
+     - 0.040031
      -
      -
    * - ff_wcs_hot
      - response
      - max_error
-     - 0.044627
+     - 0.044673
      - <= 0.05
      - met
    * - ff_wcs_hot
      - response
      - f0
-     - 979.31
+     - 989.69
      -
      -
    * - ff_wcs_hot
      - response
      - q
-     - 1.0003
+     - 1.0016
      -
      -
    * - ff_wcs_hot
@@ -3579,7 +3579,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - response
      - phase_deg
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_hot
@@ -3591,13 +3591,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - response
      - phase_f0_deg
-     - -0.79118
+     - -0.83152
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 0.46072
+     - 1.5246
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3609,7 +3609,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_hot
@@ -3621,19 +3621,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1004.6
+     - 1015.2
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.99208
+     - 0.99292
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 0.47216
+     - 1.5364
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3645,7 +3645,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_hot
@@ -3657,19 +3657,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1004.7
+     - 1015.4
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.99193
+     - 0.99277
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 0.47202
+     - 1.5364
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3681,7 +3681,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_hot
@@ -3693,19 +3693,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1004.7
+     - 1015.4
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.99188
+     - 0.99271
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - -0.25015
+     - 0.80714
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3717,7 +3717,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_hot
@@ -3729,19 +3729,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 997.5
+     - 1008.1
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.9934
+     - 0.99423
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - -0.2491
+     - 0.80835
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3753,7 +3753,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_hot
@@ -3765,19 +3765,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 997.51
+     - 1008.1
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.99327
+     - 0.9941
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - -0.25818
+     - 0.79922
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3789,7 +3789,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_hot
@@ -3801,19 +3801,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 997.42
+     - 1008
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99319
+     - 0.99402
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -2.0337
+     - -0.99715
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3825,7 +3825,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_hot
@@ -3837,19 +3837,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 979.66
+     - 990.03
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=85 vdd=1.08)
-     - 1.0009
+     - 1.0019
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -2.0463
+     - -1.0098
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3861,7 +3861,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_hot
@@ -3873,19 +3873,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 979.54
+     - 989.9
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=85 vdd=1.2)
-     - 1.0008
+     - 1.0017
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -2.068
+     - -1.0317
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3897,7 +3897,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_hot
@@ -3909,13 +3909,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 979.32
+     - 989.68
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=85 vdd=1.32)
-     - 1.0007
+     - 1.0015
      -
      -
    * - ff_wcs_cold
@@ -3975,13 +3975,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - ddcc
      - offset_mv
-     - 0.44857
+     - 0.44859
      -
      -
    * - ff_wcs_cold
      - ddcc
      - copy_error_na
-     - 0.011113
+     - 0.011003
      -
      -
    * - ff_wcs_cold
@@ -3999,25 +3999,25 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - ddcc
      - offset3_mv
-     - 0.2964
+     - 0.29639
      -
      -
    * - ff_wcs_cold
      - ddcc
      - gm_flatness
-     - 0.98202
+     - 0.98203
      -
      -
    * - ff_wcs_cold
      - ddcc
      - z_phase_deg
-     - -0.075798
+     - -0.068616
      -
      -
    * - ff_wcs_cold
      - ddcc
      - integrator_phase_deg
-     - -0.044919
+     - -0.080004
      -
      -
    * - ff_wcs_cold
@@ -4041,7 +4041,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - ddcc
      - pm_role1_deg
-     - 67.402
+     - 67.487
      -
      -
    * - ff_wcs_cold
@@ -4053,13 +4053,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - ddcc
      - loop_gain1_db
-     - 65.846
+     - 65.764
      -
      -
    * - ff_wcs_cold
      - ddcc
      - bandwidth1_khz
-     - 44.327
+     - 44.163
      -
      -
    * - ff_wcs_cold
@@ -4071,13 +4071,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - ddcc
      - z_rout_min_gohm
-     - 5.7465
+     - 5.6766
      -
      -
    * - ff_wcs_cold
      - ddcc
      - z_noise_fa
-     - 204.25
+     - 204.85
      -
      -
    * - ff_wcs_cold
@@ -4095,31 +4095,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim_res
      - leak_max_pa
-     - 3.2073
+     - 3.2074
      -
      -
    * - ff_wcs_cold
      - trim_res
      - r0_mohm
-     - 6.808
+     - 6.7382
      -
      -
    * - ff_wcs_cold
      - trim_res
      - r13_mohm
-     - 8.6082
+     - 8.52
      -
      -
    * - ff_wcs_cold
      - trim_res
      - r31_mohm
-     - 11.105
+     - 10.991
      -
      -
    * - ff_wcs_cold
      - trim_res
      - r0_error_pct
-     - 9.2421
+     - 9.242
      -
      -
    * - ff_wcs_cold
@@ -4131,19 +4131,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim_res
      - r31_error_pct
-     - 9.2102
+     - 9.2101
      -
      -
    * - ff_wcs_cold
      - trim_res
      - ratio0_error_pct
-     - 0.029184
+     - 0.029215
      -
      -
    * - ff_wcs_cold
      - trim_res
      - ratio13_error_pct
-     - -0.0046304
+     - -0.0045001
      -
      -
    * - ff_wcs_cold
@@ -4173,61 +4173,61 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - z_lowpass
      - rg_code0_mohm
-     - 1.7126
+     - 1.6951
      -
      -
    * - ff_wcs_cold
      - z_lowpass
      - rg_code13_mohm
-     - 2.1567
+     - 2.1346
      -
      -
    * - ff_wcs_cold
      - z_lowpass
      - rg_code31_mohm
-     - 2.7763
+     - 2.7478
      -
      -
    * - ff_wcs_cold
      - z_lowpass
      - tau_code0_us
-     - 3.5102
+     - 3.4687
      -
      -
    * - ff_wcs_cold
      - z_lowpass
      - tau_code13_us
-     - 6.2653
+     - 6.1953
      -
      -
    * - ff_wcs_cold
      - z_lowpass
      - tau_code31_us
-     - 11.489
+     - 11.364
      -
      -
    * - ff_wcs_cold
      - z_lowpass
      - tau_ratio_31_0
-     - 3.273
+     - 3.2763
      -
      -
    * - ff_wcs_cold
      - q
      - q
-     - 0.99188
+     - 0.99271
      - 0.9 to 1.1
      - met
    * - ff_wcs_cold
      - q
      - peak_gain
-     - 0.98787
+     - 0.98893
      -
      -
    * - ff_wcs_cold
      - q
      - f0
-     - 1004.7
+     - 1015.4
      -
      -
    * - ff_wcs_cold
@@ -4239,13 +4239,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - stability
      - pm1
-     - 62.239
+     - 62.37
      -
      -
    * - ff_wcs_cold
      - stability
      - pm2
-     - 61.184
+     - 61.304
      -
      -
    * - ff_wcs_cold
@@ -4257,25 +4257,25 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - stability
      - pm4
-     - 81.227
+     - 81.246
      -
      -
    * - ff_wcs_cold
      - stability
      - pm_trimmed
-     - 61.964
+     - 62.073
      -
      -
    * - ff_wcs_cold
      - stability
      - pm_code0
-     - 61.184
+     - 61.304
      -
      -
    * - ff_wcs_cold
      - stability
      - pm_code31
-     - 71.036
+     - 71.117
      -
      -
    * - ff_wcs_cold
@@ -4287,55 +4287,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - stability
      - pm_min_deg
-     - 61.184
+     - 61.304
      - >= 55 deg
      - met
    * - ff_wcs_cold
      - response
      - error_lp
-     - 0.0053053
+     - 0.0064613
      -
      -
    * - ff_wcs_cold
      - response
      - error_bp
-     - 0.016129
+     - 0.015863
      -
      -
    * - ff_wcs_cold
      - response
      - error_hp
-     - 0.041529
+     - 0.041606
      -
      -
    * - ff_wcs_cold
      - response
      - error_bs
-     - 0.038901
+     - 0.038501
      -
      -
    * - ff_wcs_cold
      - response
      - error_ap
-     - 0.042437
+     - 0.041968
      -
      -
    * - ff_wcs_cold
      - response
      - max_error
-     - 0.042437
+     - 0.041968
      - <= 0.05
      - met
    * - ff_wcs_cold
      - response
      - f0
-     - 1004.7
+     - 1015.4
      -
      -
    * - ff_wcs_cold
      - response
      - q
-     - 0.99179
+     - 0.99272
      -
      -
    * - ff_wcs_cold
@@ -4347,7 +4347,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - response
      - phase_deg
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_cold
@@ -4359,13 +4359,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - response
      - phase_f0_deg
-     - -0.58207
+     - -0.61915
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 0.46072
+     - 1.5246
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4377,7 +4377,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_cold
@@ -4389,19 +4389,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1004.6
+     - 1015.2
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.99208
+     - 0.99292
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 0.47216
+     - 1.5364
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4413,7 +4413,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_cold
@@ -4425,19 +4425,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1004.7
+     - 1015.4
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.99193
+     - 0.99277
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 0.47202
+     - 1.5364
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4449,7 +4449,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_cold
@@ -4461,19 +4461,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1004.7
+     - 1015.4
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.99188
+     - 0.99271
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - -0.25015
+     - 0.80714
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4485,7 +4485,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_cold
@@ -4497,19 +4497,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 997.5
+     - 1008.1
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.9934
+     - 0.99423
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - -0.2491
+     - 0.80835
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4521,7 +4521,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_cold
@@ -4533,19 +4533,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 997.51
+     - 1008.1
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.99327
+     - 0.9941
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - -0.25818
+     - 0.79922
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4557,7 +4557,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_cold
@@ -4569,19 +4569,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 997.42
+     - 1008
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99319
+     - 0.99402
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -2.0337
+     - -0.99715
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4593,7 +4593,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_cold
@@ -4605,19 +4605,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 979.66
+     - 990.03
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=85 vdd=1.08)
-     - 1.0009
+     - 1.0019
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -2.0463
+     - -1.0098
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4629,7 +4629,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_cold
@@ -4641,19 +4641,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 979.54
+     - 989.9
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=85 vdd=1.2)
-     - 1.0008
+     - 1.0017
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -2.068
+     - -1.0317
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4665,7 +4665,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - -22.095
+     - -21.087
      -
      -
    * - ff_wcs_cold
@@ -4677,13 +4677,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 979.32
+     - 989.68
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=85 vdd=1.32)
-     - 1.0007
+     - 1.0015
      -
      -
 
