@@ -3,7 +3,7 @@ Micropower universal biquad, datasheet
 
 The macro is a 1 kHz, Q = 1 voltage-mode universal biquad on IHP SG13G2 for a wearable biopotential chip. Four differential difference current conveyors (DDCCs), two grounded rppd resistors and two grounded MIM capacitors give the LP, BP, HP, BS and AP responses, chosen by three mode pins. One production trim sets both resistors through five trim pins, so that the band-pass centre frequency stays within 3% of 1 kHz from 1.08 to 1.32 V and -20 to 85 C. A small trim calculator in sg13g2_stdcell turns the tester's one reading into the code.
 
-Unless a figure says otherwise, it comes from ``signoff run signoff/biquad.toml`` at commit 7d719ec, with every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. Model figures are marked as such. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, rppd and MIM wcs) and fast (ff, 1.32 V, 85 C, rppd and MIM bcs).
+Unless a figure says otherwise, it comes from ``signoff run signoff/biquad.toml`` at commit ea566e3, with every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. Model figures are marked as such. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, rppd and MIM wcs) and fast (ff, 1.32 V, 85 C, rppd and MIM bcs).
 
 Symbol and pins
 ---------------
@@ -191,6 +191,10 @@ The noise is an estimate from ngspice's .noise analysis. It misses the 60 uV str
 
 .. image:: mismatch.png
 
+Distortion grows with amplitude. On the real-number model, whose input tables come from DC sweeps of the DDCC's closed loop at each corner, BP THD at 1 kHz reaches 1% at 225 mV peak at slow and 418 mV at fast, and stays below 0.73% up to 500 mV at tt (``make model-thd`` at commit 7d8a9ff, ``doc/model_records.rst``). At 100 mV the model reads 0.92, 0.57 and 0.87 times the transistors' THD at tt, slow and fast, so above 100 mV the curves are an estimate from the model, and at slow the transistors' distortion is higher than the model's.
+
+.. image:: thd_amplitude.png
+
 Trim
 ----
 
@@ -239,7 +243,9 @@ The trim register is volatile. After every reset and power-up the host must writ
      - out
      - the phase lay beyond the trim range, so the code stopped at 0 or 31
 
-Each code step changes both resistors by 1.5484% of R0, about 1.6% of f0 at code 13. The typical corner trims to code 13, slow to 2 and fast to 27. The trim range of +-24% covers the rppd sheet resistance, the rppd line width and the MIM capacitance at their process limits in quadrature. With all three at their limits in the same direction, the eight wafers of ``make wafer-limits`` read from -26.64 to +27.45 deg at code 13, within a sixtieth of a degree of the ends of the range (-26.69 and +27.44 deg), and none clips (``doc/wafer_limits.rst``, transistors). The model, whose line ends and MIM perimeter follow the scale parameters too, reads those two extreme wafers 2 and 4 LSB beyond the range, so they clip there, and still trim to within 0.9% of 1 kHz. The linear worst case of the process limits therefore lies at the end of the trim range. Over 240 wafers drawn with the limits at 3 sigma, none clips (``doc/model_records.rst``, model).
+Each code step changes both resistors by 1.5484% of R0, about 1.6% of f0 at code 13. The typical corner trims to code 13, slow to 2 and fast to 27. The trim range of +-24% covers the rppd sheet resistance, the rppd line width and the MIM capacitance at their process limits in quadrature. With all three at their limits in the same direction, the eight wafers of ``make wafer-limits`` read from -26.64 to +27.45 deg at code 13, within a sixtieth of a degree of the ends of the range (-26.69 and +27.44 deg), and none clips (``doc/wafer_limits.rst``, transistors). The model, whose line ends and MIM perimeter follow the scale parameters too, reads those two extreme wafers 2 and 4 LSB beyond the range, so they clip there, and still trim to within 0.9% of 1 kHz. The linear worst case of the process limits therefore lies at the end of the trim range. Over 240 wafers drawn with the limits at 3 sigma, none clips and every one trims to within -0.60 and +1.22% at 27 C and 1.2 V (``make model-yield``, ``doc/model_records.rst``, model).
+
+.. image:: trim_yield.png
 
 trim_calc is hardened through the kit's stock OpenROAD flow by ``flow/trim_calc.sh`` (sg13g2_stdcell, 351 cells, 4,304 um2 of cells on a die of 115 by 115 um). With a 5% derate, its worst setup slack is 37.2 ns at the slow corner (1.08 V, 125 C) and its worst hold slack 0.13 ns at the fast corner (1.32 V, -40 C), and detailed routing leaves no violation. Inputs are constrained at 10 ns before and 0 ns after the clock edge, outputs at 10 ns into 20 fF, and rst_n is timed for recovery and removal. The self-checking testbench of trim_calc against the real-number model (``benches/logic_tb.sv``) passes all of its 100 checks: reset, the search over 15 wafers of rppd sheet resistance, line width and MIM capacitance with the model's centre frequency after trim within -0.66 and +0.90% of 1 kHz, every threshold and both ends of the range, reload through load after a reset, start while busy, two starts back to back, and the readings +90 deg, -90 deg, 0x800 and 0x7FF. The Icarus reset test finds no output bit unknown after reset.
 
@@ -278,12 +284,12 @@ The model bench measures every parameter from block runs at the corner, runs the
      - +0.045
      - -0.094
    * - fast
-     - 1218.02
+     - 1218.08
      - 1218.03
-     - -0.001
+     - +0.004
      - 0.9896
      - 0.9892
-     - +0.046
+     - +0.041
      - -0.057
 
 The specification allows 2% for both. The mode muxes are ideal in the model, the loop bandwidths follow RPPD_SCALE and MIM_SCALE by assumption rather than by a block run, and the model holds the DDCC parameters of one corner and temperature at a time.

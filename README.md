@@ -21,7 +21,7 @@ The rppd body makes the current of each filter resistor lead its voltage, and th
 
 ## Results
 
-All figures are from one `signoff run signoff/biquad.toml` at commit 7d719ec (SIGNOFF PASS), every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. The model rows compare the model with those transistors, and the logic rows come from the RTL and its routed layout. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
+All figures are from one `signoff run signoff/biquad.toml` at commit ea566e3 (SIGNOFF PASS), every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. The model rows compare the model with those transistors, and the logic rows come from the RTL and its routed layout. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -34,8 +34,8 @@ All figures are from one `signoff run signoff/biquad.toml` at commit 7d719ec (SI
 | phase_margin, each DDCC loop opened at xs in place, trimmed code and codes 0 and 31 | >= 55 deg | 58.3 deg | fast, DDCC2 at code 0 | met |
 | supply_current, bias reference excluded | <= 40 uA | 6.9 uA | tt | met |
 | startup, supply ramp from 0 V to within 1 mV | <= 5 ms | 2.16 ms | slow | met |
-| model_f0, model BP centre frequency against the transistors, code 13 | +-2% | -0.079 to -0.001% | slow | met |
-| model_gain, model BP peak gain against the transistors, code 13 | +-2% | +0.041 to +0.046% | fast | met |
+| model_f0, model BP centre frequency against the transistors, code 13 | +-2% | -0.079 to +0.004% | slow | met |
+| model_gain, model BP peak gain against the transistors, code 13 | +-2% | +0.041 to +0.045% | slow | met |
 | logic_bench, failed checks of trim_calc against the model (100 checks, 15 wafers) | 0 | 0 | | met |
 | logic_reset, output bits unknown after reset in Icarus | 0 | 0 | | met |
 | logic_slack, worst setup or hold slack of the routed trim_calc, slow and fast, 5% derate | >= 0 ns | 0.130 ns | fast, hold | met |
@@ -43,7 +43,7 @@ All figures are from one `signoff run signoff/biquad.toml` at commit 7d719ec (SI
 | noise, BP 10 Hz to 10 kHz (stretch, estimated from .noise) | <= 60 uV | 168 uV | fast | missed, gates nothing |
 | ddcc.toml: phase margin of the extracted DDCC alone in DDCC3's role, into 2 pF (`signoff run signoff/ddcc.toml` at commit 7d719ec) | >= 55 deg | 62.6 deg | fast | met, with zero DRC errors and an LVS match |
 
-Runs kept out of CI are recorded in doc/, with the filter benches on the extracted DDCC: `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst), and `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst). At the crossings every row is met (trimmed f0 within -2.07 and +1.71%, Q 0.988 to 1.001, phase margin at least 58.0 deg, response error at most 0.045). On the wafers f0 after trim stays within 1.9% of 1 kHz, but one of the eight, with rppd at 285 Ohm/sq and -30 nm and MIM at 1.65 fF/um2, clips the code at 0, which `signoff/pending` lists.
+Runs kept out of CI are recorded in doc/, with the filter benches on the extracted DDCC: `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst), and `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst). At the crossings every row is met (trimmed f0 within -1.13 and +1.82%, Q 0.989 to 1.002, phase margin at least 58.1 deg, response error at most 0.045). On the wafers f0 after trim stays within -0.79 and +1.14% of 1 kHz and no code clips, although the two wafers with all three quantities at their limits in the same direction read within a sixtieth of a degree of the ends of the trim range. Two records run on the real-number model, each checked against the transistors at one point (doc/model_records.rst): `make model-thd` finds BP THD of 1% at 225 mV peak at slow and 418 mV at fast on the model, which reads 0.57 to 0.92 times the transistors' THD at 100 mV, and `make model-yield` trims 240 wafers drawn with the process limits at 3 sigma, all within +-3% at 27 C and 1.2 V and none clipped.
 
 ## Sign-off
 
