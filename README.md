@@ -56,7 +56,7 @@ On a machine with the chip tools (ngspice 45, xschem, Magic, Icarus Verilog, Ver
     make demo          # the whole filter at tt: trims it and prints its five responses against the ideal
     bash .ci/run       # installs what is missing, then the unit tests and the whole sign-off run
 
-`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, the project's own checks of the latch-up tie distance (LU.b) and the wide-line spacing rules on the drawn DDCC (`tools/layout_rules.py`), then `signoff run` on `signoff/ddcc.toml` and `signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, the DDCC among them in its roles (pair Gm, offset, copy error, z transfer, loop margin and bandwidth, z output resistance and noise). A whole sign-off run (`make signoff`, both configurations) takes about seven minutes on 8 cores.
+`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, the project's own checks of the latch-up tie distance (LU.b) and the wide-line spacing rules on the drawn DDCC (`tools/layout_rules.py`), then `signoff run` on `signoff/ddcc.toml` and `signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, the DDCC among them in its roles (pair Gm, offset, copy error, z transfer, loop margin and bandwidth, z output resistance and noise). A whole sign-off run (`make signoff`, both configurations) takes about ten minutes on 8 cores, and `bash .ci/run` on a fresh clone about twelve. `make model-defaults` writes the model's typical parameters from the model bench at tt, and `make crossings`, `make wafer-limits`, `make model-thd` and `make model-yield` run the records kept out of CI.
 
 ## Pins
 
