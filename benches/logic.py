@@ -44,6 +44,13 @@ class LogicBenchError(RuntimeError):
     pass
 
 
+def wafer_of(match):
+    """The Wafer of one line that WAFER matched."""
+    fields = match.groups()
+    return Wafer(int(fields[0]), *(float(value) for value in fields[1:8]), int(fields[8]), int(fields[9]),
+                 fields[10] == "1", float(fields[11]), float(fields[12]), fields[13] == "pass")
+
+
 def parse_logic(output):
     """Figures of one run of logic_tb: every line is a check, a wafer, a count or the end marker."""
     checks = []
@@ -64,10 +71,7 @@ def parse_logic(output):
         if match := CHECK.fullmatch(line):
             checks.append((match.group(1), match.group(2) == "pass"))
         elif match := WAFER.fullmatch(line):
-            fields = match.groups()
-            wafers.append(Wafer(int(fields[0]), *(float(value) for value in fields[1:8]), int(fields[8]),
-                                int(fields[9]), fields[10] == "1", float(fields[11]), float(fields[12]),
-                                fields[13] == "pass"))
+            wafers.append(wafer_of(match))
         elif (match := COUNT.fullmatch(line)) and match.group(1) in ("failures", "wafers"):
             if match.group(1) in counts:
                 raise LogicBenchError(f"{match.group(1)} is printed twice")

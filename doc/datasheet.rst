@@ -243,7 +243,7 @@ The trim register is volatile. After every reset and power-up the host must writ
      - out
      - the phase lay beyond the trim range, so the code stopped at 0 or 31
 
-Each code step changes both resistors by 1.5484% of R0, about 1.6% of f0 at code 13. The typical corner trims to code 13, slow to 2 and fast to 27. The trim range of +-24% covers the rppd sheet resistance, the rppd line width and the MIM capacitance at their process limits in quadrature. With all three at their limits in the same direction, the eight wafers of ``make wafer-limits`` read from -26.64 to +27.45 deg at code 13, within a sixtieth of a degree of the ends of the range (-26.69 and +27.44 deg), and none clips (``doc/wafer_limits.rst``, transistors). The model, whose line ends and MIM perimeter follow the scale parameters too, reads those two extreme wafers 2 and 4 LSB beyond the range, so they clip there, and still trim to within 0.9% of 1 kHz. The linear worst case of the process limits therefore lies at the end of the trim range. Over 240 wafers drawn with the limits at 3 sigma, none clips and every one trims to within -0.60 and +1.22% at 27 C and 1.2 V (``make model-yield``, ``doc/model_records.rst``, model).
+Each code step changes both resistors by 1.5484% of R0, about 1.6% of f0 at code 13. The typical corner trims to code 13, slow to 2 and fast to 27. The trim range of +-24% covers the rppd sheet resistance, the rppd line width and the MIM capacitance at their process limits in quadrature. With all three at their limits in the same direction, the eight wafers of ``make wafer-limits`` read from -26.64 to +27.45 deg at code 13, within a sixtieth of a degree of the ends of the range (-26.69 and +27.44 deg), and none clips (``make wafer-limits`` at commit 7d719ec, ``doc/wafer_limits.rst``, DDCC extracted). The model, whose line ends and MIM perimeter follow the scale parameters too, reads those two extreme wafers 2 and 4 LSB beyond the range, so they clip there, and still trim to within 0.9% of 1 kHz (logic bench of the sign-off run, model). The linear worst case of the process limits therefore lies at the end of the trim range. Over 240 wafers drawn with the limits at 3 sigma, none clips and every one trims to within -0.60 and +1.22% at 27 C and 1.2 V (``make model-yield``, ``doc/model_records.rst``, model).
 
 .. image:: trim_yield.png
 

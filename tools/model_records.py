@@ -645,11 +645,8 @@ def parse_yield(output, wafers):
         elif match := logic.CHECK.fullmatch(line):
             checks.append((match.group(1), match.group(2) == "pass", match.group(3) or ""))
         elif match := logic.WAFER.fullmatch(line):
-            fields = match.groups()
             try:
-                wafer = logic.Wafer(int(fields[0]), *(float(value) for value in fields[1:8]), int(fields[8]),
-                                    int(fields[9]), fields[10] == "1", float(fields[11]), float(fields[12]),
-                                    fields[13] == "pass")
+                wafer = logic.wafer_of(match)
             except ValueError:
                 raise RecordError(f"cannot read the wafer line {line!r}") from None
             if wafer.index in found:
