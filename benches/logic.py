@@ -7,10 +7,11 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+import tool_call
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -154,35 +155,15 @@ def figures(logic_output, reset_output):
 
 
 def model_sources():
-    if not MODEL_LIST.is_file():
-        raise LogicBenchError(f"no model file list {MODEL_LIST.relative_to(ROOT)}")
-    sources = [ROOT / line.strip() for line in MODEL_LIST.read_text().splitlines() if line.strip()]
-    missing = [str(path) for path in sources if not path.is_file()]
-    if not sources or missing:
-        raise LogicBenchError(f"{MODEL_LIST.relative_to(ROOT)} lists no model or names missing files: {missing}")
-    return sources
+    return tool_call.model_sources(MODEL_LIST, ROOT, LogicBenchError)
 
 
 def tool(name):
-    path = shutil.which(name)
-    if not path:
-        raise LogicBenchError(f"{name} is not on PATH")
-    return path
+    return tool_call.tool(name, LogicBenchError)
 
 
 def call(command, folder, what):
-    try:
-        done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              errors="replace", timeout=TOOL_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise LogicBenchError(f"{what} did not finish in {TOOL_MINUTES} minutes") from None
-    except OSError as error:
-        raise LogicBenchError(f"{what} did not run: {error}") from None
-    (folder / f"{what.replace(' ', '_')}.log").write_text(done.stdout + "\n* standard error\n" + done.stderr)
-    if done.returncode != 0:
-        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-8:])
-        raise LogicBenchError(f"{what} exited with {done.returncode}:\n{tail}")
-    return done.stdout
+    return tool_call.call(command, folder, what, TOOL_MINUTES, LogicBenchError)
 
 
 @contextlib.contextmanager

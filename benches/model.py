@@ -6,13 +6,13 @@ import json
 import math
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import numpy
 
 import harness
 import measure
+import tool_call
 from harness import BenchError
 
 ROOT = harness.ROOT
@@ -527,25 +527,11 @@ def wrapper(parameters, name=WRAPPER_NAME):
 
 
 def model_sources():
-    if not MODEL_LIST.is_file():
-        raise BenchError(f"no {MODEL_LIST}")
-    sources = [ROOT / line.strip() for line in MODEL_LIST.read_text().splitlines() if line.strip()]
-    if not sources or (missing := [str(path) for path in sources if not path.is_file()]):
-        raise BenchError(f"{MODEL_LIST} lists no model or names missing files: {missing}")
-    return sources
+    return tool_call.model_sources(MODEL_LIST, ROOT, BenchError)
 
 
 def call(command, folder, what):
-    try:
-        done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              errors="replace", timeout=TOOL_MINUTES * 60)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"{what} did not run: {error}") from None
-    (folder / f"{what.replace(' ', '_')}.log").write_text(done.stdout + "\n* standard error\n" + done.stderr)
-    if done.returncode != 0:
-        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-5:])
-        raise BenchError(f"{what} exited with {done.returncode}:\n{tail}")
-    return done.stdout
+    return tool_call.call(command, folder, what, TOOL_MINUTES, BenchError)
 
 
 def parse_tones(output, frequencies):
@@ -575,9 +561,7 @@ def parse_tones(output, frequencies):
 
 def run_model(corner, parameters, frequencies, step_ns=STEP_NS):
     """Build the model with these parameters in Verilator and run model_tb in BP at code 13 at these tones."""
-    verilator = shutil.which("verilator")
-    if not verilator:
-        raise BenchError("verilator is not on PATH")
+    verilator = tool_call.tool("verilator", BenchError)
     folder = corner.folder / f"model_step_{step_ns:g}ns"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)

@@ -6,7 +6,6 @@ import json
 import math
 import re
 import shutil
-import subprocess
 import sys
 import textwrap
 import tomllib
@@ -21,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
 import model  # noqa: E402
 import runs  # noqa: E402
+import tool_call  # noqa: E402
 
 MODEL_LIST = ROOT / "model" / "biquad_rnm.f"
 THD_TESTBENCH = ROOT / "benches" / "model_thd_tb.sv"
@@ -70,34 +70,15 @@ class RecordError(RuntimeError):
 
 
 def call(command, folder, what):
-    try:
-        done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              errors="replace", timeout=TOOL_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise RecordError(f"{what} did not finish in {TOOL_MINUTES} minutes") from None
-    except OSError as error:
-        raise RecordError(f"{what} did not run: {error}") from None
-    (Path(folder) / f"{what.replace(' ', '_')}.log").write_text(done.stdout + "\n* standard error\n" + done.stderr)
-    if done.returncode != 0:
-        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-8:])
-        raise RecordError(f"{what} exited with {done.returncode}:\n{tail}")
-    return done.stdout
+    return tool_call.call(command, folder, what, TOOL_MINUTES, RecordError)
 
 
 def verilator():
-    path = shutil.which("verilator")
-    if not path:
-        raise RecordError("verilator is not on PATH")
-    return path
+    return tool_call.tool("verilator", RecordError)
 
 
 def model_sources():
-    if not MODEL_LIST.is_file():
-        raise RecordError(f"no model file list {MODEL_LIST}")
-    sources = [ROOT / line.strip() for line in MODEL_LIST.read_text().splitlines() if line.strip()]
-    if not sources or (missing := [str(path) for path in sources if not path.is_file()]):
-        raise RecordError(f"{MODEL_LIST} lists no model or names missing files: {missing}")
-    return sources
+    return tool_call.model_sources(MODEL_LIST, ROOT, RecordError)
 
 
 def read_json(path, what):
