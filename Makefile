@@ -31,8 +31,10 @@ signoff: netlists layout
 
 test: unit layout-rules signoff
 
-demo: netlists
-	signoff sim signoff/biquad.toml response --corner tt
+# the five modes at tt, trimmed, against their ideal functions
+demo: netlists layout
+	signoff sim signoff/biquad.toml response --corner tt --out build/demo
+	python3 tools/demo.py build/demo/spec/response/tt --plot build/demo/response_tt.png
 
 clean:
 	rm -rf build

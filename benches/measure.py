@@ -111,6 +111,64 @@ def centre_frequency(frequency, response):
     return centre, centre / (upper - lower), peak
 
 
+def _passes(frequency, values, level):
+    """Log-frequencies where values pass level, in either direction, between neighbouring points."""
+    frequency, values = numpy.asarray(frequency), numpy.asarray(values)
+    before, after = values[:-1] - level, values[1:] - level
+    found = []
+    for index in numpy.nonzero(((before < 0) & (after >= 0)) | ((before > 0) & (after <= 0)))[0]:
+        share = before[index] / (before[index] - after[index])
+        span = math.log(frequency[index + 1] / frequency[index])
+        found.append(float(frequency[index] * math.exp(share * span)))
+    return found
+
+
+def _only(found, what):
+    if len(found) != 1:
+        raise MeasureError(f"the sweep passes {what} {len(found)} times, not once")
+    return found[0]
+
+
+# phase of the ideal response well below f0, at f0, and the offset from there of
+# the two points that give Q
+PHASES = {"lp": (0.0, -90.0), "hp": (0.0, -90.0), "ap": (180.0, 0.0)}
+
+
+def mode_figures(mode, frequency, response):
+    """f0, Q and gain of one mode, each read from that mode's own sweep.
+
+    LP and HP pass -90 deg at f0, where |H| is Q. BP and BS are read at the
+    3 dB points of the peak or the notch, and AP passes 0 deg at f0 and
+    +-90 deg from there at those same points. gain is the peak of LP, HP and
+    BP, the depth of the BS notch and |H(f0)| of AP.
+    """
+    frequency, response = _sweep(frequency, response, least=3)
+    magnitude = numpy.abs(response)
+    if mode == "bp":
+        return centre_frequency(frequency, response)
+    if mode == "bs":
+        points = _passes(frequency, magnitude, 1 / math.sqrt(2))
+        if len(points) != 2:
+            raise MeasureError(f"the notch passes 3 dB {len(points)} times, not twice")
+        lower, upper = points
+        centre = math.sqrt(lower * upper)
+        return centre, centre / (upper - lower), float(numpy.min(magnitude))
+    if mode not in PHASES:
+        raise MeasureError(f"unknown mode {mode!r}")
+
+    # unwrapped from the ideal phase well below f0
+    start, at_centre = PHASES[mode]
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(response)))
+    phase -= 360.0 * round((phase[0] - start) / 360.0)
+    centre = _only(_passes(frequency, phase, at_centre), f"{at_centre:g} deg")
+    at = float(numpy.interp(math.log(centre), numpy.log(frequency), magnitude))
+    if mode == "ap":
+        lower = _only(_passes(frequency, phase, at_centre + 90.0), f"{at_centre + 90.0:g} deg")
+        upper = _only(_passes(frequency, phase, at_centre - 90.0), f"{at_centre - 90.0:g} deg")
+        return centre, centre / (upper - lower), at
+    return centre, at, float(numpy.max(magnitude))
+
+
 def phase_at(frequency, response, at):
     """Phase in degrees at one frequency inside the sweep, interpolated on a log axis."""
     frequency, response = _sweep(frequency, response)

@@ -232,6 +232,51 @@ if __name__ == "__main__":
     unittest.main()
 
 
+def mode_sweep(mode, f0, q, per_decade=200, start=100.0, stop=3e3):
+    count = int(round(per_decade * math.log10(stop / start))) + 1
+    frequency = start * 10 ** (numpy.arange(count) / per_decade)
+    return frequency, measure.ideal_response(mode, frequency, f0, q)
+
+
+class ModeFigures(unittest.TestCase):
+    def test_reads_each_mode_alone(self):
+        for mode in measure.MODES:
+            for f0, q in ((1210.0, 0.7), (905.0, 2.0)):
+                with self.subTest(mode=mode, f0=f0, q=q):
+                    found_f0, found_q, _ = measure.mode_figures(mode, *mode_sweep(mode, f0, q))
+                    self.assertAlmostEqual(found_f0 / f0, 1, delta=1e-3)
+                    self.assertAlmostEqual(found_q / q, 1, delta=3e-3)
+
+    def test_gains(self):
+        expected = {"lp": 2 / math.sqrt(3), "bp": 1.0, "hp": 2 / math.sqrt(3), "ap": 1.0}
+        for mode, gain in expected.items():
+            with self.subTest(mode=mode):
+                self.assertAlmostEqual(measure.mode_figures(mode, *mode_sweep(mode, 1e3, 1.0))[2], gain, delta=2e-3)
+        self.assertLess(measure.mode_figures("bs", *mode_sweep("bs", 1e3, 1.0))[2], 0.01)
+
+    def test_scaled_low_pass_keeps_f0_and_scales_q(self):
+        frequency, response = mode_sweep("lp", 1e3, 1.0)
+        f0, q, peak = measure.mode_figures("lp", frequency, 2 * response)
+        self.assertAlmostEqual(f0, 1e3, delta=1)
+        self.assertAlmostEqual(q, 2.0, delta=0.01)
+        self.assertAlmostEqual(peak, 4 / math.sqrt(3), delta=0.01)
+
+    def test_wrong_sign_fails(self):
+        for mode in ("hp", "ap"):
+            frequency, response = mode_sweep(mode, 1e3, 1.0)
+            with self.subTest(mode=mode), self.assertRaises(MeasureError):
+                measure.mode_figures(mode, frequency, -response)
+
+    def test_rejects_bad_input(self):
+        frequency, response = mode_sweep("lp", 1e3, 1.0)
+        with self.assertRaises(MeasureError):
+            measure.mode_figures("xx", frequency, response)
+        with self.assertRaises(MeasureError):
+            measure.mode_figures("lp", frequency, [float("nan")] * frequency.size)
+        with self.assertRaises(MeasureError):
+            measure.mode_figures("bs", frequency[frequency < 500], response[frequency < 500])
+
+
 class PhaseAt(unittest.TestCase):
     def test_band_pass_is_zero_at_centre_and_signed_either_side(self):
         frequency, response = band_pass_sweep(1e3, 1.0)

@@ -23,14 +23,8 @@ def load(folder, mode):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="the response bench's run folder of one corner")
-    parser.add_argument("--title", required=True, help="names the run that made the data")
-    parser.add_argument("-o", "--output", required=True)
-    arguments = parser.parse_args()
-
-    responses = {mode: load(arguments.folder, mode) for mode in measure.MODES}
+def draw(responses, title, output):
+    """Magnitude and phase of every mode against its ideal, with f0 and Q from the band-pass."""
     frequency, band_pass = responses["bp"]
     f0, q, _ = measure.centre_frequency(frequency, band_pass)
 
@@ -49,9 +43,19 @@ def main():
     magnitude.legend(ncol=5, fontsize=8, loc="lower center")
     for axis in (magnitude, phase):
         axis.grid(True, which="both", alpha=0.3)
-    magnitude.set_title(f"{arguments.title}\nsolid: transistors, dotted: ideal with f0 = {f0:.1f} Hz, Q = {q:.3f}", fontsize=9)
+    magnitude.set_title(f"{title}\nsolid: transistors, dotted: ideal with f0 = {f0:.1f} Hz, Q = {q:.3f}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(arguments.output, dpi=80)
+    figure.savefig(output, dpi=80)
+    plot.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="the response bench's run folder of one corner")
+    parser.add_argument("--title", required=True, help="names the run that made the data")
+    parser.add_argument("-o", "--output", required=True)
+    arguments = parser.parse_args()
+    draw({mode: load(arguments.folder, mode) for mode in measure.MODES}, arguments.title, arguments.output)
 
 
 if __name__ == "__main__":

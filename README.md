@@ -51,12 +51,12 @@ The project needs `signoff`, the sign-off command installed on the team's machin
 
 ## Use
 
-On a machine with the chip tools (ngspice 45, xschem, Magic, Icarus Verilog, Verilator 5, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy (and matplotlib for the plot scripts), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`), two commands do everything from a fresh clone:
+On a machine with the chip tools (ngspice 45, xschem, Magic, Icarus Verilog, Verilator 5, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy and matplotlib (which `.ci/run` installs when they are missing), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`), two commands do everything from a fresh clone:
 
-    make demo          # the whole filter at tt: trims it and prints its five responses against the ideal
+    make demo          # the whole filter at tt: trims it, prints a table of its five modes and plots them
     bash .ci/run       # installs what is missing, then the unit tests and the whole sign-off run
 
-`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, the project's own checks of the latch-up tie distance (LU.b) and the wide-line spacing rules on the drawn DDCC (`tools/layout_rules.py`), then `signoff run` on `signoff/ddcc.toml` and `signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, the DDCC among them in its roles (pair Gm, offset, copy error, z transfer, loop margin and bandwidth, z output resistance and noise). A whole sign-off run (`make signoff`, both configurations) takes about ten minutes on 8 cores, and `bash .ci/run` on a fresh clone about twelve. `make model-defaults` writes the model's typical parameters from the model bench at tt, and `make crossings`, `make wafer-limits`, `make model-thd` and `make model-yield` run the records kept out of CI.
+`make demo` builds the netlists and the DDCC layout, runs the response bench at tt on the extracted DDCC at the code that the trim calculator picks, and prints each mode's centre frequency, Q, peak or notch gain and worst complex error against its ideal function. f0, Q and gain are read from each mode's own response, and the error is taken against the ideal with the band-pass f0 and Q, as in the response row. It writes the plot of the five responses to build/demo/response_tt.png. `make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, the project's own checks of the latch-up tie distance (LU.b) and the wide-line spacing rules on the drawn DDCC (`tools/layout_rules.py`), then `signoff run` on `signoff/ddcc.toml` and `signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, the DDCC among them in its roles (pair Gm, offset, copy error, z transfer, loop margin and bandwidth, z output resistance and noise). A whole sign-off run (`make signoff`, both configurations) takes about ten minutes on 8 cores, and `bash .ci/run` on a fresh clone about twelve. `make model-defaults` writes the model's typical parameters from the model bench at tt, and `make crossings`, `make wafer-limits`, `make model-thd` and `make model-yield` run the records kept out of CI.
 
 ## Pins
 
