@@ -10,6 +10,7 @@ include mk/xschem.mk
 include mk/layout.mk
 include mk/runs.mk
 include mk/model.mk
+include mk/mismatch.mk
 
 netlists: $(XSCHEM_NETLISTS)
 
