@@ -2,7 +2,7 @@
 # the response bench at tt in `make signoff` at commit 2239598, the DDCC extracted from its layout
 OFFSET_DEG := -0.55
 
-.PHONY: all netlists layout layout-rules thresholds model-defaults unit signoff test demo clean
+.PHONY: all netlists layout layout-rules floating-nets thresholds model-defaults unit signoff test demo clean
 
 all: netlists layout
 
@@ -29,7 +29,7 @@ signoff: netlists layout
 	signoff run signoff/ddcc.toml
 	signoff run signoff/biquad.toml
 
-test: unit layout-rules signoff
+test: unit layout-rules floating-nets signoff
 
 demo: netlists
 	signoff sim signoff/biquad.toml response --corner tt
