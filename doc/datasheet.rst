@@ -297,6 +297,36 @@ The specification allows 2% for both. The mode muxes are ideal in the model, the
 DDCC layout
 -----------
 
-One DDCC cell, 320 by 321 um, serves all four roles. Both input pairs are common-centroid and cross-coupled, the x device and its z copy are interleaved with dummies at the ends, matched resistors lie side by side as serpentines, and guard rings with substrate and well ties surround each group. ``signoff run signoff/ddcc.toml`` at commit 7d719ec finds no error in the kit's KLayout DRC deck, matches the layout to the schematic, and reads a phase margin of 62.6 deg (fast) to 79.2 deg (slow) for the extracted cell alone in DDCC3's role, into 2 pF.
+One DDCC cell, 361 by 327 um, serves all four roles. It is drawn by ``layout/ddcc.tcl``, which reads every width, length, finger count, resistor length and the Miller capacitor from the cell's netlist (``build/xschem/ddcc.spice``), so the same script draws ddcc_out from its own netlist. Devices with several fingers are drawn as parallel single-finger instances. The rows, from the bottom of the cell, are placed as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices, left to right
+   * - Matched resistors
+     - dummy, R12A, R34A, R34B, R12B, dummy, RT1 to RT4, RB1, RB2, RB4, RCS, dummy
+   * - Tail and bias sinks
+     - dummy, MT1 to MT4, MB1, MB2, MB4, MCS, dummy
+   * - x stage sinks
+     - MXN, MZN and MX1 in two fingers each, stacked common-centroid: dummy, x, z, r, dummy below and dummy, r, z, x, dummy above
+   * - Self-cascode tops
+     - dummy, MXNC, MZNC, MX1C, MX1C, MZNC, MXNC, dummy
+   * - Mirror
+     - dummy, MN2, MN1, MN4, MN3, MN3, MN4, dummy
+   * - Input pairs
+     - dummy, M1, M2, M2, M1, M3, M4, M4, M3, dummy
+   * - Mirror, fold and supply resistors
+     - dummy, RN1, RN2, RF1, RF2, RB3, RB5, RCP, dummy
+   * - Fold sources
+     - dummy, MB3, MF1 and MF2 interleaved as ABBA four times, MB3, dummy
+   * - Cascodes and x stage sources
+     - dummy, MC1, MC2, MB5, MCP, dummy, MXP, MZP, MZP, MXP, dummy, MXPC, MZPC, dummy
+
+The x stage sinks, the self-cascode tops, the mirror and the input pairs share one row inside a substrate ring, with the links of the high-impedance nets between the mirror and the pairs. Each of cc, nb, fa and fb has a bias link beside it, 2 um away. The Miller capacitor lies left of the p-channel block, whose well ring has a tie between its two rows. Each half of R12 and R34 is a serpentine of 41 fingers of 97.98 um, and each resistor dummy is two fingers as long as those of its neighbour. A dummy transistor has the width of its neighbour and its length, up to 8 um.
+
+Every dummy, ring and tie is on its rail in metal. The gate, drain and source of a MOS dummy are strapped in metal 1 to the ring of its row (vss for n-channel, vdd for p-channel), both ends of a resistor dummy join a metal 2 vss track that meets the outer substrate ring, and the inner rings overlap the outer ring.
+
+``signoff run signoff/ddcc.toml -j 2`` at commit 7f6f4f4 finds no error in the kit's KLayout DRC deck, matches the layout to the schematic, catches the planted fault, and reads a phase margin of 58.8 deg (fast) to 73.6 deg (slow) for the extracted cell alone in DDCC3's role, into 2 pF. ``make layout-rules`` at the same commit finds no LU.b or wide-line spacing violation. ``make floating-nets`` finds no floating net in the extraction. Its 24 nets joined only to capacitance are the bodies of the 24 rppd resistors (see the design notes). The filter figures earlier in this datasheet come from the run at commit ea566e3 on the previous layout. With this layout, the stability bench alone (``signoff sim signoff/biquad.toml stability``) reads a worst margin of 56.3 deg at fast (DDCC2 at code 0).
 
 .. image:: ddcc_layout.png

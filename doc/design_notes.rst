@@ -39,6 +39,18 @@ Extracted DDCC too slow to simulate, and short of margin
 Loop gain rising above 1 MHz with the extracted DDCC
    The stability bench opened each loop with a 1 GH inductor and a 1 F capacitor. With the extracted DDCC, DDCC4's loop gain at tt rose again above 1 MHz (0.8 at 1 MHz, 4 at 100 MHz), so the bench read a margin of -178.8 deg at a spurious crossing. The same break had already failed in the DDCC block bench at ss and -20 C. It is an ill-conditioned ac solution, not the circuit: with 1 MH, 1 mF and a sweep that ends at 100 MHz, DDCC4 reads 77.1 deg at tt and the other loops are unchanged to 0.01 deg.
 
+Floating nets in the extraction
+   The extraction of the first layout held 17 nets joined to nothing but capacitance, named after points at the lower edges of the two resistor rows. They are the bodies of the 17 rppd resistors. Magic 8.3.629 extracts the salicide-blocked poly of each rppd as a node of its own, puts the body's capacitance to the substrate and to its neighbours on it, and joins it to nothing else, so each name is a corner of a resistor body in the GDS. Every ring, tie and dummy was already on its rail in metal, and no metal can tie a resistor body. ``tools/floating_nets.py`` therefore reads the GDS with the netlist and lists a net named after a corner of a poly resistor body as that body, while any other net joined only to capacitors fails. The rppd model already lumps the body capacitance at the resistor's ends, and the large capacitance of the body node to vss holds it near ground, so its couplings act as capacitance to ground. The present layout has 24 such bodies, seven of them resistor dummies, and no floating net (``make floating-nets`` at commit 7f6f4f4).
+
+Phase margin lost when R12 and R34 were drawn as their halves
+   The first layout drew R12 and R34 each as one 8.07 mm serpentine. The rppd model lumps a resistor's body capacitance at its two ends, so that serpentine put half of it on each s node, where the schematic's halves put a quarter on each s node and half on the middle node. The capacitance on the s nodes bypasses the degeneration at high frequency, and its lead was worth 7.7 deg at fast (69.4 against 61.7 deg for the DDCC alone, both extractions stripped of wire capacitance). Drawn as the halves, the DDCC alone read 55.8 deg at fast and the stability bench in place 54.7 deg at fast (DDCC2 at code 0), under its 55 deg limit. The halves are closer to the distributed line than one lumped resistor. Removing single couplings from the extraction showed cc to nb (15 fF) costing 2.0 deg, nb to fa 1.3 deg and fa to fb (27 fF) 1.2 deg, mostly between the links, which stood 0.9 um apart in the order cc, nb, fa, fb. The links now alternate a high-impedance net with a bias net (x, z, cc, bp, nb, vcp, fa, vcpx, fb) at a 2 um pitch. The DDCC alone reads 58.8 deg at fast (``signoff run signoff/ddcc.toml`` at commit 7f6f4f4), and ``signoff sim signoff/biquad.toml stability --corner fast`` on the same layout reads 56.3 deg (58.6 deg with the DDCC's schematic).
+
+Metal 1 area on a short dummy
+   The dummy beside MN4 is 0.5 um long, and its unused gate contact failed M1.d (0.09 um2). Every dummy now gets a metal 1 strap across its drain, source and the gate contact away from its ring.
+
+A second cell's sizes
+   A scratch netlist with sizes like those planned for ddcc_out (pairs of 48 um in four fingers, tails of 25.6 um in two, pair resistor halves of 1009 um, fold sources of 160 um in eight fingers and a 22 um Miller capacitor) was drawn by the same script. Two faults showed. Drops from resistor ends to a vss track on the sink ring crossed the channel and met other drops, and the 20 um fold source fingers lay more than 20 um from a well tie (LU.a). The resistor ends now join vss tracks right beside their rows, which meet the outer ring, and a well tie crosses the p-channel block between its rows. The scratch cell then passed DRC and LVS in a configuration kept out of the repository.
+
 Trim range at the wafer limits
    The code range is fixed at R0 (0.76 + 0.015484 code), so R(31)/R(0) is 1.632, or 1.659 with half a step at each end. At the limits of the process specification the sheet resistance moves R by 9.6% either way, a line width of 30 nm either way moves a 0.5 um line by +6.2 and -5.5%, and the MIM area capacitance moves C by 10% either way. Their linear sums are +25.8 and -25.2%, and the extremes span 1.667 in RC, 0.5% more than the range. The wafers read a slightly smaller spread, because the MIM perimeter and the line ends stay typical. The readings at code 13 run from -27.57 to +26.48 deg, against -26.69 to +27.44 deg between the code 0 and code 31 limits of the threshold table (``make wafer-limits`` on commit 042716b). They fit with 0.08 deg to spare in all (0.13% of f0), but sit 0.9% of f0 below the middle of the range, because the typical part reads -1.35 deg and trims to code 12. The wafer with all three quantities high lies 0.88 deg beyond code 0, and the wafer with all three low 0.96 deg inside code 31.
 

@@ -21,7 +21,7 @@ except ImportError:
     sys.exit("plot_layout: error: this interpreter has no klayout module")
 
 ROOT = Path(__file__).resolve().parent.parent
-PIXELS = 1600
+PIXELS = 800
 MARGIN_UM = 4.0
 
 
@@ -92,7 +92,7 @@ def main():
         pixels = mpimg.imread(raw)
 
     figure, axes = plt.subplots(figsize=(8, 8.4), dpi=100)
-    axes.imshow(pixels, extent=(window.left, window.right, window.bottom, window.top), interpolation="antialiased")
+    axes.imshow(pixels, extent=(window.left, window.right, window.bottom, window.top), interpolation="nearest")
     axes.set_axis_off()
     axes.set_title(f"{args.cell}, {box.width():.0f} x {box.height():.0f} um, drawn at commit {commit}")
 

@@ -21,7 +21,7 @@ The rppd body makes the current of each filter resistor lead its voltage, and th
 
 ## Results
 
-All figures are from one `signoff run signoff/biquad.toml` at commit ea566e3 (SIGNOFF PASS), every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. The model rows compare the model with those transistors, and the logic rows come from the RTL and its routed layout. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs).
+All figures are from one `signoff run signoff/biquad.toml` at commit ea566e3 (SIGNOFF PASS), every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. The model rows compare the model with those transistors, and the logic rows come from the RTL and its routed layout. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap wcs) and fast (ff, 1.32 V, 85 C, res and cap bcs). The filter rows were read on the DDCC layout that preceded commit 7f6f4f4, and no whole run has been made on the present one.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ All figures are from one `signoff run signoff/biquad.toml` at commit ea566e3 (SI
 | logic_slack, worst setup or hold slack of the routed trim_calc, slow and fast, 5% derate | >= 0 ns | 0.130 ns | fast, hold | met |
 | logic_route, violations after detailed routing | 0 | 0 | | met |
 | noise, BP 10 Hz to 10 kHz (stretch, estimated from .noise) | <= 60 uV | 168 uV | fast | missed, gates nothing |
-| ddcc.toml: phase margin of the extracted DDCC alone in DDCC3's role, into 2 pF (`signoff run signoff/ddcc.toml` at commit 7d719ec) | >= 55 deg | 62.6 deg | fast | met, with zero DRC errors and an LVS match |
+| ddcc.toml: phase margin of the extracted DDCC alone in DDCC3's role, into 2 pF (`signoff run signoff/ddcc.toml` at commit 7f6f4f4, the present layout) | >= 55 deg | 58.8 deg | fast | met, with zero DRC errors and an LVS match |
 
 Runs kept out of CI are recorded in doc/, with the filter benches on the extracted DDCC: `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst), and `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst). At the crossings every row is met (trimmed f0 within -1.13 and +1.82%, Q 0.989 to 1.002, phase margin at least 58.1 deg, response error at most 0.045). On the wafers f0 after trim stays within -0.79 and +1.14% of 1 kHz and no code clips, although the two wafers with all three quantities at their limits in the same direction read within a sixtieth of a degree of the ends of the trim range. Two records run on the real-number model, each checked against the transistors at one point (doc/model_records.rst): `make model-thd` finds BP THD of 1% at 225 mV peak at slow and 418 mV at fast on the model, which reads 0.57 to 0.92 times the transistors' THD at 100 mV, and `make model-yield` trims 240 wafers drawn with the process limits at 3 sigma, all within +-3% at 27 C and 1.2 V and none clipped.
 
@@ -56,7 +56,7 @@ On a machine with the chip tools (ngspice 45, xschem, Magic, Icarus Verilog, Ver
     make demo          # the whole filter at tt: trims it and prints its five responses against the ideal
     bash .ci/run       # installs what is missing, then the unit tests and the whole sign-off run
 
-`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, the project's own checks of the latch-up tie distance (LU.b) and the wide-line spacing rules on the drawn DDCC (`tools/layout_rules.py`), then `signoff run` on `signoff/ddcc.toml` and `signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, the DDCC among them in its roles (pair Gm, offset, copy error, z transfer, loop margin and bandwidth, z output resistance and noise). A whole sign-off run (`make signoff`, both configurations) takes about ten minutes on 8 cores, and `bash .ci/run` on a fresh clone about twelve. `make model-defaults` writes the model's typical parameters from the model bench at tt, and `make crossings`, `make wafer-limits`, `make model-thd` and `make model-yield` run the records kept out of CI.
+`make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, the project's own checks of the latch-up tie distance (LU.b) and the wide-line spacing rules on the drawn DDCC (`tools/layout_rules.py`) and of nets in its extraction joined to nothing but capacitors (`tools/floating_nets.py`), then `signoff run` on `signoff/ddcc.toml` and `signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, the DDCC among them in its roles (pair Gm, offset, copy error, z transfer, loop margin and bandwidth, z output resistance and noise). A whole sign-off run (`make signoff`, both configurations) takes about ten minutes on 8 cores, and `bash .ci/run` on a fresh clone about twelve. `make model-defaults` writes the model's typical parameters from the model bench at tt, and `make crossings`, `make wafer-limits`, `make model-thd` and `make model-yield` run the records kept out of CI.
 
 ## Pins
 
@@ -95,7 +95,7 @@ The trim register is volatile and resets to 13. The tester must read the trimmed
 | xschem/*.sch | the leaf cells, drawn in xschem with the reason for each size beside its device |
 | xschem/trim_res.py, xschem/z_lowpass.py | scripts that type out the two regular cells, trim_res.sch and z_lowpass.sch, with xschem/drawing.py |
 | spice/biquad.spice | the top level in SPICE |
-| layout/ | the DDCC's layout as a Magic Tcl script |
+| layout/ | the Magic Tcl script that draws a DDCC cell from the sizes in its netlist |
 | xschem/biquad.sym | symbol of the macro for an integrator's schematic, its netlist including spice/biquad.spice |
 | rtl/ | trim_calc and its generated threshold table |
 | flow/ | trim_calc through the stock OpenROAD flow (`flow/trim_calc.sh`), its constraints and the timing at slow and fast |
@@ -103,6 +103,6 @@ The trim register is volatile and resets to 13. The tester must read the trimmed
 | benches/ | sign-off benches of the filter (decks and command scripts), and benches/cells/ for the leaf cells |
 | signoff/ | sign-off configuration, the locked limits and the list of open items |
 | tests/ | unit tests, and tests/cases/ with their inputs |
-| tools/ | threshold generator, plot scripts, the tables of the runs kept out of CI, the own layout rule checks |
+| tools/ | threshold generator, plot scripts, the tables of the runs kept out of CI, the own layout rule and floating net checks |
 | mk/, runs/ | make rules of the block benches and of the runs kept out of CI, with their signoff configurations |
 | doc/ | datasheet, design review, design notes, plots |
