@@ -327,6 +327,6 @@ The x stage sinks, the self-cascode tops, the mirror and the input pairs share o
 
 Every dummy, ring and tie is on its rail in metal. The gate, drain and source of a MOS dummy are strapped in metal 1 to the ring of its row (vss for n-channel, vdd for p-channel), both ends of a resistor dummy join a metal 2 vss track that meets the outer substrate ring, and the inner rings overlap the outer ring.
 
-``signoff run signoff/ddcc.toml -j 2`` at commit 7f6f4f4 finds no error in the kit's KLayout DRC deck, matches the layout to the schematic, catches the planted fault, and reads a phase margin of 58.8 deg (fast) to 73.6 deg (slow) for the extracted cell alone in DDCC3's role, into 2 pF. ``make layout-rules`` at the same commit finds no LU.b or wide-line spacing violation. ``make floating-nets`` finds no floating net in the extraction. Its 24 nets joined only to capacitance are the bodies of the 24 rppd resistors (see the design notes). The filter figures earlier in this datasheet come from the run at commit ea566e3 on the previous layout. With this layout, the stability bench alone (``signoff sim signoff/biquad.toml stability``) reads a worst margin of 56.3 deg at fast (DDCC2 at code 0).
+``signoff run signoff/ddcc.toml -j 2`` at commit 7f6f4f4 finds no error in the kit's KLayout DRC deck, matches the layout to the schematic, catches the planted fault, and reads a phase margin of 58.8 deg (fast) to 73.6 deg (slow) for the extracted cell alone in DDCC3's role, into 2 pF. ``make layout-rules`` at the same commit finds no LU.b or wide-line spacing violation. ``make floating-nets`` finds no floating net in the extraction. Its 24 nets joined only to capacitance are the bodies of the 24 rppd resistors (see the design notes). The filter figures earlier in this datasheet come from the run at commit ea566e3 on the previous layout. With this layout, the stability bench alone (``signoff sim signoff/biquad.toml stability``) reads a worst margin of 56.3 deg at fast and 57.5 deg at tt (DDCC2 at code 0 at both), and it was not run at slow.
 
 .. image:: ddcc_layout.png
