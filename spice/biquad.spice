@@ -6,7 +6,7 @@ xbias ibias ib4 ib3 ib2 ib1 ibx4 ibx3 ibx2 ibx1 vdd vss bias
 xdivider vdd tap vss vcm_divider
 * the z copies of DDCC3 and DDCC4 are unused and held off (za at vdd, z at vss): a copy
 * returned to vcm could source more than DDCC4 sinks and latch vcm at the rail
-xddcc4 tap tap tap vcm vcm vss cc4 vdd vdd vdd vss vss vss ib4 ibx4 vdd vss ddcc
+xddcc4 tap tap tap vcm vcm vss cc4 vdd vdd vdd vss vss vss ib4 ibx4 vdd vss ddcc_out
 * added Miller capacitance for the capacitance on vcm
 xcc4 cc4 vcm cap_cmim w=23u l=23u
 
@@ -82,9 +82,9 @@ xc2u19 n2 vss cap_cmim w=25.8u l=25.8u
 xc2u20 n2 vss cap_cmim w=25.8u l=25.8u
 
 * output
-xddcc3 n1 v3 v4 vout vout vss cc3 vdd vdd vdd vss vss vss ib3 ibx3 vdd vss ddcc
+xddcc3 n1 v3 v4 vout vout vss cc3 vdd vdd vdd vss vss vss ib3 ibx3 vdd vss ddcc_out
 * added Miller capacitance for the 2 pF load
-xcc3 cc3 vout cap_cmim w=13u l=13u
+xcc3 cc3 vout cap_cmim w=20u l=20u
 
 * estimated wire loads
 cw1 n1 vss 10f
