@@ -105,23 +105,66 @@ xnx4 nx4 0 0 rppd w=0.5u l=4923u b=0
 xnz4 nz4 0 0 rppd w=0.5u l=4923u b=0
 xnr4 nr4 0 0 rppd w=0.5u l=4923u b=0
 
-* role of DDCC3: 2 pF, its added 0.25 pF of Miller capacitance, copy held off, loop opened at xs
+* role of DDCC3 in ddcc_out: 2 pF, its added 0.6 pF of Miller capacitance, copy held off, loop opened at xs
 ib5 0 ib5 100n
 ibx5 vdd ibx5 0.6u
-xloop3 cm cm cm x5 xs5 0 cc5 vdd vdd vdd 0 0 0 ib5 ibx5 vdd 0 ddcc
+xloop3 cm cm cm x5 xs5 0 cc5 vdd vdd vdd 0 0 0 ib5 ibx5 vdd 0 ddcc_out
 lloop5 x5 xs5 1meg
 cloop5 xs5 inject5 1m
 vinject5 inject5 0 dc 0 ac 0
 cload5 x5 0 2p
-xcc5 cc5 x5 cap_cmim w=13u l=13u
+xcc5 cc5 x5 cap_cmim w=20u l=20u
 
 * role of DDCC3 closed, for its bandwidth
 vy6 y6 cm dc 0 ac 0
 ib6 0 ib6 100n
 ibx6 vdd ibx6 0.6u
-xrole3 y6 cm cm x6 x6 0 cc6 vdd vdd vdd 0 0 0 ib6 ibx6 vdd 0 ddcc
+xrole3 y6 cm cm x6 x6 0 cc6 vdd vdd vdd 0 0 0 ib6 ibx6 vdd 0 ddcc_out
 cload6 x6 0 2p
-xcc6 cc6 x6 cap_cmim w=13u l=13u
+xcc6 cc6 x6 cap_cmim w=20u l=20u
+
+* role of DDCC4 in ddcc_out on the divider tap, closed, for its offset and bandwidth; vcm carries
+* the vcm ends of R1 and R2 at code 13, three muxes on and one off, each into about a pair's gate
+ib9 0 ib9 100n
+ibx9 vdd ibx9 0.6u
+xdivider9 vdd tap9 0 vcm_divider
+vtap9 tap9 tapin9 dc 0 ac 0
+xrole4 tapin9 tapin9 tapin9 x9 x9 0 cc9 vdd vdd vdd 0 0 0 ib9 ibx9 vdd 0 ddcc_out
+xcc9 cc9 x9 cap_cmim w=23u l=23u
+xline9a cm x9 0 high high 0 high vdd 0 trim_res
+xline9b cm x9 0 high high 0 high vdd 0 trim_res
+xmux9a x9 cm 0 out9a vdd 0 amux2
+xmux9b x9 cm 0 out9b vdd 0 amux2
+xmux9c x9 cm 0 out9c vdd 0 amux2
+xmux9d x9 cm high out9d vdd 0 amux2
+cgate9a out9a 0 0.1p
+cgate9b out9b 0 0.1p
+cgate9c out9c 0 0.1p
+cgate9d out9d 0 0.1p
+cgate9 x9 0 0.1p
+cwire9 x9 0 20f
+
+* the same role with its loop opened at xs
+ib10 0 ib10 100n
+ibx10 vdd ibx10 0.6u
+xdivider10 vdd tap10 0 vcm_divider
+xloop4 tap10 tap10 tap10 x10 xs10 0 cc10 vdd vdd vdd 0 0 0 ib10 ibx10 vdd 0 ddcc_out
+lloop10 x10 xs10 1meg
+cloop10 xs10 inject10 1m
+vinject10 inject10 0 dc 0 ac 0
+xcc10 cc10 x10 cap_cmim w=23u l=23u
+xline10a cm x10 0 high high 0 high vdd 0 trim_res
+xline10b cm x10 0 high high 0 high vdd 0 trim_res
+xmux10a x10 cm 0 out10a vdd 0 amux2
+xmux10b x10 cm 0 out10b vdd 0 amux2
+xmux10c x10 cm 0 out10c vdd 0 amux2
+xmux10d x10 cm high out10d vdd 0 amux2
+cgate10a out10a 0 0.1p
+cgate10b out10b 0 0.1p
+cgate10c out10c 0 0.1p
+cgate10d out10d 0 0.1p
+cgate10 x10 0 0.1p
+cwire10 x10 0 20f
 
 * temperature in kelvin as a voltage
 bkelvin kelvin 0 v=temper+273.15
@@ -139,6 +182,9 @@ let copy_vsd_ut = (v(pz1) - v(xrole1.zp))/ut
 let y_leak_pa = abs(i(vy1))/1p
 let offset3_mv = 1000*(v(x6) - v(cm))
 print offset_mv copy_error_na copy_vsd_ut y_leak_pa offset3_mv
+let offset4_mv = 1000*(v(x9) - v(tapin9))
+let y_leak3_pa = abs(i(vy6))/1p
+print offset4_mv y_leak3_pa
 
 * gm of the first pair over +-150 mV of differential input, against its small-signal value
 alter vhold8 dc = v(cc1)
@@ -203,6 +249,23 @@ meas ac bandwidth3_hz when gain3=0.7071 fall=1
 let bandwidth1_khz = bandwidth1_hz/1k
 let bandwidth3_khz = bandwidth3_hz/1k
 print bandwidth1_khz bandwidth3_khz
+
+* margin and bandwidth of the DDCC4 role
+alter vinject10 acmag = 1
+alter vtap9 acmag = 1
+ac dec 40 10 100meg
+let loop4 = -v(x10)/v(xs10)
+let mag4 = mag(loop4)
+meas ac unity4_hz when mag4=1 fall=1
+let ph4 = 180/pi*cph(loop4)
+meas ac phase4 find ph4 when mag4=1 fall=1
+let pm_role4_deg = 180 + phase4
+let gain4 = mag(v(x9)/v(tapin9))
+meas ac bandwidth4_hz when gain4=0.7071 fall=1
+let bandwidth4_khz = bandwidth4_hz/1k
+print pm_role4_deg bandwidth4_khz
+alter vinject10 acmag = 0
+alter vtap9 acmag = 0
 
 * z output resistance over vcm +- 150 mV
 dc vz4 -0.15 0.15 0.01

@@ -45,15 +45,15 @@ xpnr pnr 0 0 rppd w=0.5u l=4923u b=0
 vo1 o1 cm dc 0 ac 0
 vo2 o2 cm dc 0 ac 0
 vo3 o3 cm dc 0 ac 0
-xout o1 o2 o3 xo xo 0 cco vdd vdd vdd 0 0 0 ib3 ibx3 vdd 0 ddcc
-xcco cco xo cap_cmim w=13u l=13u
+xout o1 o2 o3 xo xo 0 cco vdd vdd vdd 0 0 0 ib3 ibx3 vdd 0 ddcc_out
+xcco cco xo cap_cmim w=20u l=20u
 cloado xo 0 2p
 cwo xo 0 5f
 
 * role of DDCC4 on the divider tap, its added Miller capacitance and the wire on vcm
 xdivider vdd tap 0 vcm_divider
 vtap tap tapin dc 0 ac 0
-xref tapin tapin tapin xr xr 0 ccr vdd vdd vdd 0 0 0 ib4 ibx4 vdd 0 ddcc
+xref tapin tapin tapin xr xr 0 ccr vdd vdd vdd 0 0 0 ib4 ibx4 vdd 0 ddcc_out
 xccr ccr xr cap_cmim w=23u l=23u
 cwr xr 0 20f
 ir 0 xr dc 0 ac 0
