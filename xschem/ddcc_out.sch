@@ -26,9 +26,10 @@ of mb3, weak inversion and saturated
 with 0.17 v at ff and 85 c} 995 -203 0 0 0.2 0.2 {}
 T {rf1: 60 mv degeneration, all that
 fits above the cascodes} 845 -360 0 1 0.2 0.2 {}
-T {m1: 72 um2 for matching and gate leakage,
-w/l 32 to lower its vgs for the
-tail below it at vcm - 225 mv} 965 -23 0 1 0.2 0.2 {}
+T {m1: 72 um2 for matching, w/l 8 for four
+times the current at the vgs of ddcc,
+no wider because the gate leakage
+grows with the width} 965 -23 0 1 0.2 0.2 {}
 T {mt1: 320 na tail, four fingers of 6.4/32} 965 137 0 1 0.2 0.2 {}
 T {rt1: 0.04 v, so the tail keeps 80 mv
 at vcm - 225 mv, ss and -20 c} 995 256 0 0 0.2 0.2 {}
@@ -377,7 +378,7 @@ C {sg13g2_pr/rppd.sym} 980 -340 0 1 {name=RF1 w=0.5u l=147.69u b=0 m=1 body=vss 
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 -240 0 0 {name=MF1 w=80u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 980 -282 0 0 {name=l9 sig_type=std_logic lab=pf1}
 C {devices/lab_pin.sym} 920 -240 0 0 {name=l61 sig_type=std_logic lab=bp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 1 {name=M1 w=48u l=1.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 1 {name=M1 w=24u l=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1120 0 3 0 {name=R12A w=0.5u l=1009.23u b=0 m=1 body=vss model=rppd spiceprefix=X value=512.5k}
 C {sg13g2_pr/rppd.sym} 1240 0 3 0 {name=R12B w=0.5u l=1009.23u b=0 m=1 body=vss model=rppd spiceprefix=X value=512.5k}
 C {devices/lab_wire.sym} 1190 0 0 0 {name=l12 sig_type=std_logic lab=m12}
@@ -386,13 +387,13 @@ C {sg13g2_pr/rppd.sym} 980 210 0 0 {name=RT1 w=0.5u l=246.155u b=0 m=1 body=vss 
 C {devices/lab_wire.sym} 980 40 0 1 {name=l10 sig_type=std_logic lab=s1}
 C {devices/lab_wire.sym} 980 155 0 1 {name=l11 sig_type=std_logic lab=nt1}
 C {devices/lab_wire.sym} 1180 100 0 0 {name=l13 sig_type=std_logic lab=ib}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -60 0 0 {name=M2 w=48u l=1.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -60 0 0 {name=M2 w=24u l=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=MT2 w=25.6u l=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1380 210 0 1 {name=RT2 w=0.5u l=246.155u b=0 m=1 body=vss model=rppd spiceprefix=X value=125k}
 C {devices/lab_wire.sym} 1380 40 0 0 {name=l14 sig_type=std_logic lab=s2}
 C {devices/lab_wire.sym} 1380 155 0 0 {name=l15 sig_type=std_logic lab=nt2}
 C {devices/lab_wire.sym} 1900 -160 0 0 {name=l17 sig_type=std_logic lab=fb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -60 0 1 {name=M3 w=48u l=1.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -60 0 1 {name=M3 w=24u l=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -120 0 1 {name=l18 sig_type=std_logic lab=fa}
 C {sg13g2_pr/rppd.sym} 1920 0 3 0 {name=R34A w=0.5u l=1009.23u b=0 m=1 body=vss model=rppd spiceprefix=X value=512.5k}
 C {sg13g2_pr/rppd.sym} 2040 0 3 0 {name=R34B w=0.5u l=1009.23u b=0 m=1 body=vss model=rppd spiceprefix=X value=512.5k}
@@ -406,7 +407,7 @@ C {sg13g2_pr/rppd.sym} 2180 -340 0 1 {name=RF2 w=0.5u l=147.69u b=0 m=1 body=vss
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -240 0 0 {name=MF2 w=80u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 2180 -282 0 0 {name=l23 sig_type=std_logic lab=pf2}
 C {devices/lab_pin.sym} 2120 -240 0 0 {name=l24 sig_type=std_logic lab=bp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -60 0 0 {name=M4 w=48u l=1.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -60 0 0 {name=M4 w=24u l=3u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 100 0 0 {name=MT4 w=25.6u l=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2180 210 0 1 {name=RT4 w=0.5u l=246.155u b=0 m=1 body=vss model=rppd spiceprefix=X value=125k}
 C {devices/lab_wire.sym} 2180 40 0 0 {name=l25 sig_type=std_logic lab=s4}
