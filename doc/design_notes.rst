@@ -165,6 +165,122 @@ Output noise in BP mode
 
    None of them reaches 60 uV. With all three the copies still exceed the limit by themselves. Reaching 60 uV would need the copy noise at about a third of its power and the four input stages near their floor together. A third of the power at the same drops means an x-stage current near 19 nA, the peak current of a 150 mV swing into the 8 MOhm line, so the class-A x stage would clip, and three times the drops does not fit at 1.08 V. Scaled from the first change, the input stages fall to about 33 uV only as the pair resistors vanish and Gm approaches the pair's own gm of about 1.5 uS. At 2.2 times the present Gm the margin is already 32.7 deg, and the Gm no longer holds over the input range. The row is out of reach with one DDCC cell for all four roles, the 8 MOhm lines and the 20 pF capacitors. The best figure is 138 to 159 uV, from the second change, which kept every row that was run. It was not taken into the design, because it gains 5% of noise for a THD at fast of 0.071% instead of 0.011%, and the design as built reads 146 to 168 uV. The row stays in ``signoff/pending`` as out of reach.
 
+Output DDCC
+-----------
+
+DDCC3 and DDCC4 use ddcc_out, a second flavour of the DDCC with the ports and the topology of ddcc. Its pairs have 1.025 MOhm of rppd each, a quarter of ddcc's, and their Gm is about 1.6 uS. The tails carry 320 nA and the fold sources 800 nA, mirrored from the same 100 nA ib, and the x stage runs at twice ibx. Neither role drives an 8 MOhm line, so nothing holds the Gm near 0.2 to 0.3 uS. Figures in this section come from schematic netlists of ddcc_out with ddcc extracted from its layout. Those marked as design runs come from decks run by hand while sizing, which are not in the repository.
+
+Tail current at vcm - 225 mV
+   Scaled by four with ddcc's 0.1 V of tail degeneration, a tail kept 81% of its current at slow with every input at vcm - 225 mV (ddcc 87% on the same design run), because the pair's VGS and the 0.1 V on the tail resistor left the tail about 20 mV of drain voltage. The tails and every ib mirror of ddcc_out now drop 0.04 V on their resistors, which the fourfold tail area pays for in matching. A tail keeps 66 mV and 93.6% of its current there, and most of the remaining loss is the tail's output conductance. The loop holds x within 0.03 mV of y1 - y2 + y3 over vcm +- 225 mV at slow and within 0.08 mV at ff, 85 C and 1.08 V (design runs).
+
+Right-half-plane zero of the Miller capacitor
+   With four times the Gm and ddcc's x stage, 2.8 pF of Miller capacitance was needed for 61 deg at fast, and it left DDCC3 118 kHz at slow. The 8/8 x device has only about 7.7 uS at 0.6 uA at ff and 85 C, so the zero gm/Cc sat near 440 kHz and cost about 13 deg at the crossing (design runs). The x device is now 12/4, MXN and MXNC are two units of MX1 and MX1C so that the x stage runs at 1.2 uA, and 1.46 pF in all (CC and xcc3) gives 68.3 deg at fast and 182 kHz at slow. The x stage costs 0.6 uA more per instance.
+
+Systematic offset with a wide x device
+   A 16/2 x device gave more gm but lifted cc to 1.07 V at ff and 85 C, where the fold cascode MC1 runs out of drain voltage, and DDCC3's systematic offset read 3.7 mV (design run). Longer fold cascodes or mirror tops moved it by less than 0.3 mV. The 12/4 device holds cc at 0.98 V and leaves 0.1 V across MC1. The mirror's bottom devices went from 4/8 to 2/8 under the same top devices (self-cascode ratio 256), which gives them more drain voltage, and the offset at fast is 1.0 mV.
+
+Gate leakage of wide pairs
+   Pairs of 48/1.5, chosen for a lower VGS over the tails, drew 38 pA into a y input at ff, 85 C and vcm + 225 mV (design run). The leakage follows the gate width rather than the area (9.4 pA at 12 um in ddcc, 18.7 pA at 24 um, 28.5 pA at 36 um), so the pairs are 24/3, with ddcc's area and four times its W/L.
+
+The block figures below come from ``make cell-benches`` (DDCC3 and DDCC4 roles of benches/cells/ddcc.sp) at commit 36f28af. The DDCC4 role loads vcm with the vcm ends of two trim_res lines at code 13, four muxes and 0.1 pF for each gate that vcm or a mux output drives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Budget
+   * - DDCC3 phase margin into 2 pF (deg)
+     - 73.0
+     - 76.5
+     - 68.3
+     - >= 60
+   * - DDCC3 closed-loop bandwidth (kHz)
+     - 230
+     - 182
+     - 298
+     - >= 150
+   * - DDCC4 phase margin on vcm (deg)
+     - 77.1
+     - 79.6
+     - 73.9
+     - >= 60
+   * - DDCC4 closed-loop bandwidth (kHz)
+     - 169
+     - 140
+     - 207
+     - >= 20
+   * - DDCC3 systematic offset (mV)
+     - 0.46
+     - 0.24
+     - 0.99
+     -
+   * - Gate leakage into y1 at vcm (pA)
+     - 0.03
+     - 0.11
+     - 4.3
+     - <= 30
+
+The filter's rows were run on the same commit with ``signoff sim signoff/biquad.toml BENCH --corner CORNER -j 1`` (offset with ``--samples 10``). Before the change the response row read 0.038, 0.044 and 0.035, the noise 156 uV at tt and the supply current 6.9 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - response, max_error
+     - 0.0328
+     - 0.0314
+     - 0.0310
+     - <= 0.05
+   * - stability, DDCC3 and DDCC4 in place (deg)
+     - 73.0, 72.7
+     - 76.5, 76.3
+     - 68.3, 68.3
+     - >= 55
+   * - stability, pm_min_deg (DDCC1 at code 0)
+     - 61.3
+     - 63.7
+     - 60.0
+     - >= 55
+   * - noise, vn_uvrms (stretch)
+     - 124.6
+     - 116.0
+     - 135.0
+     - <= 60
+   * - supply, idd_ua
+     - 10.7
+     -
+     -
+     - <= 40
+   * - q, 10 samples
+     - 0.990 to 0.993
+     - 0.993 to 0.996
+     - 0.993 to 0.999
+     - 0.9 to 1.1
+   * - thd, thd_pct
+     - 0.017
+     - 0.038
+     - 0.013
+     - <= 1
+   * - offset, lp_offset_mv, mean -+ 3 sigma of 10 samples
+     - -6.3, 11.0
+     - -7.3, 11.1
+     - -4.1, 11.9
+     - +-15
+   * - startup, settle_ms
+     - 1.88
+     - 2.16
+     - 1.58
+     - <= 5
+
+The supply current rises by 3.8 uA, 1.9 uA per instance: 1.2 uA in the fold sources, 0.6 uA in the x stage, and the rest because the fold sources run above 800 nA (917 nA at fast in a design run), since their mirror from ib sees a drain voltage far from the diode's with only 0.04 V of degeneration. The BP phase at the centre frequency moved from -0.55 to -0.31 deg at tt, which moves the trimmed f0 by about 0.2% until the thresholds are generated again.
+
 Real-number model and trim logic
 --------------------------------
 

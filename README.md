@@ -17,7 +17,7 @@ Every analog block is at transistor level as a drawn xschem schematic, and the f
 
 Each DDCC gives Vx = Vy1 - Vy2 + Vy3 and Iz = Ix, so n1 = (s v1/(R1 C1) + v2/(R1 R2 C1 C2)) / D(s) and vout = n1 - v3 + v4, with D(s) = s^2 + s/(R1 C1) + 1/(R1 R2 C1 C2). The circuit follows the first filter of "Voltage-Mode Multifunction Biquadratic Filters Using New Ultra-Low-Power Differential Difference Current Conveyors" (Radioengineering, Section 2).
 
-The rppd body makes the current of each filter resistor lead its voltage, and the Miller capacitance of the DDCC adds a lead of its own to the current that z copies. DDCC1 and DDCC2 cancel both by driving the gate of their z copy through z_lowpass, a resistor Rg from the x device's gate to the copy's gate and a MIM bank Cg from there to vdd, both switched by the trim bits so that the lag follows the trimmed line. Each DDCC input pair has its transconductance set by 4.1 MOhm of rppd between split tails, so the two pairs of a DDCC match as resistors do. The PMOS signal half of the x stage and its copy sit on source resistors outside the cell (ports px and pz) in DDCC1 and DDCC2, which keeps the copy error near 0.2 nA; DDCC3 and DDCC4 have those ports at the rails and their unused copies held off. The causes of each change and the failures met on the way are in doc/design_notes.rst; doc/design_review.rst holds the reviews of the plan. doc/datasheet.rst has the pins, the transfer functions and the main curves.
+The rppd body makes the current of each filter resistor lead its voltage, and the Miller capacitance of the DDCC adds a lead of its own to the current that z copies. DDCC1 and DDCC2 cancel both by driving the gate of their z copy through z_lowpass, a resistor Rg from the x device's gate to the copy's gate and a MIM bank Cg from there to vdd, both switched by the trim bits so that the lag follows the trimmed line. Each DDCC input pair has its transconductance set by 4.1 MOhm of rppd between split tails, so the two pairs of a DDCC match as resistors do. The PMOS signal half of the x stage and its copy sit on source resistors outside the cell (ports px and pz) in DDCC1 and DDCC2, which keeps the copy error near 0.2 nA; DDCC3 and DDCC4 have those ports at the rails and their unused copies held off. DDCC3 and DDCC4 are ddcc_out, the same circuit with a quarter of the pair resistance, four times the input-stage current and the x stage at twice ibx, because neither drives an 8 MOhm line and DDCC3 needs 150 kHz into 2 pF. ddcc_out has no layout yet and is simulated as its schematic. The causes of each change and the failures met on the way are in doc/design_notes.rst; doc/design_review.rst holds the reviews of the plan. doc/datasheet.rst has the pins, the transfer functions and the main curves.
 
 ## Results
 
