@@ -278,6 +278,16 @@ The filter's rows were run on the same commit with ``signoff sim signoff/biquad.
      - 2.16
      - 1.58
      - <= 5
+   * - trim, f0_error_pct over the nine points of V and T
+     - -0.78 to 0.99
+     - -2.00 to -0.25
+     - -0.37 to 1.54
+     - +-3
+   * - model, f0_error_pct and gain_error_pct
+     - -0.01, 0.05
+     - -0.04, 0.05
+     - 0.08, 0.06
+     - +-2
 
 The supply current rises by 3.8 uA, 1.9 uA per instance: 1.2 uA in the fold sources, 0.6 uA in the x stage, and the rest because the fold sources run above 800 nA (917 nA at fast in a design run), since their mirror from ib sees a drain voltage far from the diode's with only 0.04 V of degeneration. The BP phase at the centre frequency moved from -0.55 to -0.31 deg at tt, which moves the trimmed f0 by about 0.2% until the thresholds are generated again.
 
