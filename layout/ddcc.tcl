@@ -117,26 +117,48 @@ proc pins {name pin} {
     return $list
 }
 
-# Fingers of matched devices in the order ABBA (ABCCBA for three), so
-# that each device has its centroid in the middle of the group.
+# Fingers of matched devices in common-centroid order. The first half takes
+# the devices' fingers in turn and the second half mirrors it, so each device
+# has its centroid in the middle of the group, whatever its share of fingers.
+# Devices of one finger each lie side by side.
 proc interleave {args} {
     global finger
-    set count [llength $finger([lindex $args 0])]
+    set single 1
+    set even 1
     foreach name $args {
-        if {[llength $finger($name)] != $count} {
-            error "interleave: $args differ in finger count"
+        set count [llength $finger($name)]
+        set single [expr {$single && $count == 1}]
+        set even [expr {$even && $count % 2 == 0}]
+    }
+    if {$single} {
+        set order {}
+        foreach name $args {
+            lappend order {*}$finger($name)
+        }
+        return $order
+    }
+    if {!$even} {
+        error "interleave: $args need an even finger count each"
+    }
+
+    set first {}
+    set placed 1
+    for {set i 0} {$placed} {incr i} {
+        set placed 0
+        foreach name $args {
+            if {$i < [llength $finger($name)] / 2} {
+                lappend first [list $name $i]
+                set placed 1
+            }
         }
     }
     set order {}
-    for {set i 0} {$i < $count} {incr i} {
-        set group {}
-        foreach name $args {
-            lappend group [lindex $finger($name) $i]
-        }
-        if {$i % 2} {
-            set group [lreverse $group]
-        }
-        lappend order {*}$group
+    foreach item $first {
+        lappend order [lindex $finger([lindex $item 0]) [lindex $item 1]]
+    }
+    foreach item [lreverse $first] {
+        lassign $item name i
+        lappend order [lindex $finger($name) [expr {[llength $finger($name)] - 1 - $i}]]
     }
     return $order
 }
@@ -343,8 +365,15 @@ proc right_edge {names} {
 foreach name {mb1 mt1 mt2 mt3 mt4 mb2 mb4 mcs mn1 mn2 mn3 mn4 m1 m2 m3 m4 mxnc mznc mx1c} {
     device $name nmos
 }
+# the current-source halves in unit fingers of half the narrowest, so that
+# an x stage at a multiple of the reference current still matches it
+set unit [expr {min([size mxn w], [size mzn w], [size mx1 w]) / 2.0}]
 foreach name {mxn mzn mx1} {
-    device $name nmos [expr {max(2, 2 * (([size $name ng] + 1) / 2))}]
+    set units [expr {[size $name w] / $unit}]
+    if {abs($units - round($units)) > 1e-6 || round($units) % 2} {
+        error "$name: [size $name w] um is no even multiple of $unit um"
+    }
+    device $name nmos [expr {round($units)}]
 }
 foreach name {mb3 mf1 mf2 mc1 mc2 mb5 mcp mxp mzp mxpc mzpc} {
     device $name pmos

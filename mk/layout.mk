@@ -1,4 +1,4 @@
-LAYOUT_CELLS := ddcc
+LAYOUT_CELLS := ddcc ddcc_out
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 MAGIC_RC = $(KIT_ROOT)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
