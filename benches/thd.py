@@ -1,15 +1,55 @@
 #!/usr/bin/env python3
-"""THD bench: band-pass at the trimmed code, 100 mV peak at 1 kHz on half supply."""
+"""THD bench: one mode at the trimmed code, a sine on half supply.
+
+With no arguments it runs band-pass at 100 mV peak and 1 kHz. Otherwise it takes
+the mode, the frequency in Hz and the peak amplitude in V, in SPICE numbers
+(python3 benches/thd.py lp 856 150m).
+"""
 
 import re
+import sys
 
 import harness
 
-SETTLE = "1m"
-STOP = "11m"
+SETTLE = 1e-3
+CYCLES = 10
 MAX_STEP = "2u"
 HARMONICS = 20
+DEFAULTS = ("bp", 1e3, 0.1)
+FREQUENCY_RANGE = (10.0, 1e5)
+AMPLITUDE_RANGE = (1e-3, 0.5)
 FOURIER = re.compile(r"Fourier analysis for v\(vout\):\s*\n\s*No\. Harmonics: (\d+), THD: (\S+) %")
+SPICE_NUMBER = re.compile(r"([0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:e([-+]?[0-9]+))?(meg|[fpnumk])?", re.IGNORECASE)
+SCALES = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text, what, limits):
+    found = SPICE_NUMBER.fullmatch(text.strip())
+    if not found:
+        raise harness.BenchError(f"{what} {text!r} is not a number")
+    mantissa, exponent, scale = found.groups()
+    value = float(mantissa) * 10.0 ** int(exponent or 0) * SCALES[scale.lower() if scale else None]
+    if not limits[0] <= value <= limits[1]:
+        raise harness.BenchError(f"{what} {text!r} lies outside {limits[0]:g} to {limits[1]:g}")
+    return value
+
+
+def parse_arguments(arguments):
+    """Mode, frequency in Hz and peak amplitude in V from the command line."""
+    if not arguments:
+        return DEFAULTS
+    if len(arguments) != 3:
+        raise harness.BenchError(f"expected mode, frequency and amplitude, got {len(arguments)} arguments")
+    mode, frequency, amplitude = arguments
+    if mode not in harness.MODE_CODES:
+        raise harness.BenchError(f"unknown mode {mode!r}")
+    return (mode, spice_number(frequency, "frequency", FREQUENCY_RANGE),
+            spice_number(amplitude, "amplitude", AMPLITUDE_RANGE))
+
+
+def stop_time(frequency):
+    """End of the run: whole cycles after the settled start, so fourier reads one whole period."""
+    return SETTLE + CYCLES / frequency
 
 
 def total_distortion(log):
@@ -26,15 +66,19 @@ def total_distortion(log):
         raise harness.BenchError(f"THD {value!r} is not a number") from None
 
 
-def bench(corner):
-    code, _, _ = harness.trimmed_code(corner)
+def body(frequency, amplitude):
+    return [f"vsignal sig mid dc 0 sin(0 {amplitude!r} {frequency!r} {SETTLE!r})", ".control",
+            "set num_threads=1", f"set nfreqs={HARMONICS}", f"tran 1u {stop_time(frequency)!r} 0 {MAX_STEP}",
+            f"fourier {frequency!r} v(vout)", ".endc"]
 
-    # ten whole cycles after a settled start, and fourier reads the last one
-    body = [f"vsignal sig mid dc 0 sin(0 100m 1k {SETTLE})", ".control", "set num_threads=1",
-            f"set nfreqs={HARMONICS}", f"tran 1u {STOP} 0 {MAX_STEP}", "fourier 1k v(vout)", ".endc"]
-    log = harness.run_ngspice(corner, "thd", harness.deck(f"biquad thd, bp, code {code}", corner, "bp", code, body))
+
+def bench(corner, mode, frequency, amplitude):
+    code, _, _ = harness.trimmed_code(corner)
+    title = f"biquad thd, {mode}, {frequency:g} Hz, {amplitude:g} V peak, code {code}"
+    log = harness.run_ngspice(corner, f"thd_{mode}", harness.deck(title, corner, mode, code,
+                                                                 body(frequency, amplitude)))
     return {"thd_pct": total_distortion(log), "code": code}
 
 
 if __name__ == "__main__":
-    harness.main(bench)
+    harness.main(lambda corner: bench(corner, *parse_arguments(sys.argv[1:])))

@@ -43,5 +43,48 @@ class TotalDistortion(unittest.TestCase):
             thd.total_distortion(LOG.replace("v(vout)", "v(vin)"))
 
 
+class Arguments(unittest.TestCase):
+    def test_defaults(self):
+        self.assertEqual(thd.parse_arguments([]), ("bp", 1e3, 0.1))
+
+    def test_mode_frequency_amplitude(self):
+        self.assertEqual(thd.parse_arguments(["lp", "856", "150m"]), ("lp", 856.0, 0.15))
+        self.assertEqual(thd.parse_arguments(["hp", "1.5k", "0.1"]), ("hp", 1500.0, 0.1))
+
+    def test_garbled(self):
+        for arguments in (["lp", "856", "150mv"], ["lp", "8x56", "150m"], ["lp", "856", "nan"],
+                          ["lp", "-856", "150m"], ["low", "856", "150m"], ["lp", "856", ""]):
+            with self.subTest(arguments=arguments), self.assertRaises(BenchError):
+                thd.parse_arguments(arguments)
+
+    def test_out_of_range(self):
+        for arguments in (["lp", "856", "1.5"], ["lp", "0", "150m"], ["lp", "1meg", "150m"]):
+            with self.subTest(arguments=arguments), self.assertRaises(BenchError):
+                thd.parse_arguments(arguments)
+
+    def test_count(self):
+        for arguments in (["lp"], ["lp", "856"], ["lp", "856", "150m", "1"]):
+            with self.subTest(arguments=arguments), self.assertRaises(BenchError):
+                thd.parse_arguments(arguments)
+
+
+class Deck(unittest.TestCase):
+    def test_whole_periods_after_settling(self):
+        for frequency in (1e3, 856.0, 123.4):
+            cycles = (thd.stop_time(frequency) - thd.SETTLE) * frequency
+            self.assertAlmostEqual(cycles, thd.CYCLES, places=9)
+
+    def test_fourier_at_the_signal_frequency(self):
+        lines = thd.body(856.0, 0.15)
+        self.assertIn("fourier 856.0 v(vout)", lines)
+        self.assertTrue(lines[0].startswith("vsignal sig mid dc 0 sin(0 0.15 856.0 "))
+        self.assertTrue(any(line.startswith("tran 1u ") and line.endswith(f" 0 {thd.MAX_STEP}") for line in lines))
+
+    def test_default_deck_unchanged(self):
+        lines = thd.body(*thd.DEFAULTS[1:])
+        self.assertIn("fourier 1000.0 v(vout)", lines)
+        self.assertIn(f"tran 1u 0.011 0 {thd.MAX_STEP}", lines)
+
+
 if __name__ == "__main__":
     unittest.main()
