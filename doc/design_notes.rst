@@ -30,6 +30,19 @@ Open bank units in circuit at 85 C
 Mirror pole
    A larger mirror (4/32) cut its share of the offset but put an estimated 1.2 pF on nb with 3.3 MOhm behind it, a pole on the path of xs. Going back to 2/16 raised DDCC3's margin at ff and 85 C from 37 to 45 deg in a design run, before the fold sources were changed. The mirror is 2/16 with 40 nA and a 16/0.5 top.
 
+Input range
+-----------
+
+At Q = 1, n2 in LP and n1 in HP peak at 1.47 times the input at 856 Hz, so a 150 mV input swings the y inputs and z outputs of DDCC1 and DDCC2 by about 220 mV. The thd_lp and thd_hp rows (150 mV peak, 856 Hz, trimmed code) and the bp_peak_gain row hold this range. Figures marked as design runs come from decks run by hand on a sized copy of the cell, the others from ``signoff sim ... --schematic``.
+
+Headroom of the z stacks at ff, 85 C and 1.08 V
+   With z at vcm + 225 mV (0.765 V) the PMOS half of z has 0.315 V for its source resistor, the copy device (at least 6 UT, 0.186 V) and its cascode. The NMOS half has the same 0.315 V at vcm - 225 mV for its source resistor and the two devices of its self-cascode. In weak inversion the output resistance of such a stack is about (UT/I) exp(V/UT) (1 + VR/UT), where V is the drain voltage of both devices and VR the resistor drop, so the whole 0.315 V (10.2 UT) gives at most about 13 GOhm at 60 nA with no resistor, before channel-length modulation. As drawn, the cascode of the copy had 17 mV at the top of the range and the NMOS self-cascode 25 mV at the bottom (design run), and z read 0.22 GOhm at vcm - 225 mV, 3.5 GOhm at vcm and 1.1 GOhm at vcm + 225 mV.
+
+Attempt 1, smaller source drops and a lower cascode bias
+   The source resistors of the x stage and its copy went to 30 mV (px, pz 985 um) and 60 mV (nx, nz, nr 1970 um), RCP to 4600 um (0.23 V), MXP and MZP to 16/8 so that the copy mismatch held with less degeneration, the NMOS current-source halves to 8/32 and their self-cascode tops to 160/4 in 16 fingers. The block bench read z from 1.93 GOhm (ss, -20 C) and 1.11 GOhm (ff, 85 C, 1.08 V) at the worst point of the range, the copy headroom at the top of the range 10.2 and 6.9 UT, the x-stage gm 0.87 and 0.78 uS (0.37 uS as drawn), and the copy error 0.39 nA sigma in a 30-sample design run at tt (0.27 nA as drawn). The loop gain of the integrator role fell from 55 to 42 dB at ff, 85 C, 1.08 V, the systematic offset rose from 1.2 to 3.4 mV, and the integrator phase moved from -0.21 to +0.34 deg at ss. In the filter at slow thd_lp read 1.30% and thd_hp 3.33%, and the BP peak gain fell to 0.983 at slow and 0.986 at fast. The change was taken out again.
+
+   A Fourier run of the thd_hp deck at slow shows where the distortion arises. With n1 at 215 mV peak, its second and third harmonics are 1.4 and 1.0 mV, while x2 (and with it vout) carries 2.8 and 2.4 mV and x1 2.3 and 2.5 mV. DDCC2 adds more in its tracking from y to x than the z outputs put on n1, so the z stacks are not the main source. The x stage carries up to 23 nA of its 60 nA into the 8 MOhm line at this swing, and the first pair's common mode swings with n1, so both are the next suspects.
+
 Layout of the DDCC
 ------------------
 

@@ -62,17 +62,15 @@ T {mb4: 100 na into the cascode bias} 2955 137 0 0 0.2 0.2 {}
 T {rb4: as rb1} 2925 256 0 1 0.2 0.2 {}
 T {cc: 0.38 pf, ddcc1 and ddcc2 need
 no more, ddcc3 adds its own} 3545 -205 0 1 0.2 0.2 {}
-T {mxp: 128 um2, source on px; the
-30 mv resistor outside the cell
-leaves little degeneration, so the
-area holds the copy mismatch} 3775 -203 0 0 0.2 0.2 {}
+T {mxp: 64 um2, source on px so that
+a resistor outside the cell
+degenerates it where the copy
+must match} 3775 -203 0 0 0.2 0.2 {}
 T {mxpc: cascode, holds mxp and mzp
 at the same drain voltage} 3775 -63 0 0 0.2 0.2 {}
-T {mxnc: self-cascode top, 160 times
-the strength of mxn and 4 um long so
-that its own drain resistance counts} 3775 97 0 0 0.2 0.2 {}
-T {mxn: current-source half, 256 um2,
-weak inversion, 60 mv on nx} 3775 197 0 0 0.2 0.2 {}
+T {mxnc: self-cascode top} 3775 97 0 0 0.2 0.2 {}
+T {mxn: current-source half,
+degenerated on nx} 3775 197 0 0 0.2 0.2 {}
 T {mzp: copy of mxp, gate through
 the z low-pass, source on pz} 4165 -203 0 1 0.2 0.2 {}
 T {mzpc: as mxpc} 4165 -63 0 1 0.2 0.2 {}
@@ -82,10 +80,9 @@ degenerated on nz} 4165 197 0 1 0.2 0.2 {}
 T {mx1c: self-cascode top, as mxnc} 4515 97 0 0 0.2 0.2 {}
 T {mx1: ibx diode, degenerated
 on nr} 4515 197 0 0 0.2 0.2 {}
-T {rcp: 0.23 v at 100 na, about 0.2 v
-across the copy behind 30 mv of source
-resistance, and its cascode still
-saturated with z at vcm + 225 mv} 4935 -360 0 0 0.2 0.2 {}
+T {rcp: 0.32 v at 100 na, leaves 0.22 v
+across the copy behind 0.1 v of
+source resistance} 4935 -360 0 0 0.2 0.2 {}
 T {mcp: density of mxpc} 4785 -203 0 1 0.2 0.2 {}
 T {mcs: 100 na} 4785 137 0 1 0.2 0.2 {}
 T {rcs: as rb1} 4815 256 0 0 0.2 0.2 {}
@@ -435,25 +432,25 @@ C {devices/lab_wire.sym} 2940 155 0 0 {name=l35 sig_type=std_logic lab=nb4}
 C {sg13g2_pr/rppd.sym} 2940 210 0 1 {name=RB4 w=0.5u l=1969.23u b=0 m=1 body=vss model=rppd spiceprefix=X value=1meg}
 C {sg13g2_pr/cap_cmim.sym} 3560 -150 0 0 {name=CC w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 3560 -240 0 0 {name=l38 sig_type=std_logic lab=cc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -240 0 0 {name=MXP w=16u l=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -240 0 0 {name=MXP w=8u l=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -100 0 0 {name=MXPC w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3740 60 0 0 {name=MXNC w=160u l=4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3740 160 0 0 {name=MXN w=8u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 60 0 0 {name=MXNC w=32u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 160 0 0 {name=MXN w=4u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 3760 -170 0 0 {name=l40 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 3700 -100 0 0 {name=l41 sig_type=std_logic lab=vcpx}
 C {devices/lab_pin.sym} 3700 60 0 0 {name=l42 sig_type=std_logic lab=ibx}
 C {devices/lab_wire.sym} 3760 110 0 0 {name=l43 sig_type=std_logic lab=xn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -240 0 1 {name=MZP w=16u l=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -240 0 1 {name=MZP w=8u l=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -100 0 1 {name=MZPC w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 60 0 1 {name=MZNC w=160u l=4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 160 0 1 {name=MZN w=8u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 60 0 1 {name=MZNC w=32u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 160 0 1 {name=MZN w=4u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 4180 -170 0 1 {name=l44 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 4240 -100 0 1 {name=l45 sig_type=std_logic lab=vcpx}
 C {devices/lab_wire.sym} 4180 110 0 1 {name=l48 sig_type=std_logic lab=zn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4480 60 0 0 {name=MX1C w=160u l=4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4480 160 0 0 {name=MX1 w=8u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4480 60 0 0 {name=MX1C w=32u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4480 160 0 0 {name=MX1 w=4u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 4500 110 0 0 {name=l49 sig_type=std_logic lab=nx1}
-C {sg13g2_pr/rppd.sym} 4800 -340 0 0 {name=RCP w=0.5u l=4600u b=0 m=1 body=vss model=rppd spiceprefix=X value=2.34meg}
+C {sg13g2_pr/rppd.sym} 4800 -340 0 0 {name=RCP w=0.5u l=6301.5u b=0 m=1 body=vss model=rppd spiceprefix=X value=3.2meg}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4820 -240 0 1 {name=MCP w=3.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 4800 -282 0 1 {name=l51 sig_type=std_logic lab=pcp}
 C {devices/lab_wire.sym} 4800 -60 0 1 {name=l52 sig_type=std_logic lab=vcpx}
