@@ -357,16 +357,16 @@ C {devices/iopin.sym} -300 0 0 1 {name=p12 lab=ib sim_pinnumber=14}
 C {devices/iopin.sym} 4560 0 0 0 {name=p13 lab=ibx sim_pinnumber=15}
 C {devices/iopin.sym} -300 -420 0 1 {name=p14 lab=vdd sim_pinnumber=16}
 C {devices/iopin.sym} -300 320 0 1 {name=p15 lab=vss sim_pinnumber=17}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 100 0 1 {name=MB1 w=8u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 0 210 0 0 {name=RB1 w=0.5u l=1969.23u b=0 m=1 body=vss model=rppd spiceprefix=X value=1meg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 100 0 1 {name=MB1 w=16u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 210 0 0 {name=RB1 w=0.5u l=984.615u b=0 m=1 body=vss model=rppd spiceprefix=X value=500k}
 C {devices/lab_wire.sym} 0 155 0 1 {name=l1 sig_type=std_logic lab=nb1}
 C {sg13g2_pr/rppd.sym} 300 -340 0 0 {name=RB3 w=0.5u l=1181.54u b=0 m=1 body=vss model=rppd spiceprefix=X value=600k}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -240 0 1 {name=MB3 w=20u l=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -240 0 1 {name=MB3 w=40u l=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 300 -282 0 1 {name=l2 sig_type=std_logic lab=pb3}
 C {devices/lab_wire.sym} 300 -20 0 0 {name=l3 sig_type=std_logic lab=bp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 100 0 0 {name=MB2 w=8u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 100 0 0 {name=MB2 w=16u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 300 155 0 0 {name=l4 sig_type=std_logic lab=nb2}
-C {sg13g2_pr/rppd.sym} 300 210 0 1 {name=RB2 w=0.5u l=1969.23u b=0 m=1 body=vss model=rppd spiceprefix=X value=1meg}
+C {sg13g2_pr/rppd.sym} 300 210 0 1 {name=RB2 w=0.5u l=984.615u b=0 m=1 body=vss model=rppd spiceprefix=X value=500k}
 C {sg13g2_pr/sg13_lv_pmos.sym} 580 -100 0 1 {name=MC1 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l59 sig_type=std_logic lab=vcp}
 C {devices/lab_wire.sym} 770 -160 0 0 {name=l60 sig_type=std_logic lab=fa}
@@ -377,41 +377,41 @@ C {devices/lab_pin.sym} 500 20 0 0 {name=l5 sig_type=std_logic lab=nb}
 C {devices/lab_wire.sym} 560 70 0 0 {name=l6 sig_type=std_logic lab=nm4}
 C {devices/lab_wire.sym} 560 165 0 0 {name=l7 sig_type=std_logic lab=nm2}
 C {sg13g2_pr/rppd.sym} 980 -340 0 1 {name=RF1 w=0.5u l=590.77u b=0 m=1 body=vss model=rppd spiceprefix=X value=300k}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -240 0 0 {name=MF1 w=40u l=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -240 0 0 {name=MF1 w=80u l=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 980 -282 0 0 {name=l9 sig_type=std_logic lab=pf1}
 C {devices/lab_pin.sym} 920 -240 0 0 {name=l61 sig_type=std_logic lab=bp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 1 {name=M1 w=12u l=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 1 {name=M1 w=48u l=3u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1120 0 3 0 {name=R12A w=0.5u l=4036.925u b=0 m=1 body=vss model=rppd spiceprefix=X value=2.05meg}
 C {sg13g2_pr/rppd.sym} 1240 0 3 0 {name=R12B w=0.5u l=4036.925u b=0 m=1 body=vss model=rppd spiceprefix=X value=2.05meg}
 C {devices/lab_wire.sym} 1190 0 0 0 {name=l12 sig_type=std_logic lab=m12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 1 {name=MT1 w=6.4u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 980 210 0 0 {name=RT1 w=0.5u l=2461.54u b=0 m=1 body=vss model=rppd spiceprefix=X value=1.25meg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 1 {name=MT1 w=12.8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 980 210 0 0 {name=RT1 w=0.5u l=1230.77u b=0 m=1 body=vss model=rppd spiceprefix=X value=625k}
 C {devices/lab_wire.sym} 980 40 0 1 {name=l10 sig_type=std_logic lab=s1}
 C {devices/lab_wire.sym} 980 155 0 1 {name=l11 sig_type=std_logic lab=nt1}
 C {devices/lab_wire.sym} 1180 100 0 0 {name=l13 sig_type=std_logic lab=ib}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -60 0 0 {name=M2 w=12u l=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=MT2 w=6.4u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1380 210 0 1 {name=RT2 w=0.5u l=2461.54u b=0 m=1 body=vss model=rppd spiceprefix=X value=1.25meg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -60 0 0 {name=M2 w=48u l=3u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=MT2 w=12.8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1380 210 0 1 {name=RT2 w=0.5u l=1230.77u b=0 m=1 body=vss model=rppd spiceprefix=X value=625k}
 C {devices/lab_wire.sym} 1380 40 0 0 {name=l14 sig_type=std_logic lab=s2}
 C {devices/lab_wire.sym} 1380 155 0 0 {name=l15 sig_type=std_logic lab=nt2}
 C {devices/lab_wire.sym} 1900 -160 0 0 {name=l17 sig_type=std_logic lab=fb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -60 0 1 {name=M3 w=12u l=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -60 0 1 {name=M3 w=48u l=3u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -120 0 1 {name=l18 sig_type=std_logic lab=fa}
 C {sg13g2_pr/rppd.sym} 1920 0 3 0 {name=R34A w=0.5u l=4036.925u b=0 m=1 body=vss model=rppd spiceprefix=X value=2.05meg}
 C {sg13g2_pr/rppd.sym} 2040 0 3 0 {name=R34B w=0.5u l=4036.925u b=0 m=1 body=vss model=rppd spiceprefix=X value=2.05meg}
 C {devices/lab_wire.sym} 1990 0 0 0 {name=l21 sig_type=std_logic lab=m34}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 1 {name=MT3 w=6.4u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1780 210 0 0 {name=RT3 w=0.5u l=2461.54u b=0 m=1 body=vss model=rppd spiceprefix=X value=1.25meg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 1 {name=MT3 w=12.8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1780 210 0 0 {name=RT3 w=0.5u l=1230.77u b=0 m=1 body=vss model=rppd spiceprefix=X value=625k}
 C {devices/lab_wire.sym} 1780 40 0 1 {name=l19 sig_type=std_logic lab=s3}
 C {devices/lab_wire.sym} 1780 155 0 1 {name=l20 sig_type=std_logic lab=nt3}
 C {devices/lab_wire.sym} 1980 100 0 0 {name=l22 sig_type=std_logic lab=ib}
 C {sg13g2_pr/rppd.sym} 2180 -340 0 1 {name=RF2 w=0.5u l=590.77u b=0 m=1 body=vss model=rppd spiceprefix=X value=300k}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -240 0 0 {name=MF2 w=40u l=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -240 0 0 {name=MF2 w=80u l=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 2180 -282 0 0 {name=l23 sig_type=std_logic lab=pf2}
 C {devices/lab_pin.sym} 2120 -240 0 0 {name=l24 sig_type=std_logic lab=bp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -60 0 0 {name=M4 w=12u l=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 100 0 0 {name=MT4 w=6.4u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2180 210 0 1 {name=RT4 w=0.5u l=2461.54u b=0 m=1 body=vss model=rppd spiceprefix=X value=1.25meg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -60 0 0 {name=M4 w=48u l=3u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 100 0 0 {name=MT4 w=12.8u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2180 210 0 1 {name=RT4 w=0.5u l=1230.77u b=0 m=1 body=vss model=rppd spiceprefix=X value=625k}
 C {devices/lab_wire.sym} 2180 40 0 0 {name=l25 sig_type=std_logic lab=s4}
 C {devices/lab_wire.sym} 2180 155 0 0 {name=l26 sig_type=std_logic lab=nt4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2520 -100 0 0 {name=MC2 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -422,42 +422,42 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2520 120 0 0 {name=MN1 w=2u l=16u ng=1 m=1 model=
 C {sg13g2_pr/rppd.sym} 2540 210 0 1 {name=RN1 w=0.5u l=4923.075u b=0 m=1 body=vss model=rppd spiceprefix=X value=2.5meg}
 C {devices/lab_wire.sym} 2540 70 0 0 {name=l30 sig_type=std_logic lab=nm3}
 C {devices/lab_wire.sym} 2540 165 0 0 {name=l31 sig_type=std_logic lab=nm1}
-C {sg13g2_pr/rppd.sym} 2940 -340 0 0 {name=RB5 w=0.5u l=4332.3u b=0 m=1 body=vss model=rppd spiceprefix=X value=2.2meg}
+C {sg13g2_pr/rppd.sym} 2940 -340 0 0 {name=RB5 w=0.5u l=3150.77u b=0 m=1 body=vss model=rppd spiceprefix=X value=1.6meg}
 C {devices/lab_wire.sym} 2940 -282 0 1 {name=l32 sig_type=std_logic lab=pcb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -240 0 1 {name=MB5 w=2.2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 2940 -60 0 0 {name=l33 sig_type=std_logic lab=vcp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2920 100 0 0 {name=MB4 w=8u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 100 0 0 {name=MB4 w=16u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 100 0 0 {name=l34 sig_type=std_logic lab=ib}
 C {devices/lab_wire.sym} 2940 155 0 0 {name=l35 sig_type=std_logic lab=nb4}
-C {sg13g2_pr/rppd.sym} 2940 210 0 1 {name=RB4 w=0.5u l=1969.23u b=0 m=1 body=vss model=rppd spiceprefix=X value=1meg}
+C {sg13g2_pr/rppd.sym} 2940 210 0 1 {name=RB4 w=0.5u l=984.615u b=0 m=1 body=vss model=rppd spiceprefix=X value=500k}
 C {sg13g2_pr/cap_cmim.sym} 3560 -150 0 0 {name=CC w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 3560 -240 0 0 {name=l38 sig_type=std_logic lab=cc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -240 0 0 {name=MXP w=8u l=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -240 0 0 {name=MXP w=4u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -100 0 0 {name=MXPC w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3740 60 0 0 {name=MXNC w=32u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3740 160 0 0 {name=MXN w=4u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 60 0 0 {name=MXNC w=80u l=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3740 160 0 0 {name=MXN w=4u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 3760 -170 0 0 {name=l40 sig_type=std_logic lab=xp}
 C {devices/lab_pin.sym} 3700 -100 0 0 {name=l41 sig_type=std_logic lab=vcpx}
 C {devices/lab_pin.sym} 3700 60 0 0 {name=l42 sig_type=std_logic lab=ibx}
 C {devices/lab_wire.sym} 3760 110 0 0 {name=l43 sig_type=std_logic lab=xn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -240 0 1 {name=MZP w=8u l=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -240 0 1 {name=MZP w=4u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4200 -100 0 1 {name=MZPC w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 60 0 1 {name=MZNC w=32u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 160 0 1 {name=MZN w=4u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 60 0 1 {name=MZNC w=80u l=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 160 0 1 {name=MZN w=4u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 4180 -170 0 1 {name=l44 sig_type=std_logic lab=zp}
 C {devices/lab_pin.sym} 4240 -100 0 1 {name=l45 sig_type=std_logic lab=vcpx}
 C {devices/lab_wire.sym} 4180 110 0 1 {name=l48 sig_type=std_logic lab=zn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4480 60 0 0 {name=MX1C w=32u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4480 160 0 0 {name=MX1 w=4u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4480 60 0 0 {name=MX1C w=80u l=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4480 160 0 0 {name=MX1 w=4u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 4500 110 0 0 {name=l49 sig_type=std_logic lab=nx1}
-C {sg13g2_pr/rppd.sym} 4800 -340 0 0 {name=RCP w=0.5u l=6301.5u b=0 m=1 body=vss model=rppd spiceprefix=X value=3.2meg}
+C {sg13g2_pr/rppd.sym} 4800 -340 0 0 {name=RCP w=0.5u l=4529.23u b=0 m=1 body=vss model=rppd spiceprefix=X value=2.3meg}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4820 -240 0 1 {name=MCP w=3.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 4800 -282 0 1 {name=l51 sig_type=std_logic lab=pcp}
 C {devices/lab_wire.sym} 4800 -60 0 1 {name=l52 sig_type=std_logic lab=vcpx}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4820 100 0 1 {name=MCS w=8u l=32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4820 100 0 1 {name=MCS w=16u l=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4860 100 0 1 {name=l53 sig_type=std_logic lab=ib}
 C {devices/lab_wire.sym} 4800 155 0 1 {name=l54 sig_type=std_logic lab=ncs}
-C {sg13g2_pr/rppd.sym} 4800 210 0 0 {name=RCS w=0.5u l=1969.23u b=0 m=1 body=vss model=rppd spiceprefix=X value=1meg}
+C {sg13g2_pr/rppd.sym} 4800 210 0 0 {name=RCS w=0.5u l=984.615u b=0 m=1 body=vss model=rppd spiceprefix=X value=500k}
 C {devices/lab_pin.sym} 2900 -420 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2900 320 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3720 -420 0 0 {name=l57 sig_type=std_logic lab=vdd}
