@@ -43,6 +43,34 @@ Attempt 1, smaller source drops and a lower cascode bias
 
    A Fourier run of the thd_hp deck at slow shows where the distortion arises. With n1 at 215 mV peak, its second and third harmonics are 1.4 and 1.0 mV, while x2 (and with it vout) carries 2.8 and 2.4 mV and x1 2.3 and 2.5 mV. DDCC2 adds more in its tracking from y to x than the z outputs put on n1, so the z stacks are not the main source. The x stage carries up to 23 nA of its 60 nA into the 8 MOhm line at this swing, and the first pair's common mode swings with n1, so both are the next suspects.
 
+Attempt 2, input pairs and tails, fold headroom, x stage and copy
+   The cause of the LP and HP distortion at slow was the tail of the pair whose common mode swings. At ss, -20 C and y = vcm - 225 mV the source node of the pair sat at 0.13 V, which left the tail 33 mV across its drain after the 0.1 V on RT, so that pair's Gm fell and x tracked y with a gain that bent with the signal. In a deck with one DDCC in its DDCC1 role and y1 = y2 swept over vcm +- 225 mV with 20 mV between them, the gain of x moved by +45% at -225 mV (design run). Widening the input devices lowers their Vgs at the bottom of the range but takes the drain voltage they need below fa at the top (ff, 85 C, 1.08 V), so fa was raised as well.
+
+   Inside the cell: every ib mirror and tail went to four times the W/L at the same area (MB1, MB2, MB4, MCS 16/16, MT1 to MT4 12.8/16) with 50 mV on its resistor (RB1, RB2, RB4, RCS 984.615 um, RT1 to RT4 1230.77 um), M1 to M4 to 48/3 in 8 fingers (W/L 16), MF1, MF2 and MB3 to twice the width (80/8 and 40/8), so the fold current stays at twice the reference, and RB5 to 1.6 MOhm (0.16 V, 3150.77 um), which raises fa by about 40 mV. For the x stage and its copy, MXP and MZP went to 4/16 (64 um2, as before), whose larger Vsg keeps MC1 saturated above cc now that px has only 30 mV, RCP to 2.3 MOhm (0.23 V, 4529.23 um), the NMOS halves MXN, MZN and MX1 to 4/32 and their self-cascode tops MXNC, MZNC and MX1C to 80/4 in 8 fingers. Outside the cell, px and pz of DDCC1 and DDCC2 went to 985 um (30 mV) and nx, nz, nr to 1970 um (60 mV).
+
+   A 160/4 self-cascode top gave more z output resistance at ss but less at ff, 85 C, because its gate leakage from z into ibx moves the x stage as well. At 80/4 the y leakage at ff, 85 C and 1.32 V is 14.5 pA.
+
+   The same deck with the gain ratio of either pair read within -0.44 to +0.42% at ss, -20 C, 1.08 V, and within -0.28 to +0.26% at ff, 85 C, 1.08 V, over vcm +- 225 mV (design runs). The block bench (benches/cells/ddcc.sp at commit 5cd4ba5) read:
+
+   ====================  ======  ======  ======
+   Figure                ss      tt      ff
+   ====================  ======  ======  ======
+   z_rout_min_gohm       3.26    3.81    1.85
+   copy_vsd_top_ut       10.3    8.5     7.9
+   x_gm_us               0.69    0.67    0.65
+   pm_role1_deg          66.9    65.3    63.7
+   pm_role3_deg          59.4    46.1    36.6
+   loop_gain1_db         64.0    67.3    58.3
+   integrator_phase_deg  +0.42   +0.46   +0.36
+   y_leak_pa             0.08    1.34    14.5
+   ====================  ======  ======  ======
+
+   The z output resistance at ff, 85 C and 1.08 V was 0.97 GOhm at vcm - 225 mV and 2.9 GOhm at vcm, with 7.4 UT across the copy at vcm + 225 mV (design run). Ten mismatch samples at tt (seeds 1 to 10, the deck of benches/mismatch on the top-level resistors) gave an input offset of 1.38 mV sigma and a copy error of 0.36 nA sigma, against 1.12 mV and 0.24 nA for the cell as at 92d51f5 with the same seeds.
+
+   On the schematic (signoff sim at commit 5cd4ba5), thd_lp read 0.127% at slow, 0.077% at tt and 0.040% at fast, and thd_hp 0.245%, 0.160% and 0.098%. At fast with 1.08 V they read 0.041% and 0.108%. The BP peak gain fell to 0.981 at tt, 0.984 at slow and 0.981 at fast, with Q at 0.987 to 0.994. The integrator phase at tt moved from -0.07 deg (cell as at 92d51f5) to +0.46 deg, mostly in the closed-loop lag of x, whose bandwidth rose from 47 to 67 kHz with the larger x-stage gm; the copy's own phase moved by 0.1 deg. A lead of the z current acts as a loss of the integrator, so the Cg bank of z_lowpass must be retuned for about 0.5 deg more lag at every code. The margin of the DDCC3 role fell from 69.6 to 46.1 deg at tt, which ddcc_out replaces.
+
+   At tt on the schematic with 10 mismatch samples, the filter kept lp_offset (12.3 mV at 3 sigma), supply (7.04 uA), startup (2.0 ms) and thd (0.019%), but response read 0.0536 (AP) and phase_margin 46.1 deg: DDCC3 at 46.1, DDCC2 and DDCC4 at 53.8 and DDCC1 at 58.8 deg. The larger x-stage gm is the likely cause in DDCC1 and DDCC2, and the next attempt must bring it back towards 0.4 uS (or add Cc) before the Cg bank is retuned.
+
 Layout of the DDCC
 ------------------
 

@@ -8,9 +8,9 @@ T {rppd lengths are l = R weff / rsh on the 5 nm grid, with
 rsh = 260 ohm and weff = 0.512u, because the rppd model
 widens the 0.5 um line by 12 nm} -300 -540 0 0 0.2 0.2 {}
 T {mb1: ib diode at 100 na, 256 um2,
-every ib mirror has l = 32 um and
-0.1 v on its resistor} -15 137 0 1 0.2 0.2 {}
-T {rb1: 0.1 v, the same drop
+every ib mirror has l = 16 um and
+50 mv on its resistor} -15 137 0 1 0.2 0.2 {}
+T {rb1: 50 mv, the same drop
 in every ib mirror} 15 256 0 0 0.2 0.2 {}
 T {mb3: fold reference at half the current} 285 -203 0 1 0.2 0.2 {}
 T {rb3: 60 mv, as rf1} 435 -360 0 0 0.2 0.2 {}
@@ -23,15 +23,17 @@ T {rn2: as rn1} 545 256 0 1 0.2 0.2 {}
 T {mc1: fold cascode, 40 na} 545 -63 0 1 0.2 0.2 {}
 T {mf1: 200 na fold source, wide so it stays
 in weak inversion and saturated with
-0.14 v at ff and 85 c} 995 -203 0 0 0.2 0.2 {}
+0.13 v at ff, 85 c and 1.08 v} 995 -203 0 0 0.2 0.2 {}
 T {rf1: 60 mv degeneration, all that
 fits above the cascodes} 845 -360 0 1 0.2 0.2 {}
-T {m1: 72 um2 for 0.46 mv sigma,
-weak inversion, gate near 0.12 pf} 965 -23 0 1 0.2 0.2 {}
+T {m1: 144 um2, w/l 16, so that the tail
+keeps its vds with y at vcm - 225 mv (ss,
+-20 c) and m1 its own at vcm + 225 mv (ff)} 965 -23 0 1 0.2 0.2 {}
 T {mt1: 80 na tail, 205 um2 because
-tail mismatch over gm is offset} 965 137 0 1 0.2 0.2 {}
-T {rt1: 0.1 v, tail mismatch
-lands as offset} 995 256 0 0 0.2 0.2 {}
+tail mismatch over gm is offset,
+w/l 0.8 for a small vds} 965 137 0 1 0.2 0.2 {}
+T {rt1: 50 mv, all that fits under
+the pair at vcm - 225 mv} 995 256 0 0 0.2 0.2 {}
 T {r12a: half of 4.1 mohm, rppd sets the gm of the pair} 1040 25 0 0 0.2 0.2 {}
 T {r12b: other half, split for a symmetric layout} 1040 45 0 0 0.2 0.2 {}
 T {m2: as m1} 1395 -23 0 0 0.2 0.2 {}
@@ -54,23 +56,25 @@ T {mn1: 40 na mirror, 0.1 v
 degeneration, 32 um2} 2555 157 0 0 0.2 0.2 {}
 T {rn1: 0.1 v, mirror mismatch over
 gm stays under 1 mv} 2525 256 0 1 0.2 0.2 {}
-T {rb5: 0.22 v, the fold sources and
-their resistors sit inside it} 3075 -360 0 0 0.2 0.2 {}
+T {rb5: 0.16 v, the fold sources and their
+resistors sit inside it; fa stays high
+enough for m1 at vcm + 225 mv} 3075 -360 0 0 0.2 0.2 {}
 T {mb5: density of mc1, vcp sits 0.22 v
 plus a vsg below vdd} 2925 -203 0 1 0.2 0.2 {}
 T {mb4: 100 na into the cascode bias} 2955 137 0 0 0.2 0.2 {}
 T {rb4: as rb1} 2925 256 0 1 0.2 0.2 {}
 T {cc: 0.38 pf, ddcc1 and ddcc2 need
 no more, ddcc3 adds its own} 3545 -205 0 1 0.2 0.2 {}
-T {mxp: 64 um2, source on px so that
-a resistor outside the cell
-degenerates it where the copy
-must match} 3775 -203 0 0 0.2 0.2 {}
+T {mxp: 64 um2, source on px; w/l 1/4
+so that its vsg keeps mc1 saturated
+above cc with only 30 mv on px} 3775 -203 0 0 0.2 0.2 {}
 T {mxpc: cascode, holds mxp and mzp
 at the same drain voltage} 3775 -63 0 0 0.2 0.2 {}
-T {mxnc: self-cascode top} 3775 97 0 0 0.2 0.2 {}
-T {mxn: current-source half,
-degenerated on nx} 3775 197 0 0 0.2 0.2 {}
+T {mxnc: self-cascode top, 160 times the
+strength of mxn; no larger, because its
+gate leakage at 85 c moves ibx} 3775 97 0 0 0.2 0.2 {}
+T {mxn: current-source half, 128 um2,
+60 mv on nx} 3775 197 0 0 0.2 0.2 {}
 T {mzp: copy of mxp, gate through
 the z low-pass, source on pz} 4165 -203 0 1 0.2 0.2 {}
 T {mzpc: as mxpc} 4165 -63 0 1 0.2 0.2 {}
@@ -80,9 +84,10 @@ degenerated on nz} 4165 197 0 1 0.2 0.2 {}
 T {mx1c: self-cascode top, as mxnc} 4515 97 0 0 0.2 0.2 {}
 T {mx1: ibx diode, degenerated
 on nr} 4515 197 0 0 0.2 0.2 {}
-T {rcp: 0.32 v at 100 na, leaves 0.22 v
-across the copy behind 0.1 v of
-source resistance} 4935 -360 0 0 0.2 0.2 {}
+T {rcp: 0.23 v at 100 na, about 0.2 v
+across the copy behind 30 mv on pz,
+and its cascode still saturated with
+z at vcm + 225 mv} 4935 -360 0 0 0.2 0.2 {}
 T {mcp: density of mxpc} 4785 -203 0 1 0.2 0.2 {}
 T {mcs: 100 na} 4785 137 0 1 0.2 0.2 {}
 T {rcs: as rb1} 4815 256 0 0 0.2 0.2 {}
