@@ -293,8 +293,11 @@ proc terminal {spec} {
 # Metal 3 drops from each terminal to one metal 2 track at height y. A bare
 # number only stretches the track to that x, for a riser.
 set vertical {}
+#
+# Two drops of one net that reach a track closer than 0.6 um share the first
+# one's via, bridged in metal 3, because two vias there break V2.b.
 proc join {net y items} {
-    global vertical span
+    global vertical span track_vias
     set key $net,[format %.3f $y]
     set xs [expr {[info exists span($key)] ? $span($key) : {}}]
     foreach item $items {
@@ -306,7 +309,18 @@ proc join {net y items} {
         via 1 $x $ty
         via 2 $x $ty
         rect m3 [expr {$x - 0.15}] [expr {min($ty, $y)}] [expr {$x + 0.15}] [expr {max($ty, $y)}]
-        via 2 $x $y
+        set near {}
+        foreach other [expr {[info exists track_vias($key)] ? $track_vias($key) : {}}] {
+            if {abs($other - $x) < 0.6} {
+                set near $other
+            }
+        }
+        if {$near eq {}} {
+            via 2 $x $y
+            lappend track_vias($key) $x
+        } else {
+            rect m3 [expr {min($x, $near) - 0.15}] [expr {$y - 0.15}] [expr {max($x, $near) + 0.15}] [expr {$y + 0.15}]
+        }
         lappend vertical [list $net $x [expr {min($ty, $y)}] [expr {max($ty, $y)}] m3]
         lappend xs $x
     }
@@ -422,7 +436,38 @@ set vss_a [expr {$ra_top + 1.2}]
 set c1 [expr {$vss_a + 0.8}]
 set ring_n1 [expr {[track $c1 [expr {$n1_tracks - 1}]] + 0.6}]
 set y_n1 [expr {$ring_n1 + 1.8}]
-set n1_right [row $n1_row 2.0 $y_n1]
+
+# The sinks' sources drop to tracks that the ends of row A also reach, so the
+# row starts where no source lies within 0.6 um of a resistor end. A finger
+# spans its length and 0.68 um, with its source 0.15 um inside the right edge.
+set row_a_ends {}
+foreach name $row_a {
+    foreach point $ends($name) {
+        lappend row_a_ends [lindex $point 0]
+    }
+}
+set n1_start 2.0
+for {set try 0} {$try < 40} {incr try} {
+    set x $n1_start
+    set clear 1
+    foreach name $n1_row {
+        set l [lindex $spec($name) 2]
+        foreach end $row_a_ends {
+            if {abs($x + $l + 0.53 - $end) < 0.6} {
+                set clear 0
+            }
+        }
+        set x [expr {$x + $l + 1.68}]
+    }
+    if {$clear} {
+        break
+    }
+    set n1_start [expr {$n1_start + 0.25}]
+}
+if {!$clear} {
+    error "no start of the sink row clears the resistor ends below it"
+}
+set n1_right [row $n1_row $n1_start $y_n1]
 set n1_top [expr {$y_n1 + [row_height $n1_row]}]
 set vss_n1 [expr {$ring_n1 + 0.4}]
 foreach name [list [lindex $n1_row 0] [lindex $n1_row end]] {
