@@ -63,8 +63,8 @@ T {mb5: density of mc1, vcp sits 0.22 v
 plus a vsg below vdd} 2925 -203 0 1 0.2 0.2 {}
 T {mb4: 100 na into the cascode bias} 2955 137 0 0 0.2 0.2 {}
 T {rb4: as rb1} 2925 256 0 1 0.2 0.2 {}
-T {cc: 0.38 pf, ddcc1 and ddcc2 need
-no more, ddcc3 adds its own} 3545 -205 0 1 0.2 0.2 {}
+T {cc: 54 ff, smallest that keeps the
+margin, the copy carries its lead} 3545 -205 0 1 0.2 0.2 {}
 T {mxp: 64 um2, source on px; w/l 1/4
 so that its vsg keeps mc1 saturated
 above cc with only 30 mv on px} 3775 -203 0 0 0.2 0.2 {}
@@ -435,7 +435,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2920 100 0 0 {name=MB4 w=16u l=16u ng=1 m=1 model
 C {devices/lab_pin.sym} 2880 100 0 0 {name=l34 sig_type=std_logic lab=ib}
 C {devices/lab_wire.sym} 2940 155 0 0 {name=l35 sig_type=std_logic lab=nb4}
 C {sg13g2_pr/rppd.sym} 2940 210 0 1 {name=RB4 w=0.5u l=984.615u b=0 m=1 body=vss model=rppd spiceprefix=X value=500k}
-C {sg13g2_pr/cap_cmim.sym} 3560 -150 0 0 {name=CC w=16u l=16u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3560 -150 0 0 {name=CC w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
 C {devices/lab_pin.sym} 3560 -240 0 0 {name=l38 sig_type=std_logic lab=cc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -240 0 0 {name=MXP w=4u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3740 -100 0 0 {name=MXPC w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
