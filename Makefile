@@ -1,6 +1,6 @@
-# BP phase at the centre frequency, tt, code 13: phase_f0_deg = -0.55321 from
-# the response bench at tt in `make signoff` at commit 2239598, the DDCC extracted from its layout
-OFFSET_DEG := -0.55
+# BP phase at the centre frequency, tt, trimmed code: phase_f0_deg = -0.53009 from
+# `signoff sim signoff/biquad.toml response --corner tt` at commit 234423c, both DDCC cells extracted
+OFFSET_DEG := -0.53
 
 .PHONY: all netlists layout layout-rules floating-nets thresholds model-defaults unit signoff test demo clean
 

@@ -14,7 +14,7 @@ OUTPUT = Path(__file__).resolve().with_suffix(".sch")
 BANNER = "typed out by xschem/trim_res.py, edit the script and run it again"
 
 # design values
-R0 = 8.116e6
+R0 = 8.028e6
 FIXED = 0.76
 STEP = 0.015484
 FIXED_SECTIONS = 10

@@ -7,7 +7,7 @@ V {}
 S {}
 E {}
 T {typed out by xschem/trim_res.py, edit the script and run it again} -700 -200 0 0 0.3 0.3 {}
-T {r0 = 8.116 mohm, sized so that the typical corner trims to code 13
+T {r0 = 8.028 mohm, sized so that the typical corner trims to code 13
 R(code) = r0 (0.76 + 0.015484 code)
 each section: l = (R - rends) weff / rsh with rsh = 260 ohm,
 rends = 140 ohm and weff = 0.512u, because the rppd model
@@ -170,25 +170,25 @@ N 450 1200 450 1500 {lab=vdd}
 N 450 1500 450 1650 {lab=vdd}
 N 450 1650 450 1750 {lab=vdd}
 N 450 1750 450 1850 {lab=vdd}
-C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=R1 w=0.5u l=1214.375u b=0 m=1 body=vss model=rppd spiceprefix=X value=616.8k}
-C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R2 w=0.5u l=1214.375u b=0 m=1 body=vss model=rppd spiceprefix=X value=616.8k}
-C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R3 w=0.5u l=1214.375u b=0 m=1 body=vss model=rppd spiceprefix=X value=616.8k}
-C {sg13g2_pr/rppd.sym} 0 350 0 0 {name=R4 w=0.5u l=1214.375u b=0 m=1 body=vss model=rppd spiceprefix=X value=616.8k}
-C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=R5 w=0.5u l=1214.375u b=0 m=1 body=vss model=rppd spiceprefix=X value=616.8k}
-C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=R6 w=0.5u l=1214.375u b=0 m=1 body=vss model=rppd spiceprefix=X value=616.8k}
-C {sg13g2_pr/rppd.sym} 0 650 0 0 {name=R7 w=0.5u l=1214.375u b=0 m=1 body=vss model=rppd spiceprefix=X value=616.8k}
-C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=R8 w=0.5u l=1214.375u b=0 m=1 body=vss model=rppd spiceprefix=X value=616.8k}
-C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=R9 w=0.5u l=1214.375u b=0 m=1 body=vss model=rppd spiceprefix=X value=616.8k}
-C {sg13g2_pr/rppd.sym} 0 950 0 0 {name=R10 w=0.5u l=1214.375u b=0 m=1 body=vss model=rppd spiceprefix=X value=616.8k}
-C {sg13g2_pr/rppd.sym} 0 1050 0 0 {name=R11 w=0.5u l=989.605u b=0 m=1 body=vss model=rppd spiceprefix=X value=502.7k}
-C {sg13g2_pr/rppd.sym} 0 1150 0 0 {name=R12 w=0.5u l=989.605u b=0 m=1 body=vss model=rppd spiceprefix=X value=502.7k}
-C {sg13g2_pr/rppd.sym} 0 1250 0 0 {name=R13 w=0.5u l=989.605u b=0 m=1 body=vss model=rppd spiceprefix=X value=502.7k}
-C {sg13g2_pr/rppd.sym} 0 1350 0 0 {name=R14 w=0.5u l=989.605u b=0 m=1 body=vss model=rppd spiceprefix=X value=502.7k}
-C {sg13g2_pr/rppd.sym} 0 1450 0 0 {name=R15 w=0.5u l=989.605u b=0 m=1 body=vss model=rppd spiceprefix=X value=502.7k}
-C {sg13g2_pr/rppd.sym} 0 1550 0 0 {name=R16 w=0.5u l=989.605u b=0 m=1 body=vss model=rppd spiceprefix=X value=502.7k}
-C {sg13g2_pr/rppd.sym} 0 1650 0 0 {name=R17 w=0.5u l=989.605u b=0 m=1 body=vss model=rppd spiceprefix=X value=502.7k}
-C {sg13g2_pr/rppd.sym} 0 1750 0 0 {name=R18 w=0.5u l=494.665u b=0 m=1 body=vss model=rppd spiceprefix=X value=251.3k}
-C {sg13g2_pr/rppd.sym} 0 1850 0 0 {name=R19 w=0.5u l=247.195u b=0 m=1 body=vss model=rppd spiceprefix=X value=125.7k}
+C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=R1 w=0.5u l=1201.205u b=0 m=1 body=vss model=rppd spiceprefix=X value=610.1k}
+C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R2 w=0.5u l=1201.205u b=0 m=1 body=vss model=rppd spiceprefix=X value=610.1k}
+C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R3 w=0.5u l=1201.205u b=0 m=1 body=vss model=rppd spiceprefix=X value=610.1k}
+C {sg13g2_pr/rppd.sym} 0 350 0 0 {name=R4 w=0.5u l=1201.205u b=0 m=1 body=vss model=rppd spiceprefix=X value=610.1k}
+C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=R5 w=0.5u l=1201.205u b=0 m=1 body=vss model=rppd spiceprefix=X value=610.1k}
+C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=R6 w=0.5u l=1201.205u b=0 m=1 body=vss model=rppd spiceprefix=X value=610.1k}
+C {sg13g2_pr/rppd.sym} 0 650 0 0 {name=R7 w=0.5u l=1201.205u b=0 m=1 body=vss model=rppd spiceprefix=X value=610.1k}
+C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=R8 w=0.5u l=1201.205u b=0 m=1 body=vss model=rppd spiceprefix=X value=610.1k}
+C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=R9 w=0.5u l=1201.205u b=0 m=1 body=vss model=rppd spiceprefix=X value=610.1k}
+C {sg13g2_pr/rppd.sym} 0 950 0 0 {name=R10 w=0.5u l=1201.205u b=0 m=1 body=vss model=rppd spiceprefix=X value=610.1k}
+C {sg13g2_pr/rppd.sym} 0 1050 0 0 {name=R11 w=0.5u l=978.87u b=0 m=1 body=vss model=rppd spiceprefix=X value=497.2k}
+C {sg13g2_pr/rppd.sym} 0 1150 0 0 {name=R12 w=0.5u l=978.87u b=0 m=1 body=vss model=rppd spiceprefix=X value=497.2k}
+C {sg13g2_pr/rppd.sym} 0 1250 0 0 {name=R13 w=0.5u l=978.87u b=0 m=1 body=vss model=rppd spiceprefix=X value=497.2k}
+C {sg13g2_pr/rppd.sym} 0 1350 0 0 {name=R14 w=0.5u l=978.87u b=0 m=1 body=vss model=rppd spiceprefix=X value=497.2k}
+C {sg13g2_pr/rppd.sym} 0 1450 0 0 {name=R15 w=0.5u l=978.87u b=0 m=1 body=vss model=rppd spiceprefix=X value=497.2k}
+C {sg13g2_pr/rppd.sym} 0 1550 0 0 {name=R16 w=0.5u l=978.87u b=0 m=1 body=vss model=rppd spiceprefix=X value=497.2k}
+C {sg13g2_pr/rppd.sym} 0 1650 0 0 {name=R17 w=0.5u l=978.87u b=0 m=1 body=vss model=rppd spiceprefix=X value=497.2k}
+C {sg13g2_pr/rppd.sym} 0 1750 0 0 {name=R18 w=0.5u l=489.295u b=0 m=1 body=vss model=rppd spiceprefix=X value=248.6k}
+C {sg13g2_pr/rppd.sym} 0 1850 0 0 {name=R19 w=0.5u l=244.51u b=0 m=1 body=vss model=rppd spiceprefix=X value=124.3k}
 C {devices/iopin.sym} -700 -40 0 1 {name=p1 lab=a sim_pinnumber=1}
 C {devices/iopin.sym} -700 1960 0 1 {name=p2 lab=b sim_pinnumber=2}
 C {devices/lab_wire.sym} 0 100 0 0 {name=l1 sig_type=std_logic lab=f1}

@@ -15,7 +15,7 @@ OUTPUT = Path(__file__).resolve().with_suffix(".sch")
 BANNER = "typed out by xschem/z_lowpass.py, edit the script and run it again"
 
 # design values
-R0 = 2.029e6
+R0 = 2.007e6
 FIXED = 0.76
 STEP = 0.015484
 SECTIONS = 4

@@ -7,7 +7,7 @@ V {}
 S {}
 E {}
 T {typed out by xschem/z_lowpass.py, edit the script and run it again} -700 -200 0 0 0.3 0.3 {}
-T {r0 = 2.029 mohm, a quarter of the filter resistor
+T {r0 = 2.007 mohm, a quarter of the filter resistor
 Rg(code) = r0 (0.76 + 0.015484 code)
 Cg(code) = cfix + cstep code, cfix = 1.411 pf, cstep = 71.46 ff
 tau_z follows Rg times a bank trimmed by the same code
@@ -207,15 +207,15 @@ N 1810 1090 2030 1090 {lab=za}
 N 2030 1090 2250 1090 {lab=za}
 N 2250 1090 2470 1090 {lab=za}
 N 2470 1090 2690 1090 {lab=za}
-C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=R1 w=0.5u l=758.88u b=0 m=1 body=vss model=rppd spiceprefix=X value=385.5k}
-C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R2 w=0.5u l=758.88u b=0 m=1 body=vss model=rppd spiceprefix=X value=385.5k}
-C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R3 w=0.5u l=758.88u b=0 m=1 body=vss model=rppd spiceprefix=X value=385.5k}
-C {sg13g2_pr/rppd.sym} 0 350 0 0 {name=R4 w=0.5u l=758.88u b=0 m=1 body=vss model=rppd spiceprefix=X value=385.5k}
-C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=R5 w=0.5u l=989.605u b=0 m=1 body=vss model=rppd spiceprefix=X value=502.7k}
-C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=R6 w=0.5u l=494.665u b=0 m=1 body=vss model=rppd spiceprefix=X value=251.3k}
-C {sg13g2_pr/rppd.sym} 0 650 0 0 {name=R7 w=0.5u l=247.195u b=0 m=1 body=vss model=rppd spiceprefix=X value=125.7k}
-C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=R8 w=0.5u l=123.46u b=0 m=1 body=vss model=rppd spiceprefix=X value=62.8k}
-C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=R9 w=0.5u l=61.59u b=0 m=1 body=vss model=rppd spiceprefix=X value=31.4k}
+C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=R1 w=0.5u l=750.65u b=0 m=1 body=vss model=rppd spiceprefix=X value=381.3k}
+C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R2 w=0.5u l=750.65u b=0 m=1 body=vss model=rppd spiceprefix=X value=381.3k}
+C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R3 w=0.5u l=750.65u b=0 m=1 body=vss model=rppd spiceprefix=X value=381.3k}
+C {sg13g2_pr/rppd.sym} 0 350 0 0 {name=R4 w=0.5u l=750.65u b=0 m=1 body=vss model=rppd spiceprefix=X value=381.3k}
+C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=R5 w=0.5u l=978.87u b=0 m=1 body=vss model=rppd spiceprefix=X value=497.2k}
+C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=R6 w=0.5u l=489.295u b=0 m=1 body=vss model=rppd spiceprefix=X value=248.6k}
+C {sg13g2_pr/rppd.sym} 0 650 0 0 {name=R7 w=0.5u l=244.51u b=0 m=1 body=vss model=rppd spiceprefix=X value=124.3k}
+C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=R8 w=0.5u l=122.115u b=0 m=1 body=vss model=rppd spiceprefix=X value=62.2k}
+C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=R9 w=0.5u l=60.92u b=0 m=1 body=vss model=rppd spiceprefix=X value=31.1k}
 C {devices/iopin.sym} -700 -40 0 1 {name=p1 lab=cc sim_pinnumber=1}
 C {devices/lab_wire.sym} 0 100 0 0 {name=l1 sig_type=std_logic lab=f1}
 C {devices/lab_wire.sym} 0 200 0 0 {name=l2 sig_type=std_logic lab=f2}

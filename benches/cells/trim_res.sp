@@ -22,7 +22,7 @@ rhigh31 high31 high 1k
 
 .control
 * r0 in MOhm, must equal r0 of the trim_res cell source
-let nominal = 8.116
+let nominal = 8.028
 
 * junction and gate leakage into the line, with both ends at vdd/2
 op
