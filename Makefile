@@ -1,6 +1,6 @@
-# BP phase at the centre frequency, tt, trimmed code: phase_f0_deg = -0.53009 from
-# `signoff sim signoff/biquad.toml response --corner tt` at commit 234423c, both DDCC cells extracted
-OFFSET_DEG := -0.53
+# BP phase at the centre frequency, tt, code 13: phase_f0_deg = -0.56127 from
+# `signoff sim signoff/biquad.toml response --corner tt` at commit c40f8ad, both DDCC cells extracted
+OFFSET_DEG := -0.56
 
 .PHONY: all netlists layout layout-rules floating-nets thresholds model-defaults unit signoff test demo clean
 
