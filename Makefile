@@ -28,6 +28,7 @@ unit:
 
 signoff: netlists layout
 	signoff run signoff/ddcc.toml
+	signoff run signoff/ddcc_out.toml
 	signoff run signoff/biquad.toml
 
 test: unit layout-rules floating-nets signoff
