@@ -27,14 +27,14 @@ xrg1 cc g1 0 rppd w=0.5u l=949.82u b=0
 xrg2 g1 g2 0 rppd w=0.5u l=949.82u b=0
 xrg3 g2 g3 0 rppd w=0.5u l=949.82u b=0
 xrg4 g3 za 0 rppd w=0.5u l=949.82u b=0
-xcg za vdd cap_cmim w=39.5u l=39.5u
+xcg za vdd cap_cmim w=38.5u l=38.5u
 
 * source resistors of the x stage and its copy, as in the top level
-xpx vdd px 0 rppd w=0.5u l=985u b=0
-xpz vdd pz 0 rppd w=0.5u l=985u b=0
-xnx nx 0 0 rppd w=0.5u l=1970u b=0
-xnz nz 0 0 rppd w=0.5u l=1970u b=0
-xnr nr 0 0 rppd w=0.5u l=1970u b=0
+xpx vdd px 0 rppd w=0.5u l=1477.5u b=0
+xpz vdd pz 0 rppd w=0.5u l=1477.5u b=0
+xnx nx 0 0 rppd w=0.5u l=2626.67u b=0
+xnz nz 0 0 rppd w=0.5u l=2626.67u b=0
+xnr nr 0 0 rppd w=0.5u l=2626.67u b=0
 
 .control
 ac dec 40 10 100meg

@@ -71,6 +71,32 @@ Attempt 2, input pairs and tails, fold headroom, x stage and copy
 
    At tt on the schematic with 10 mismatch samples, the filter kept lp_offset (12.3 mV at 3 sigma), supply (7.04 uA), startup (2.0 ms) and thd (0.019%), but response read 0.0536 (AP) and phase_margin 46.1 deg: DDCC3 at 46.1, DDCC2 and DDCC4 at 53.8 and DDCC1 at 58.8 deg. The larger x-stage gm is the likely cause in DDCC1 and DDCC2, and the next attempt must bring it back towards 0.4 uS (or add Cc) before the Cg bank is retuned.
 
+Margin and phase with both DDCC cells extracted
+   With ddcc_out in DDCC3 and DDCC4 and both cells drawn at their new sizes, ``signoff sim signoff/biquad.toml stability q --corner tt,slow,fast --samples 0`` at commit 2ab384b read a worst margin of 58.3, 61.3 and 56.2 deg (DDCC1 at code 0) and a BP peak gain of 0.966, 0.970 and 0.967, which misses bp_peak_gain by far. On the extracted cell the integrators led by about 0.9 deg each. Into the 8 MOhm line the second stage has a gain of only gm_x R, about 5, so the Miller capacitance splits the poles little, while the current it draws through x is copied to z as a lead of w0 Cc R. The margin therefore rose and the lead fell as Cc was made smaller. Runs of the same benches at fast, each with one Cc size (DDCC extracted):
+
+   =================  ==========================  ====================
+   CC (um square)     worst margin at fast (deg)  BP peak gain at fast
+   =================  ==========================  ====================
+   22                 52.5                        0.942
+   19                 54.1                        0.955
+   16 (as drawn)      56.2                        0.967
+   13                 58.7                        0.977
+   10                 61.6                        0.985
+   8                  63.5                        0.989
+   6                  65.4                        0.993
+   =================  ==========================  ====================
+
+   CC is now 6 by 6 um (54 fF). The Cg bank of z_lowpass then took the rest of the lead. Scaled by 1.06 and 1.10 the BP peak gain read 0.994 to 0.998 and 0.996 to 1.001 over the three corners, and the bank is now 12% larger (1.411 pF and 71.46 fF a step). The DDCC changes had also moved f0 at code 13 down by 1.1%, so that the typical corner trimmed to code 12, which takes one code of spare from one end of the trim range. R0 of trim_res and of z_lowpass's Rg went down by 1.08% (8.028 and 2.007 MOhm), the typical corner trims to code 13 at 1002.3 Hz again, and the trim offset was taken again from that run (-0.56 deg). In ``make signoff`` at commit bd7fefa the worst margin is 67.3 deg (fast, DDCC4), the BP peak gain 0.999 to 1.003 and the response row 0.026 to 0.034.
+
+ddcc alone in the role it serves
+   ``signoff/ddcc.toml`` held ddcc alone in DDCC3's role, into 2 pF. ddcc_out serves that role now and has the same row in ``signoff/ddcc_out.toml``, and ddcc with 54 fF of Miller capacitance reads 16 to 37 deg there, because it is compensated for the 8 MOhm line. The row of ``signoff/ddcc.toml`` keeps its 55 deg limit and now opens ddcc's loop in DDCC1's role, into its line at code 13 (twelve rppd sections), the z low-pass and the source resistors of the top level, and reads 71.2 to 73.9 deg (``signoff run signoff/ddcc.toml`` at commit bd7fefa).
+
+LP offset with lighter source resistors
+   The source resistors of the copy went from 0.1 to 30 mV for the input range, so they degenerate the copy's mismatch less, and the lp_offset row reads 13.3 mV (mean and 3 sigma over 30 samples at tt) against 11.0 mV before, inside its 15 mV. ``make ddcc-mismatch`` gives the copy error of DDCC1's role as a sigma (see the DDCC budgets below).
+
+z output resistance, attempt 3
+   The block bench reads the z output resistance over vcm +- 225 mV at 3.80 GOhm at tt, 3.26 GOhm at ss and -20 C and 1.89 GOhm at ff, 85 C and 1.32 V (``make cell-benches`` at commit 056355a), and a design run at ff, 85 C and 1.08 V reads 2.9 GOhm at vcm and 1.1 GOhm at vcm - 225 mV. At 85 C the NMOS half carries 0.32 of the 0.34 nS at vcm (the current of nz against that of z, design run), so it sets the figure even where neither half is short of headroom. Self-cascode tops of 40/4, 80/8 and 160/8 and PMOS cascodes of 2/4, 4/4 and 4/8 (with MCP scaled alike) moved it by at most 10% either way. The NMOS half's own degeneration is held to 60 mV by the headroom at vcm - 225 mV and 1.08 V, and a cascode with its own bias would be a change of topology. The 5 GOhm budget is therefore listed as out of reach in ``signoff/pending``. The bp_peak_gain row that it served is met, because the Cg bank cancels the residual loss together with the phase at every corner.
+
 Layout of the DDCC
 ------------------
 
@@ -91,6 +117,12 @@ Metal 1 area on a short dummy
 
 A second cell's sizes
    A scratch netlist with sizes like those planned for ddcc_out (pairs of 48 um in four fingers, tails of 25.6 um in two, pair resistor halves of 1009 um, fold sources of 160 um in eight fingers and a 22 um Miller capacitor) was drawn by the same script. Two faults showed. Drops from resistor ends to a vss track on the sink ring crossed the channel and met other drops, and the 20 um fold source fingers lay more than 20 um from a well tie (LU.a). The resistor ends now join vss tracks right beside their rows, which meet the outer ring, and a well tie crosses the p-channel block between its rows. The scratch cell then passed DRC and LVS in a configuration kept out of the repository.
+
+ddcc_out through the same script
+   The script placed the current-source halves of the x stage, its copy and the reference as equal fingers in the order x z r, r z x. In ddcc_out the x stage runs at twice the reference, so MXN and MZN have twice MX1's width, and the script stopped. The three devices are now split into unit fingers of half the narrowest width (2 um in both cells), and a matched group is placed as its first half, which takes each device's fingers in turn, followed by that half mirrored. Every device keeps its centroid in the middle of the group at any ratio, and groups of equal counts keep their former order.
+
+Drops that met after the resizing
+   With ddcc's new sizes the source of tail MT2 landed 0.46 um from the end of R34A in the resistor row below, and their metal 3 drops to the tracks between the rows overlapped, which the script's own check stopped. The sink row now starts at the first offset, in steps of 0.25 um, at which no source lies within 0.6 um of a resistor end. In ddcc_out two drops of net s3 reached one track 0.31 um apart, and their two vias broke V2.b (``signoff run signoff/ddcc_out.toml``). A drop that lands within 0.6 um of an earlier via of its net on the same track now ends in a metal 3 bridge to that via.
 
 Trim range at the wafer limits
    The code range is fixed at R0 (0.76 + 0.015484 code), so R(31)/R(0) is 1.632, or 1.659 with half a step at each end. At the limits of the process specification the sheet resistance moves R by 9.6% either way, a line width of 30 nm either way moves a 0.5 um line by +6.2 and -5.5%, and the MIM area capacitance moves C by 10% either way. Their linear sums are +25.8 and -25.2%, and the extremes span 1.667 in RC, 0.5% more than the range. The wafers read a slightly smaller spread, because the MIM perimeter and the line ends stay typical. The readings at code 13 run from -27.57 to +26.48 deg, against -26.69 to +27.44 deg between the code 0 and code 31 limits of the threshold table (``make wafer-limits`` on commit 042716b). They fit with 0.08 deg to spare in all (0.13% of f0), but sit 0.9% of f0 below the middle of the range, because the typical part reads -1.35 deg and trims to code 12. The wafer with all three quantities high lies 0.88 deg beyond code 0, and the wafer with all three low 0.96 deg inside code 31.

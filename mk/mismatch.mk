@@ -1,5 +1,6 @@
 # block figures of the DDCC flavours over fixed-seed mismatch samples at tt,
-# the schematic view, each sample in its own ngspice run
+# the schematic view, each sample in its own ngspice run. standard error is
+# kept apart, because its notes can land in the middle of a printed number.
 
 MISMATCH_SAMPLES := 30
 MISMATCH_DECKS := $(sort $(basename $(notdir $(wildcard benches/mismatch/*.sp))))
@@ -27,8 +28,8 @@ build/mismatch/%.log: build/mismatch/.spiceinit build/cells/cells.spice
 	  echo ".include $(abspath build/cells/cells.spice)"; \
 	  echo ".include $(abspath benches/mismatch)/$$deck.sp"; \
 	  echo ".end"; } > $(@:.log=.sp)
-	cd $(@D) && cp ../.spiceinit . && ngspice -b $(notdir $(@:.log=.sp)) > $(notdir $(@:.log=.partial)) 2>&1 \
-		|| { tail -20 $(notdir $(@:.log=.partial)) >&2; exit 1; }
+	cd $(@D) && SPICE_USERINIT_DIR=$(abspath build/mismatch) ngspice -b $(notdir $(@:.log=.sp)) > $(notdir $(@:.log=.partial)) 2> $(notdir $(@:.log=.stderr)) \
+		|| { tail -n 20 $(notdir $(@:.log=.partial)) $(notdir $(@:.log=.stderr)) >&2; exit 1; }
 	@if grep -Eiq '^error\b|fatal|measure.*failed|no such vector|not available' $(@:.log=.partial); then \
 		grep -Ei '^error\b|fatal|failed|no such vector|not available' $(@:.log=.partial) >&2; exit 1; fi
 	@mv $(@:.log=.partial) $@

@@ -19,14 +19,15 @@ xmux4 vcm n1 s4 v4 vdd vss amux2
 
 * first integrator
 xddcc1 v1 n1 n2 x1 x1 n1 cc1 za1 px1 pz1 nx1 nz1 nr1 ib1 ibx1 vdd vss ddcc
-* degeneration of the x stage and its z copy, 30 mV on the pmos halves and
-* 60 mV on the nmos halves at 60 nA, small so that z keeps its cascodes at
-* vcm +- 225 mV and 1.08 V; nr repeats it for the reference
-xpx1 vdd px1 vss rppd w=0.5u l=985u b=0
-xpz1 vdd pz1 vss rppd w=0.5u l=985u b=0
-xrx1 nx1 vss vss rppd w=0.5u l=1970u b=0
-xrz1 nz1 vss vss rppd w=0.5u l=1970u b=0
-xrr1 nr1 vss vss rppd w=0.5u l=1970u b=0
+* degeneration of the x stage and its z copy, 45 mV on the pmos halves and
+* 80 mV on the nmos halves at 60 nA: enough for a copy error of 0.4 nA sigma,
+* little enough that z keeps its stacks at vcm +- 225 mV and 1.08 V; nr
+* repeats it for the reference
+xpx1 vdd px1 vss rppd w=0.5u l=1477.5u b=0
+xpz1 vdd pz1 vss rppd w=0.5u l=1477.5u b=0
+xrx1 nx1 vss vss rppd w=0.5u l=2626.67u b=0
+xrz1 nz1 vss vss rppd w=0.5u l=2626.67u b=0
+xrr1 nr1 vss vss rppd w=0.5u l=2626.67u b=0
 xr1 x1 vcm t4 t3 t2 t1 t0 vdd vss trim_res
 * the z copy's gate lags the x device's gate by tau_z, which cancels the lead of
 * the rppd body and of the Miller current that z copies
@@ -54,11 +55,11 @@ xc1u20 n1 vss cap_cmim w=25.8u l=25.8u
 
 * second integrator
 xddcc2 v2 n1 vcm x2 x2 n2 cc2 za2 px2 pz2 nx2 nz2 nr2 ib2 ibx2 vdd vss ddcc
-xpx2 vdd px2 vss rppd w=0.5u l=985u b=0
-xpz2 vdd pz2 vss rppd w=0.5u l=985u b=0
-xrx2 nx2 vss vss rppd w=0.5u l=1970u b=0
-xrz2 nz2 vss vss rppd w=0.5u l=1970u b=0
-xrr2 nr2 vss vss rppd w=0.5u l=1970u b=0
+xpx2 vdd px2 vss rppd w=0.5u l=1477.5u b=0
+xpz2 vdd pz2 vss rppd w=0.5u l=1477.5u b=0
+xrx2 nx2 vss vss rppd w=0.5u l=2626.67u b=0
+xrz2 nz2 vss vss rppd w=0.5u l=2626.67u b=0
+xrr2 nr2 vss vss rppd w=0.5u l=2626.67u b=0
 xr2 x2 vcm t4 t3 t2 t1 t0 vdd vss trim_res
 xlp2 cc2 za2 t4 t3 t2 t1 t0 vdd vss z_lowpass
 xc2u01 n2 vss cap_cmim w=25.8u l=25.8u

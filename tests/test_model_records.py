@@ -405,7 +405,7 @@ class Parts(unittest.TestCase):
         thd = 100 * math.sqrt(sum(m * m for m in magnitudes[2:])) / 0.1
         self.write(f"{corner}/thd.log", f"row thd, met on the schematic: {thd:.6g} %\nsignoff exit 0\n")
         self.write(f"{corner}/thd/spec/thd/{corner}/command.log", f"thd_pct = {thd:.6g}\ncode = {code}\n")
-        self.write(f"{corner}/thd/spec/thd/{corner}/thd.log", fourier_log(magnitudes))
+        self.write(f"{corner}/thd/spec/thd/{corner}/thd_bp.log", fourier_log(magnitudes))
         self.write(f"{corner}/model_thd.log", f"{corner} 100 mV: thd 0.013 %\nexit {status}\n")
         points = [{"amplitude_mv": amplitude, "thd_pct": value, "h2_pct": value, "h3_pct": value / 100}
                   for amplitude, value in zip((20, 100, 300, 320), (0.003, 0.013, 0.5, 2.0))]

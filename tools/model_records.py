@@ -258,7 +258,7 @@ def corner_folders(folder, corner):
         "wrapper": folder / "model" / "spec" / "model" / corner / "model_step_10ns" / f"{WRAPPER_NAME}.sv",
         "thd_log": folder / "thd.log",
         "thd_command": folder / "thd" / "spec" / "thd" / corner / "command.log",
-        "thd_ngspice": folder / "thd" / "spec" / "thd" / corner / "thd.log",
+        "thd_ngspice": folder / "thd" / "spec" / "thd" / corner / "thd_bp.log",
         "run": folder / "model_thd",
         "result": folder / "model_thd" / "thd.json",
     }

@@ -19,8 +19,8 @@ R0 = 2.007e6
 FIXED = 0.76
 STEP = 0.015484
 SECTIONS = 4
-CFIX = 1.411e-12
-CSTEP = 71.46e-15
+CFIX = 1.341e-12
+CSTEP = 67.88e-15
 FIXED_UNITS = 4
 
 # switches, inverters and wire loads

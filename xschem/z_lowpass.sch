@@ -9,7 +9,7 @@ E {}
 T {typed out by xschem/z_lowpass.py, edit the script and run it again} -700 -200 0 0 0.3 0.3 {}
 T {r0 = 2.007 mohm, a quarter of the filter resistor
 Rg(code) = r0 (0.76 + 0.015484 code)
-Cg(code) = cfix + cstep code, cfix = 1.411 pf, cstep = 71.46 ff
+Cg(code) = cfix + cstep code, cfix = 1.341 pf, cstep = 67.88 ff
 tau_z follows Rg times a bank trimmed by the same code
 cmim units are square, side = sqrt(C / 1.5 ff/um2) on the 5 nm grid} 140 -140 0 0 0.25 0.25 {}
 T {one of 4 equal sections of the fixed part} 140 40 0 0 0.2 0.2 {}
@@ -267,27 +267,27 @@ C {devices/lab_pin.sym} -80 960 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/capa.sym} -80 430 0 0 {name=CW2 value=2f m=1}
 C {devices/lab_pin.sym} -80 460 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {devices/iopin.sym} -700 1090 0 1 {name=p2 lab=za sim_pinnumber=2}
-C {sg13g2_pr/cap_cmim.sym} 900 1000 2 1 {name=C1 model=cap_cmim w=15.335e-6 l=15.335e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1100 1000 2 1 {name=C2 model=cap_cmim w=15.335e-6 l=15.335e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1300 1000 2 1 {name=C3 model=cap_cmim w=15.335e-6 l=15.335e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1500 1000 2 1 {name=C4 model=cap_cmim w=15.335e-6 l=15.335e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1810 1000 2 1 {name=C5 model=cap_cmim w=27.61e-6 l=27.61e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 1000 2 1 {name=C1 model=cap_cmim w=14.95e-6 l=14.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 1000 2 1 {name=C2 model=cap_cmim w=14.95e-6 l=14.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 1000 2 1 {name=C3 model=cap_cmim w=14.95e-6 l=14.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 1000 2 1 {name=C4 model=cap_cmim w=14.95e-6 l=14.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1810 1000 2 1 {name=C5 model=cap_cmim w=26.91e-6 l=26.91e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1790 910 0 0 {name=M11 w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 1810 970 0 0 {name=l26 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} 1750 910 0 0 {name=l27 sig_type=std_logic lab=t4_n}
-C {sg13g2_pr/cap_cmim.sym} 2030 1000 2 1 {name=C6 model=cap_cmim w=19.52e-6 l=19.52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2030 1000 2 1 {name=C6 model=cap_cmim w=19.025e-6 l=19.025e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2010 910 0 0 {name=M12 w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 2030 970 0 0 {name=l28 sig_type=std_logic lab=c3}
 C {devices/lab_pin.sym} 1970 910 0 0 {name=l29 sig_type=std_logic lab=t3_n}
-C {sg13g2_pr/cap_cmim.sym} 2250 1000 2 1 {name=C7 model=cap_cmim w=13.805e-6 l=13.805e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2250 1000 2 1 {name=C7 model=cap_cmim w=13.455e-6 l=13.455e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2230 910 0 0 {name=M13 w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 2250 970 0 0 {name=l30 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 2190 910 0 0 {name=l31 sig_type=std_logic lab=t2_n}
-C {sg13g2_pr/cap_cmim.sym} 2470 1000 2 1 {name=C8 model=cap_cmim w=9.76e-6 l=9.76e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2470 1000 2 1 {name=C8 model=cap_cmim w=9.515e-6 l=9.515e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 910 0 0 {name=M14 w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 2470 970 0 0 {name=l32 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 2410 910 0 0 {name=l33 sig_type=std_logic lab=t1_n}
-C {sg13g2_pr/cap_cmim.sym} 2690 1000 2 1 {name=C9 model=cap_cmim w=6.9e-6 l=6.9e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2690 1000 2 1 {name=C9 model=cap_cmim w=6.725e-6 l=6.725e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2670 910 0 0 {name=M15 w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_wire.sym} 2690 970 0 0 {name=l34 sig_type=std_logic lab=c0}
 C {devices/lab_pin.sym} 2630 910 0 0 {name=l35 sig_type=std_logic lab=t0_n}

@@ -23,11 +23,11 @@ vix x line 0
 xline line cm 0 high high 0 high vdd 0 trim_res
 xlow cc za 0 high high 0 high vdd 0 z_lowpass
 vz z cm 0
-xpx vdd px 0 rppd w=0.5u l=3249u b=0
-xpz vdd pz 0 rppd w=0.5u l=3249u b=0
-xnx nx 0 0 rppd w=0.5u l=4923u b=0
-xnz nz 0 0 rppd w=0.5u l=4923u b=0
-xnr nr 0 0 rppd w=0.5u l=4923u b=0
+xpx vdd px 0 rppd w=0.5u l=1477.5u b=0
+xpz vdd pz 0 rppd w=0.5u l=1477.5u b=0
+xnx nx 0 0 rppd w=0.5u l=2626.67u b=0
+xnz nz 0 0 rppd w=0.5u l=2626.67u b=0
+xnr nr 0 0 rppd w=0.5u l=2626.67u b=0
 
 .control
 op

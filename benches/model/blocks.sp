@@ -18,11 +18,11 @@ xlow cc za 0 high high 0 high vdd 0 z_lowpass
 vz z cm dc 0 ac 0
 ix 0 x dc 0 ac 0
 cwx x 0 5f
-xpx vdd px 0 rppd w=0.5u l=985u b=0
-xpz vdd pz 0 rppd w=0.5u l=985u b=0
-xnx nx 0 0 rppd w=0.5u l=1970u b=0
-xnz nz 0 0 rppd w=0.5u l=1970u b=0
-xnr nr 0 0 rppd w=0.5u l=1970u b=0
+xpx vdd px 0 rppd w=0.5u l=1477.5u b=0
+xpz vdd pz 0 rppd w=0.5u l=1477.5u b=0
+xnx nx 0 0 rppd w=0.5u l=2626.67u b=0
+xnz nz 0 0 rppd w=0.5u l=2626.67u b=0
+xnr nr 0 0 rppd w=0.5u l=2626.67u b=0
 
 * the same role in its own loop, for the large-signal transfer from y1 - y2 (y3 at vcm) and from y3
 * (y1 and y2 at vcm)
@@ -35,11 +35,11 @@ xpair py1 py2 py3 xp xp zp ccp zap ppx ppz pnx pnz pnr ib2 ibx2 vdd 0 ddcc
 xpline xp cm 0 high high 0 high vdd 0 trim_res
 xplow ccp zap 0 high high 0 high vdd 0 z_lowpass
 vpz zp cm 0
-xppx vdd ppx 0 rppd w=0.5u l=985u b=0
-xppz vdd ppz 0 rppd w=0.5u l=985u b=0
-xpnx pnx 0 0 rppd w=0.5u l=1970u b=0
-xpnz pnz 0 0 rppd w=0.5u l=1970u b=0
-xpnr pnr 0 0 rppd w=0.5u l=1970u b=0
+xppx vdd ppx 0 rppd w=0.5u l=1477.5u b=0
+xppz vdd ppz 0 rppd w=0.5u l=1477.5u b=0
+xpnx pnx 0 0 rppd w=0.5u l=2626.67u b=0
+xpnz pnz 0 0 rppd w=0.5u l=2626.67u b=0
+xpnr pnr 0 0 rppd w=0.5u l=2626.67u b=0
 
 * role of DDCC3: its added Miller capacitance, 2 pF and the wire on x, copy held off
 vo1 o1 cm dc 0 ac 0
