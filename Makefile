@@ -1,6 +1,6 @@
-# BP phase at the centre frequency, tt, code 13: phase_f0_deg = -0.56127 from
-# `signoff sim signoff/biquad.toml response --corner tt` at commit c40f8ad, both DDCC cells extracted
-OFFSET_DEG := -0.56
+# BP phase at the centre frequency, tt, code 13: phase_f0_deg = -0.54518 from
+# `signoff sim signoff/biquad.toml response --corner tt` at commit 98a6b72, both DDCC cells extracted
+OFFSET_DEG := -0.55
 
 .PHONY: all netlists layout layout-rules floating-nets thresholds model-defaults unit signoff test demo clean
 
