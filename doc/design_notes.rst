@@ -89,13 +89,16 @@ Margin and phase with both DDCC cells extracted
    CC is now 6 by 6 um (54 fF). The Cg bank of z_lowpass then took the rest of the lead. Scaled by 1.06 and 1.10 the BP peak gain read 0.994 to 0.998 and 0.996 to 1.001 over the three corners, and the bank is now 12% larger (1.411 pF and 71.46 fF a step). The DDCC changes had also moved f0 at code 13 down by 1.1%, so that the typical corner trimmed to code 12, which takes one code of spare from one end of the trim range. R0 of trim_res and of z_lowpass's Rg went down by 1.08% (8.028 and 2.007 MOhm), the typical corner trims to code 13 at 1002.3 Hz again, and the trim offset was taken again from that run (-0.56 deg). In ``make signoff`` at commit bd7fefa the worst margin is 67.3 deg (fast, DDCC4), the BP peak gain 0.999 to 1.003 and the response row 0.026 to 0.034.
 
 ddcc alone in the role it serves
-   ``signoff/ddcc.toml`` held ddcc alone in DDCC3's role, into 2 pF. ddcc_out serves that role now and has the same row in ``signoff/ddcc_out.toml``, and ddcc with 54 fF of Miller capacitance reads 16 to 37 deg there, because it is compensated for the 8 MOhm line. The row of ``signoff/ddcc.toml`` keeps its 55 deg limit and now opens ddcc's loop in DDCC1's role, into its line at code 13 (twelve rppd sections), the z low-pass and the source resistors of the top level, and reads 71.2 to 73.9 deg (``signoff run signoff/ddcc.toml`` at commit bd7fefa).
+   ``signoff/ddcc.toml`` held ddcc alone in DDCC3's role, into 2 pF. ddcc_out serves that role now and has the same row in ``signoff/ddcc_out.toml``, and ddcc with 54 fF of Miller capacitance reads 16 to 37 deg there, because it is compensated for the 8 MOhm line. The row of ``signoff/ddcc.toml`` keeps its 55 deg limit and now opens ddcc's loop in DDCC1's role, into its line at code 13 (twelve rppd sections), the z low-pass and the source resistors of the top level, and reads 71.2 to 73.9 deg (``signoff run signoff/ddcc.toml`` at commit bd7fefa), and 72.3 to 76.7 deg with the final source resistors below (``make signoff`` at commit e7481db).
 
 LP offset with lighter source resistors
-   The source resistors of the copy went from 0.1 to 30 mV for the input range, so they degenerate the copy's mismatch less, and the lp_offset row reads 13.3 mV (mean and 3 sigma over 30 samples at tt) against 11.0 mV before, inside its 15 mV. ``make ddcc-mismatch`` gives the copy error of DDCC1's role as a sigma (see the DDCC budgets below).
+   The source resistors of the copy went from 0.1 to 30 mV for the input range, so they degenerate the copy's mismatch less, and the lp_offset row reads 13.3 mV (mean and 3 sigma over 30 samples at tt, ``make signoff`` at commit bd7fefa) against 11.0 mV before, inside its 15 mV. The copy error itself was then over its budget of 0.4 nA sigma: the mismatch deck of ``make ddcc-mismatch`` with the top-level resistors of that commit (30 samples at tt, a design run of the deck of commit 9dff1e2, whose resistors still had the 0.1 V lengths and were set by hand to 985 and 1970 um) read 0.453 nA sigma and an x-stage gm of 0.673 uS.
+
+Copy error with drops of 45 and 80 mV
+   px and pz of DDCC1 and DDCC2 went to 1477.5 um (45 mV at 60 nA) and nx, nz and nr to 2626.67 um (80 mV). The larger drops degenerate the copy and the x stage more, and ``make ddcc-mismatch`` at commit e7481db reads a copy error of 0.378 nA sigma and an x-stage gm of 0.561 uS (see the DDCC budgets below). They cost headroom at the ends of the range: the block bench reads copy_vsd_top_ut at 7.9, 9.5 and 7.4 UT at tt, ss and ff (``make cell-benches`` at commit 1594825, which has the circuit of e7481db), against 8.5, 10.3 and 7.9 UT with 30 and 60 mV, and the z output resistance rose, because the NMOS half now has 80 mV of its own degeneration (next section). The integrators' residual phase moved with the drops, and the Cg bank of z_lowpass went 5% smaller, to 1.341 pF and 67.88 fF a step, where the BP peak gain read 0.9987, 1.0020 and 1.0017 at tt, slow and fast (design runs of the q bench, DDCC extracted). The trim offset was taken again from the typical run (-0.55 deg).
 
 z output resistance, attempt 3
-   The block bench reads the z output resistance over vcm +- 225 mV at 3.80 GOhm at tt, 3.26 GOhm at ss and -20 C and 1.89 GOhm at ff, 85 C and 1.32 V (``make cell-benches`` at commit 056355a), and a design run at ff, 85 C and 1.08 V reads 2.9 GOhm at vcm and 1.1 GOhm at vcm - 225 mV. At 85 C the NMOS half carries 0.32 of the 0.34 nS at vcm (the current of nz against that of z, design run), so it sets the figure even where neither half is short of headroom. Self-cascode tops of 40/4, 80/8 and 160/8 and PMOS cascodes of 2/4, 4/4 and 4/8 (with MCP scaled alike) moved it by at most 10% either way. The NMOS half's own degeneration is held to 60 mV by the headroom at vcm - 225 mV and 1.08 V, and a cascode with its own bias would be a change of topology. The 5 GOhm budget is therefore listed as out of reach in ``signoff/pending``. The bp_peak_gain row that it served is met, because the Cg bank cancels the residual loss together with the phase at every corner.
+   The block bench read the z output resistance over vcm +- 225 mV at 3.80 GOhm at tt, 3.26 GOhm at ss and -20 C and 1.89 GOhm at ff, 85 C and 1.32 V (``make cell-benches`` at commit 056355a), and a design run at ff, 85 C and 1.08 V read 2.9 GOhm at vcm and 1.1 GOhm at vcm - 225 mV. With the drops of 45 and 80 mV it reads 4.44, 3.75 and 2.04 GOhm (``make cell-benches`` at commit 1594825). At 85 C the NMOS half carries 0.32 of the 0.34 nS at vcm (the current of nz against that of z, design run), so it sets the figure even where neither half is short of headroom. Self-cascode tops of 40/4, 80/8 and 160/8 and PMOS cascodes of 2/4, 4/4 and 4/8 (with MCP scaled alike) moved it by at most 10% either way. The NMOS half's own degeneration is held to 80 mV by the headroom at vcm - 225 mV and 1.08 V (60 mV when these figures were taken), and a cascode with its own bias would be a change of topology. The 5 GOhm budget is therefore listed as out of reach in ``signoff/pending``. The bp_peak_gain row that it served is met, because the Cg bank cancels the residual loss together with the phase at every corner.
 
 Layout of the DDCC
 ------------------
