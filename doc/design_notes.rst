@@ -253,6 +253,53 @@ Output noise in BP mode
 
    None of them reaches 60 uV. With all three the copies still exceed the limit by themselves. Reaching 60 uV would need the copy noise at about a third of its power and the four input stages near their floor together. A third of the power at the same drops means an x-stage current near 19 nA, the peak current of a 150 mV swing into the 8 MOhm line, so the class-A x stage would clip, and three times the drops does not fit at 1.08 V. Scaled from the first change, the input stages fall to about 33 uV only as the pair resistors vanish and Gm approaches the pair's own gm of about 1.5 uS. At 2.2 times the present Gm the margin is already 32.7 deg, and the Gm no longer holds over the input range. The row is out of reach with one DDCC cell for all four roles, the 8 MOhm lines and the 20 pF capacitors. The best figure is 138 to 159 uV, from the second change, which kept every row that was run. It was not taken into the design, because it gains 5% of noise for a THD at fast of 0.071% instead of 0.011%, and the design as built reads 146 to 168 uV. The row stays in ``signoff/pending`` as out of reach.
 
+Output noise with ddcc_out and the final source resistors
+   The stretch row reads 134.8, 141.8 and 150.8 uV at slow, tt and fast (``make signoff`` at commit e7481db, DDCC cells extracted, estimated from .noise at the trimmed code), against 145.7 to 167.5 uV before ddcc_out. The breakdown below is a design run of the noise bench's own deck from ``signoff sim signoff/biquad.toml noise --corner tt`` at the same commit, with ``noise v(vout) vsignal dec 50 10 10k 1`` and a script that integrates every leaf spectrum of noise1 and sorts each device of the extracted cells by the nets at its terminals; neither the edited deck nor the script is in the repository. The leaf spectra add up to the total (141.86 uV) to the last digit printed. Flicker noise is 22% of the power.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Source at tt
+        - Noise (uV)
+        - Share of the power (%)
+        - Before ddcc_out (uV)
+      * - DDCC1 and DDCC2 x stage and copy devices (DDCC2 58.6, of it 58% flicker; DDCC1 42.4)
+        - 72.3
+        - 26.0
+        - 45.9
+      * - DDCC1 and DDCC2 x-stage and copy source resistors
+        - 63.3
+        - 19.9
+        - 60.7
+      * - DDCC1 and DDCC2 input stages (DDCC2 45.4, DDCC1 40.7)
+        - 61.0
+        - 18.5
+        - 59.8
+      * - DDCC3 (ddcc_out)
+        - 58.6
+        - 17.1
+        - 101.7
+      * - Rg of DDCC1's and DDCC2's z_lowpass
+        - 42.7
+        - 9.1
+        - 30.0
+      * - DDCC4 (ddcc_out)
+        - 37.6
+        - 7.0
+        - 56.1
+      * - R1 and R2
+        - 19.6
+        - 1.9
+        - 19.6
+      * - bias, divider, muxes and the bench's source resistor
+        - 10.1
+        - 0.5
+        - 10.1
+
+   ddcc_out took DDCC3 from 101.7 to 58.6 uV and DDCC4 from 56.1 to 37.6 uV, as planned. The total fell to 141.8 uV at tt rather than to the planned 120 uV, because the input range lowered the drops of the x-stage and copy source resistors of DDCC1 and DDCC2 from 0.1 and 0.15 V to 45 and 80 mV. A smaller drop degenerates the copy less, so the copy's own noise and that of Rg, whose voltage at za reaches z through the copy's effective transconductance, rise together: the copy devices from 45.9 to 72.3 uV and Rg from 30.0 to 42.7 uV. With ddcc_out in place and the earlier drops, the row read 116.0 to 135.0 uV (commit 36f28af, section Output DDCC).
+
+   The real limit is DDCC1 and DDCC2. Their input stages alone give 61 uV, more than the 60 uV row, and their Gm is held near 0.37 uS by the margin into the 8 MOhm line (section Output noise in BP mode: 2.2 times the Gm left 32.7 deg at fast). Their x stages and copies with the source resistors give 96 uV more, and the drops that would degenerate them further are held by the headroom at vcm +- 225 mV and 1.08 V, so a larger drop costs the input range that the thd_lp and thd_hp rows hold. A class-AB x stage, which would carry the line current without a standing 60 nA, is the change that the plan names to cut the copies' noise power to a third. The best figure is that of the design as built, 134.8 to 150.8 uV over the three corners, and the stretch row stays in ``signoff/pending`` as out of reach.
+
 Output DDCC
 -----------
 
@@ -378,6 +425,65 @@ The filter's rows were run on the same commit with ``signoff sim signoff/biquad.
      - +-2
 
 The supply current rises by 3.8 uA, 1.9 uA per instance: 1.2 uA in the fold sources, 0.6 uA in the x stage, and the rest because the fold sources run above 800 nA (917 nA at fast in a design run), since their mirror from ib sees a drain voltage far from the diode's with only 0.04 V of degeneration. The BP phase at the centre frequency moved from -0.55 to -0.31 deg at tt, which moves the trimmed f0 by about 0.2% until the thresholds are generated again.
+
+DDCC budgets
+------------
+
+``make ddcc-mismatch`` runs the decks of ``benches/mismatch`` over 30 fixed-seed mismatch samples at tt (seeds 1 to 30, schematic netlists, 1.2 V, 27 C), each sample in its own ngspice run, and prints the mean, sigma and range of each figure. The ddcc deck holds one instance in DDCC1's role, with its line at code 13, its z low-pass and the top-level source resistors, and the ddcc_out deck one instance in DDCC3's role. The figures below are from the run at commit e7481db, which took 0.7 minutes on two jobs. The budgets are the plan's, for every corner; only tt is run here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Cell and role
+     - Mean
+     - Sigma
+     - Budget
+     - Status
+   * - Input offset at x (mV)
+     - ddcc, DDCC1
+     - 0.96
+     - 1.65
+     - sigma <= 2.5
+     - met
+   * - Copy error Iz - Ix at Ix = 0 (nA)
+     - ddcc, DDCC1
+     - 0.047
+     - 0.378
+     - sigma <= 0.4
+     - met
+   * - Gm ratio of the two pairs
+     - ddcc, DDCC1
+     - 0.99984
+     - 0.075%
+     - sigma within 1%
+     - met
+   * - Pair Gm (uS)
+     - ddcc, DDCC1
+     - 0.3727 and 0.3728
+     - 0.08% and 0.09%
+     - about 0.2 to 0.3
+     - 0.35 to 0.39 by 4.1 MOhm of rppd, as the design review's finding 13 gives it
+   * - x-stage gm (uS)
+     - ddcc, DDCC1
+     - 0.561
+     - 0.16%
+     - >= 1
+     - unmet, listed in ``signoff/pending``
+   * - Input offset at x (mV)
+     - ddcc_out, DDCC3
+     - 1.13
+     - 2.02
+     - sigma <= 2.5
+     - met
+   * - Gm ratio of the two pairs
+     - ddcc_out, DDCC3
+     - 1.0000
+     - 0.095%
+     - sigma within 1%
+     - met
+
+The plan asked for an x-stage gm of at least 1 uS in DDCC1 and DDCC2 for the phase margin. Into the 8 MOhm line the runs point the other way: attempt 1 of the input range (0.87 uS at ss) came with less loop gain and more offset, attempt 2 (0.69 uS) left DDCC1 at 58.8 deg on the schematic, with the larger gm as the likely cause, and the margin rose as the Miller capacitance was cut and as the drops of 45 and 80 mV brought the gm to 0.56 uS. ddcc alone in DDCC1's role now reads 72.3 to 76.7 deg, and the filter's worst loop 67.3 deg (``make signoff`` at commit e7481db). The margin that the budget served is met directly, and the figure stays listed as unmet, because more gm would cost the copy error and the margin that the rows hold.
 
 Real-number model and trim logic
 --------------------------------

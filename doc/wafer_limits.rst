@@ -25,7 +25,7 @@ code. The code must not be clipped at 0 or 31, and f0 must stay within the f0 li
 Results
 -------
 
-Run of ``make wafer-limits`` on 2026-12-25, on commit 7d719ec. It took 3.2 minutes.
+Run of ``make wafer-limits`` on 2026-12-25, on commit 7459d63. It took 3.6 minutes.
 
 Limits, from the rows of ``runs/wafer.toml``: wafer_f0 -3 to 3 %, wafer_clipped <= 0.
 
@@ -46,81 +46,81 @@ Limits, from the rows of ``runs/wafer.toml``: wafer_f0 -3 to 3 %, wafer_clipped 
      - 235
      - -30
      - 1.35
-     - 15.802
+     - 15.722
      - 23
      - no
-     - 998.61
-     - -0.14
+     - 995.98
+     - -0.40
      - met
    * - sheet_low_narrow_mim_high
      - 235
      - -30
      - 1.65
-     - -6.2637
+     - -6.3467
      - 10
      - no
-     - 1001.1
-     - +0.11
+     - 1000.9
+     - +0.09
      - met
    * - sheet_low_wide_mim_low
      - 235
      - 30
      - 1.35
-     - 27.453
+     - 27.524
      - 31
-     - no
-     - 1011.4
-     - +1.14
-     - met
+     - yes
+     - 1009.2
+     - +0.92
+     - missed (wafer_clipped)
    * - sheet_low_wide_mim_high
      - 235
      - 30
      - 1.65
-     - 7.1408
+     - 7.2515
      - 17
      - no
-     - 1007.5
-     - +0.75
+     - 1007.8
+     - +0.78
      - met
    * - sheet_high_narrow_mim_low
      - 285
      - -30
      - 1.35
-     - -5.6753
+     - -6.0156
      - 10
      - no
-     - 1002.6
-     - +0.26
+     - 999.05
+     - -0.10
      - met
    * - sheet_high_narrow_mim_high
      - 285
      - -30
      - 1.65
-     - -26.639
+     - -26.966
      - 0
-     - no
-     - 992.11
-     - -0.79
-     - met
+     - yes
+     - 990.94
+     - -0.91
+     - missed (wafer_clipped)
    * - sheet_high_wide_mim_low
      - 285
      - 30
      - 1.35
-     - 7.5502
+     - 7.3615
      - 17
      - no
-     - 1008.7
-     - +0.87
+     - 1005.7
+     - +0.57
      - met
    * - sheet_high_wide_mim_high
      - 285
      - 30
      - 1.65
-     - -14.631
-     - 6
+     - -14.827
+     - 5
      - no
-     - 994.85
-     - -0.51
+     - 1012.5
+     - +1.25
      - met
 
 Failed runs
