@@ -65,7 +65,7 @@ Crossings
 Results
 -------
 
-Run of ``make crossings`` on 2026-12-25, on commit 6b1e57d. It took 11.9 minutes.
+Run of ``make crossings`` on 2026-12-25, on commit 7a588ad. It took 16.4 minutes.
 
 Figures with a row in the specification are judged against it (response, f0_trimmed, q, phase_margin). The q row asks for every mismatch sample, and the crossings run the nominal circuit only. Block figures have no row and are given as they are.
 
@@ -135,61 +135,73 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - ddcc
      - offset_mv
-     - 0.51424
+     - 0.43099
      -
      -
    * - ss_cold
      - ddcc
      - copy_error_na
-     - -0.0022012
+     - -0.010013
      -
      -
    * - ss_cold
      - ddcc
      - copy_vsd_ut
-     - 10.059
+     - 8.8443
      -
      -
    * - ss_cold
      - ddcc
      - y_leak_pa
-     - 0.089706
+     - 0.096811
      -
      -
    * - ss_cold
      - ddcc
      - offset3_mv
-     - 0.51532
+     - 0.26361
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - offset4_mv
+     - 0.2636
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - y_leak3_pa
+     - 0.10125
      -
      -
    * - ss_cold
      - ddcc
      - gm_flatness
-     - 0.97517
+     - 0.9749
      -
      -
    * - ss_cold
      - ddcc
      - z_phase_deg
-     - -0.14974
+     - -1.1853
      -
      -
    * - ss_cold
      - ddcc
      - integrator_phase_deg
-     - -0.1053
+     - -0.5217
      -
      -
    * - ss_cold
      - ddcc
      - gm_pair1_us
-     - 0.3798
+     - 0.38396
      -
      -
    * - ss_cold
      - ddcc
      - gm_pair2_us
-     - 0.3798
+     - 0.38396
      -
      -
    * - ss_cold
@@ -200,44 +212,68 @@ Figures with a row in the specification are judged against it (response, f0_trim
      -
    * - ss_cold
      - ddcc
+     - x_gm_us
+     - 0.59634
+     -
+     -
+   * - ss_cold
+     - ddcc
      - pm_role1_deg
-     - 67.55
+     - 78.973
      -
      -
    * - ss_cold
      - ddcc
      - pm_role3_deg
-     - 71.726
+     - 74.277
      -
      -
    * - ss_cold
      - ddcc
      - loop_gain1_db
-     - 60.017
+     - 62.014
      -
      -
    * - ss_cold
      - ddcc
      - bandwidth1_khz
-     - 49.939
+     - 83.014
      -
      -
    * - ss_cold
      - ddcc
      - bandwidth3_khz
-     - 110.07
+     - 228.88
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - pm_role4_deg
+     - 78.086
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - bandwidth4_khz
+     - 170.64
      -
      -
    * - ss_cold
      - ddcc
      - z_rout_min_gohm
-     - 1.6932
+     - 3.657
+     -
+     -
+   * - ss_cold
+     - ddcc
+     - copy_vsd_top_ut
+     - 8.776
      -
      -
    * - ss_cold
      - ddcc
      - z_noise_fa
-     - 216.13
+     - 262.46
      -
      -
    * - ss_cold
@@ -261,49 +297,49 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim_res
      - r0_mohm
-     - 6.161
+     - 6.0946
      -
      -
    * - ss_cold
      - trim_res
      - r13_mohm
-     - 7.7612
+     - 7.6772
      -
      -
    * - ss_cold
      - trim_res
      - r31_mohm
-     - 9.9925
+     - 9.8841
      -
      -
    * - ss_cold
      - trim_res
      - r0_error_pct
-     - -0.11651
+     - -0.11013
      -
      -
    * - ss_cold
      - trim_res
      - r13_error_pct
-     - -0.52116
+     - -0.51914
      -
      -
    * - ss_cold
      - trim_res
      - r31_error_pct
-     - -0.70941
+     - -0.70948
      -
      -
    * - ss_cold
      - trim_res
      - ratio0_error_pct
-     - 0.59714
+     - 0.60364
      -
      -
    * - ss_cold
      - trim_res
      - ratio13_error_pct
-     - 0.1896
+     - 0.1917
      -
      -
    * - ss_cold
@@ -333,61 +369,61 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - z_lowpass
      - rg_code0_mohm
-     - 1.576
+     - 1.5594
      -
      -
    * - ss_cold
      - z_lowpass
      - rg_code13_mohm
-     - 1.9551
+     - 1.9341
      -
      -
    * - ss_cold
      - z_lowpass
      - rg_code31_mohm
-     - 2.4982
+     - 2.4711
      -
      -
    * - ss_cold
      - z_lowpass
      - tau_code0_us
-     - 3.0182
+     - 3.1079
      -
      -
    * - ss_cold
      - z_lowpass
      - tau_code13_us
-     - 5.2656
+     - 5.4638
      -
      -
    * - ss_cold
      - z_lowpass
      - tau_code31_us
-     - 9.5263
+     - 9.9321
      -
      -
    * - ss_cold
      - z_lowpass
      - tau_ratio_31_0
-     - 3.1563
+     - 3.1957
      -
      -
    * - ss_cold
      - q
      - q
-     - 0.99101
+     - 1.0062
      - 0.9 to 1.1
      - met
    * - ss_cold
      - q
      - peak_gain
-     - 0.98655
+     - 1.0001
      -
      -
    * - ss_cold
      - q
      - f0
-     - 1011.1
+     - 1007.5
      -
      -
    * - ss_cold
@@ -399,43 +435,43 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - stability
      - pm1
-     - 62.82
+     - 71.28
      -
      -
    * - ss_cold
      - stability
      - pm2
-     - 61.736
+     - 71.324
      -
      -
    * - ss_cold
      - stability
      - pm3
-     - 74.672
+     - 75.19
      -
      -
    * - ss_cold
      - stability
      - pm4
-     - 78.966
+     - 74.06
      -
      -
    * - ss_cold
      - stability
      - pm_trimmed
-     - 66.235
+     - 75.19
      -
      -
    * - ss_cold
      - stability
      - pm_code0
-     - 61.736
+     - 71.28
      -
      -
    * - ss_cold
      - stability
      - pm_code31
-     - 70.641
+     - 74.131
      -
      -
    * - ss_cold
@@ -447,55 +483,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - stability
      - pm_min_deg
-     - 61.736
+     - 71.28
      - >= 55 deg
      - met
    * - ss_cold
      - response
      - error_lp
-     - 0.0062744
+     - 0.010594
      -
      -
    * - ss_cold
      - response
      - error_bp
-     - 0.018298
+     - 0.010497
      -
      -
    * - ss_cold
      - response
      - error_hp
-     - 0.036159
+     - 0.020139
      -
      -
    * - ss_cold
      - response
      - error_bs
-     - 0.033424
+     - 0.016453
      -
      -
    * - ss_cold
      - response
      - error_ap
-     - 0.041466
+     - 0.025426
      -
      -
    * - ss_cold
      - response
      - max_error
-     - 0.041466
+     - 0.025426
      - <= 0.05
      - met
    * - ss_cold
      - response
      - f0
-     - 1011.1
+     - 1007.5
      -
      -
    * - ss_cold
      - response
      - q
-     - 0.99101
+     - 1.0063
      -
      -
    * - ss_cold
@@ -507,7 +543,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - response
      - phase_deg
-     - -0.11456
+     - -0.30645
      -
      -
    * - ss_cold
@@ -519,13 +555,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - response
      - phase_f0_deg
-     - -0.69699
+     - -0.56641
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 1.1072
+     - 0.74652
      - -3 to 3 %
      - met
    * - ss_cold
@@ -537,7 +573,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - -0.11456
+     - -0.30645
      -
      -
    * - ss_cold
@@ -549,19 +585,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1011.1
+     - 1007.5
      -
      -
    * - ss_cold
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.99101
+     - 1.0062
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 1.1531
+     - 0.86035
      - -3 to 3 %
      - met
    * - ss_cold
@@ -573,7 +609,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - -0.11456
+     - -0.30645
      -
      -
    * - ss_cold
@@ -585,19 +621,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1011.5
+     - 1008.6
      -
      -
    * - ss_cold
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.9893
+     - 1.0041
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 1.1443
+     - 0.91226
      - -3 to 3 %
      - met
    * - ss_cold
@@ -609,7 +645,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - -0.11456
+     - -0.30645
      -
      -
    * - ss_cold
@@ -621,19 +657,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1011.4
+     - 1009.1
      -
      -
    * - ss_cold
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.98934
+     - 1.0039
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 0.46854
+     - 0.14873
      - -3 to 3 %
      - met
    * - ss_cold
@@ -645,7 +681,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - -0.11456
+     - -0.30645
      -
      -
    * - ss_cold
@@ -657,19 +693,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1004.7
+     - 1001.5
      -
      -
    * - ss_cold
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.9913
+     - 1.006
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 0.47812
+     - 0.21782
      - -3 to 3 %
      - met
    * - ss_cold
@@ -681,7 +717,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - -0.11456
+     - -0.30645
      -
      -
    * - ss_cold
@@ -693,19 +729,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1004.8
+     - 1002.2
      -
      -
    * - ss_cold
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.99085
+     - 1.0052
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 0.465
+     - 0.25824
      - -3 to 3 %
      - met
    * - ss_cold
@@ -717,7 +753,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - -0.11456
+     - -0.30645
      -
      -
    * - ss_cold
@@ -729,19 +765,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1004.6
+     - 1002.6
      -
      -
    * - ss_cold
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.991
+     - 1.0052
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -0.56915
+     - -0.88826
      - -3 to 3 %
      - met
    * - ss_cold
@@ -753,7 +789,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - -0.11456
+     - -0.30645
      -
      -
    * - ss_cold
@@ -765,19 +801,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 994.31
+     - 991.12
      -
      -
    * - ss_cold
      - trim
      - q (temp=85 vdd=1.08)
-     - 0.99257
+     - 1.0067
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -0.57672
+     - -0.84214
      - -3 to 3 %
      - met
    * - ss_cold
@@ -789,7 +825,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - -0.11456
+     - -0.30645
      -
      -
    * - ss_cold
@@ -801,19 +837,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 994.23
+     - 991.58
      -
      -
    * - ss_cold
      - trim
      - q (temp=85 vdd=1.2)
-     - 0.99259
+     - 1.0065
      -
      -
    * - ss_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -0.59349
+     - -0.80946
      - -3 to 3 %
      - met
    * - ss_cold
@@ -825,7 +861,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - -0.11456
+     - -0.30645
      -
      -
    * - ss_cold
@@ -837,13 +873,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_cold
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 994.07
+     - 991.91
      -
      -
    * - ss_cold
      - trim
      - q (temp=85 vdd=1.32)
-     - 0.99277
+     - 1.0065
      -
      -
    * - ff_hot_low
@@ -903,61 +939,73 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - ddcc
      - offset_mv
-     - 1.1971
+     - 0.80374
      -
      -
    * - ff_hot_low
      - ddcc
      - copy_error_na
-     - -0.0060131
+     - -0.039633
      -
      -
    * - ff_hot_low
      - ddcc
      - copy_vsd_ut
-     - 7.6374
+     - 7.791
      -
      -
    * - ff_hot_low
      - ddcc
      - y_leak_pa
-     - 0.14388
+     - 6.3958
      -
      -
    * - ff_hot_low
      - ddcc
      - offset3_mv
-     - 0.9818
+     - 0.87566
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - offset4_mv
+     - 0.87578
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - y_leak3_pa
+     - 0.74696
      -
      -
    * - ff_hot_low
      - ddcc
      - gm_flatness
-     - 0.96806
+     - 0.97709
      -
      -
    * - ff_hot_low
      - ddcc
      - z_phase_deg
-     - -0.055028
+     - -1.1259
      -
      -
    * - ff_hot_low
      - ddcc
      - integrator_phase_deg
-     - -0.22262
+     - -0.59933
      -
      -
    * - ff_hot_low
      - ddcc
      - gm_pair1_us
-     - 0.35089
+     - 0.35967
      -
      -
    * - ff_hot_low
      - ddcc
      - gm_pair2_us
-     - 0.35089
+     - 0.35966
      -
      -
    * - ff_hot_low
@@ -968,44 +1016,68 @@ Figures with a row in the specification are judged against it (response, f0_trim
      -
    * - ff_hot_low
      - ddcc
+     - x_gm_us
+     - 0.52244
+     -
+     -
+   * - ff_hot_low
+     - ddcc
      - pm_role1_deg
-     - 66.253
+     - 79.589
      -
      -
    * - ff_hot_low
      - ddcc
      - pm_role3_deg
-     - 67.142
+     - 71.581
      -
      -
    * - ff_hot_low
      - ddcc
      - loop_gain1_db
-     - 54.969
+     - 58.774
      -
      -
    * - ff_hot_low
      - ddcc
      - bandwidth1_khz
-     - 43.671
+     - 67.621
      -
      -
    * - ff_hot_low
      - ddcc
      - bandwidth3_khz
-     - 112.61
+     - 227.33
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - pm_role4_deg
+     - 75.935
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - bandwidth4_khz
+     - 164.33
      -
      -
    * - ff_hot_low
      - ddcc
      - z_rout_min_gohm
-     - 1.3373
+     - 0.73211
+     -
+     -
+   * - ff_hot_low
+     - ddcc
+     - copy_vsd_top_ut
+     - 7.3803
      -
      -
    * - ff_hot_low
      - ddcc
      - z_noise_fa
-     - 244.79
+     - 290.03
      -
      -
    * - ff_hot_low
@@ -1029,49 +1101,49 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim_res
      - r0_mohm
-     - 6.2398
+     - 6.1721
      -
      -
    * - ff_hot_low
      - trim_res
      - r13_mohm
-     - 7.8885
+     - 7.803
      -
      -
    * - ff_hot_low
      - trim_res
      - r31_mohm
-     - 10.174
+     - 10.064
      -
      -
    * - ff_hot_low
      - trim_res
      - r0_error_pct
-     - 1.1609
+     - 1.1613
      -
      -
    * - ff_hot_low
      - trim_res
      - r13_error_pct
-     - 1.1112
+     - 1.1115
      -
      -
    * - ff_hot_low
      - trim_res
      - r31_error_pct
-     - 1.0972
+     - 1.0973
      -
      -
    * - ff_hot_low
      - trim_res
      - ratio0_error_pct
-     - 0.06298
+     - 0.063305
      -
      -
    * - ff_hot_low
      - trim_res
      - ratio13_error_pct
-     - 0.013829
+     - 0.014014
      -
      -
    * - ff_hot_low
@@ -1101,61 +1173,61 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - z_lowpass
      - rg_code0_mohm
-     - 1.5789
+     - 1.562
      -
      -
    * - ff_hot_low
      - z_lowpass
      - rg_code13_mohm
-     - 1.9802
+     - 1.9588
      -
      -
    * - ff_hot_low
      - z_lowpass
      - rg_code31_mohm
-     - 2.5441
+     - 2.5165
      -
      -
    * - ff_hot_low
      - z_lowpass
      - tau_code0_us
-     - 3.2986
+     - 3.38
      -
      -
    * - ff_hot_low
      - z_lowpass
      - tau_code13_us
-     - 5.4552
+     - 5.6512
      -
      -
    * - ff_hot_low
      - z_lowpass
      - tau_code31_us
-     - 9.7009
+     - 10.114
      -
      -
    * - ff_hot_low
      - z_lowpass
      - tau_ratio_31_0
-     - 2.9409
+     - 2.9924
      -
      -
    * - ff_hot_low
      - q
      - q
-     - 0.99693
+     - 1.0078
      - 0.9 to 1.1
      - met
    * - ff_hot_low
      - q
      - peak_gain
-     - 0.99286
+     - 1.0006
      -
      -
    * - ff_hot_low
      - q
      - f0
-     - 988.77
+     - 987.81
      -
      -
    * - ff_hot_low
@@ -1167,43 +1239,43 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - stability
      - pm1
-     - 60.626
+     - 69.794
      -
      -
    * - ff_hot_low
      - stability
      - pm2
-     - 59.324
+     - 69.846
      -
      -
    * - ff_hot_low
      - stability
      - pm3
-     - 68.599
+     - 71.924
      -
      -
    * - ff_hot_low
      - stability
      - pm4
-     - 74.563
+     - 70.517
      -
      -
    * - ff_hot_low
      - stability
      - pm_trimmed
-     - 63.968
+     - 71.925
      -
      -
    * - ff_hot_low
      - stability
      - pm_code0
-     - 59.324
+     - 69.794
      -
      -
    * - ff_hot_low
      - stability
      - pm_code31
-     - 68.599
+     - 71.924
      -
      -
    * - ff_hot_low
@@ -1215,55 +1287,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - stability
      - pm_min_deg
-     - 59.324
+     - 69.794
      - >= 55 deg
      - met
    * - ff_hot_low
      - response
      - error_lp
-     - 0.010025
+     - 0.012403
      -
      -
    * - ff_hot_low
      - response
      - error_bp
-     - 0.014926
+     - 0.011711
      -
      -
    * - ff_hot_low
      - response
      - error_hp
-     - 0.037549
+     - 0.021262
      -
      -
    * - ff_hot_low
      - response
      - error_bs
-     - 0.03352
+     - 0.017342
      -
      -
    * - ff_hot_low
      - response
      - error_ap
-     - 0.035569
+     - 0.02773
      -
      -
    * - ff_hot_low
      - response
      - max_error
-     - 0.037549
+     - 0.02773
      - <= 0.05
      - met
    * - ff_hot_low
      - response
      - f0
-     - 988.77
+     - 987.81
      -
      -
    * - ff_hot_low
      - response
      - q
-     - 0.99696
+     - 1.0078
      -
      -
    * - ff_hot_low
@@ -1275,7 +1347,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - response
      - phase_deg
-     - -0.2571
+     - -0.35381
      -
      -
    * - ff_hot_low
@@ -1287,13 +1359,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - response
      - phase_f0_deg
-     - -0.71703
+     - -0.64402
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 0.94366
+     - 0.81973
      - -3 to 3 %
      - met
    * - ff_hot_low
@@ -1305,7 +1377,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - -0.2571
+     - -0.35381
      -
      -
    * - ff_hot_low
@@ -1317,19 +1389,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1009.4
+     - 1008.2
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.99074
+     - 1.0033
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 0.95367
+     - 0.86607
      - -3 to 3 %
      - met
    * - ff_hot_low
@@ -1341,7 +1413,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - -0.2571
+     - -0.35381
      -
      -
    * - ff_hot_low
@@ -1353,19 +1425,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1009.5
+     - 1008.7
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.99069
+     - 1.0033
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 0.95967
+     - 0.91041
      - -3 to 3 %
      - met
    * - ff_hot_low
@@ -1377,7 +1449,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - -0.2571
+     - -0.35381
      -
      -
    * - ff_hot_low
@@ -1389,19 +1461,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1009.6
+     - 1009.1
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.99069
+     - 1.0033
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 0.27227
+     - 0.12833
      - -3 to 3 %
      - met
    * - ff_hot_low
@@ -1413,7 +1485,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - -0.2571
+     - -0.35381
      -
      -
    * - ff_hot_low
@@ -1425,19 +1497,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1002.7
+     - 1001.3
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.99197
+     - 1.0043
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 0.27789
+     - 0.17766
      - -3 to 3 %
      - met
    * - ff_hot_low
@@ -1449,7 +1521,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - -0.2571
+     - -0.35381
      -
      -
    * - ff_hot_low
@@ -1461,19 +1533,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1002.8
+     - 1001.8
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.99191
+     - 1.0042
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 0.28019
+     - 0.22721
      - -3 to 3 %
      - met
    * - ff_hot_low
@@ -1485,7 +1557,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - -0.2571
+     - -0.35381
      -
      -
    * - ff_hot_low
@@ -1497,19 +1569,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1002.8
+     - 1002.3
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99189
+     - 1.0041
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -1.1229
+     - -1.2194
      - -3 to 3 %
      - met
    * - ff_hot_low
@@ -1521,7 +1593,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - -0.2571
+     - -0.35381
      -
      -
    * - ff_hot_low
@@ -1533,19 +1605,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 988.77
+     - 987.81
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=85 vdd=1.08)
-     - 0.99693
+     - 1.0078
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -1.1241
+     - -1.162
      - -3 to 3 %
      - met
    * - ff_hot_low
@@ -1557,7 +1629,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - -0.2571
+     - -0.35381
      -
      -
    * - ff_hot_low
@@ -1569,19 +1641,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 988.76
+     - 988.38
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=85 vdd=1.2)
-     - 0.99683
+     - 1.0076
      -
      -
    * - ff_hot_low
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -1.1268
+     - -1.1019
      - -3 to 3 %
      - met
    * - ff_hot_low
@@ -1593,7 +1665,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - -0.2571
+     - -0.35381
      -
      -
    * - ff_hot_low
@@ -1605,13 +1677,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_hot_low
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 988.73
+     - 988.98
      -
      -
    * - ff_hot_low
      - trim
      - q (temp=85 vdd=1.32)
-     - 0.99673
+     - 1.0073
      -
      -
    * - ss_bcs_cold
@@ -1671,61 +1743,73 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - ddcc
      - offset_mv
-     - 0.57894
+     - 0.49429
      -
      -
    * - ss_bcs_cold
      - ddcc
      - copy_error_na
-     - -0.0020513
+     - -0.0094613
      -
      -
    * - ss_bcs_cold
      - ddcc
      - copy_vsd_ut
-     - 9.1275
+     - 8.0492
      -
      -
    * - ss_bcs_cold
      - ddcc
      - y_leak_pa
-     - 0.083933
+     - 0.11546
      -
      -
    * - ss_bcs_cold
      - ddcc
      - offset3_mv
-     - 0.54887
+     - 0.28912
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - offset4_mv
+     - 0.28912
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - y_leak3_pa
+     - 0.09015
      -
      -
    * - ss_bcs_cold
      - ddcc
      - gm_flatness
-     - 0.96733
+     - 0.96697
      -
      -
    * - ss_bcs_cold
      - ddcc
      - z_phase_deg
-     - -0.11374
+     - -0.9412
      -
      -
    * - ss_bcs_cold
      - ddcc
      - integrator_phase_deg
-     - -0.014097
+     - -0.34213
      -
      -
    * - ss_bcs_cold
      - ddcc
      - gm_pair1_us
-     - 0.41539
+     - 0.41881
      -
      -
    * - ss_bcs_cold
      - ddcc
      - gm_pair2_us
-     - 0.41539
+     - 0.41882
      -
      -
    * - ss_bcs_cold
@@ -1736,44 +1820,68 @@ Figures with a row in the specification are judged against it (response, f0_trim
      -
    * - ss_bcs_cold
      - ddcc
+     - x_gm_us
+     - 0.62893
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
      - pm_role1_deg
-     - 66.799
+     - 77.975
      -
      -
    * - ss_bcs_cold
      - ddcc
      - pm_role3_deg
-     - 66.908
+     - 71.402
      -
      -
    * - ss_bcs_cold
      - ddcc
      - loop_gain1_db
-     - 60.352
+     - 61.874
      -
      -
    * - ss_bcs_cold
      - ddcc
      - bandwidth1_khz
-     - 56.632
+     - 89.615
      -
      -
    * - ss_bcs_cold
      - ddcc
      - bandwidth3_khz
-     - 148.37
+     - 296.12
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - pm_role4_deg
+     - 76.308
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - bandwidth4_khz
+     - 211.89
      -
      -
    * - ss_bcs_cold
      - ddcc
      - z_rout_min_gohm
-     - 1.5927
+     - 3.4047
+     -
+     -
+   * - ss_bcs_cold
+     - ddcc
+     - copy_vsd_top_ut
+     - 8.0023
      -
      -
    * - ss_bcs_cold
      - ddcc
      - z_noise_fa
-     - 226.48
+     - 271.47
      -
      -
    * - ss_bcs_cold
@@ -1797,31 +1905,31 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim_res
      - r0_mohm
-     - 5.5486
+     - 5.4888
      -
      -
    * - ss_bcs_cold
      - trim_res
      - r13_mohm
-     - 6.9867
+     - 6.9111
      -
      -
    * - ss_bcs_cold
      - trim_res
      - r31_mohm
-     - 8.9935
+     - 8.896
      -
      -
    * - ss_bcs_cold
      - trim_res
      - r0_error_pct
-     - -10.045
+     - -10.038
      -
      -
    * - ss_bcs_cold
      - trim_res
      - r13_error_pct
-     - -10.448
+     - -10.446
      -
      -
    * - ss_bcs_cold
@@ -1833,13 +1941,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim_res
      - ratio0_error_pct
-     - 0.6614
+     - 0.66857
      -
      -
    * - ss_bcs_cold
      - trim_res
      - ratio13_error_pct
-     - 0.2102
+     - 0.21251
      -
      -
    * - ss_bcs_cold
@@ -1869,61 +1977,61 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - z_lowpass
      - rg_code0_mohm
-     - 1.4225
+     - 1.4075
      -
      -
    * - ss_bcs_cold
      - z_lowpass
      - rg_code13_mohm
-     - 1.7614
+     - 1.7425
      -
      -
    * - ss_bcs_cold
      - z_lowpass
      - rg_code31_mohm
-     - 2.2485
+     - 2.2241
      -
      -
    * - ss_bcs_cold
      - z_lowpass
      - tau_code0_us
-     - 2.5439
+     - 2.6155
      -
      -
    * - ss_bcs_cold
      - z_lowpass
      - tau_code13_us
-     - 4.3756
+     - 4.5348
      -
      -
    * - ss_bcs_cold
      - z_lowpass
      - tau_code31_us
-     - 7.8462
+     - 8.1731
      -
      -
    * - ss_bcs_cold
      - z_lowpass
      - tau_ratio_31_0
-     - 3.0843
+     - 3.1249
      -
      -
    * - ss_bcs_cold
      - q
      - q
-     - 0.98933
+     - 1.0076
      - 0.9 to 1.1
      - met
    * - ss_bcs_cold
      - q
      - peak_gain
-     - 0.98431
+     - 1.0011
      -
      -
    * - ss_bcs_cold
      - q
      - f0
-     - 1018.2
+     - 1013.3
      -
      -
    * - ss_bcs_cold
@@ -1935,43 +2043,43 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - stability
      - pm1
-     - 61.851
+     - 69.152
      -
      -
    * - ss_bcs_cold
      - stability
      - pm2
-     - 60.665
+     - 69.302
      -
      -
    * - ss_bcs_cold
      - stability
      - pm3
-     - 69.061
+     - 72.131
      -
      -
    * - ss_bcs_cold
      - stability
      - pm4
-     - 76.017
+     - 71.284
      -
      -
    * - ss_bcs_cold
      - stability
      - pm_trimmed
-     - 68.968
+     - 72.131
      -
      -
    * - ss_bcs_cold
      - stability
      - pm_code0
-     - 60.665
+     - 69.152
      -
      -
    * - ss_bcs_cold
      - stability
      - pm_code31
-     - 69.062
+     - 72.131
      -
      -
    * - ss_bcs_cold
@@ -1983,55 +2091,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - stability
      - pm_min_deg
-     - 60.665
+     - 69.152
      - >= 55 deg
      - met
    * - ss_bcs_cold
      - response
      - error_lp
-     - 0.0036503
+     - 0.011089
      -
      -
    * - ss_bcs_cold
      - response
      - error_bp
-     - 0.018876
+     - 0.01032
      -
      -
    * - ss_bcs_cold
      - response
      - error_hp
-     - 0.029775
+     - 0.016715
      -
      -
    * - ss_bcs_cold
      - response
      - error_bs
-     - 0.028441
+     - 0.012837
      -
      -
    * - ss_bcs_cold
      - response
      - error_ap
-     - 0.043989
+     - 0.027189
      -
      -
    * - ss_bcs_cold
      - response
      - max_error
-     - 0.043989
+     - 0.027189
      - <= 0.05
      - met
    * - ss_bcs_cold
      - response
      - f0
-     - 1018.2
+     - 1013.3
      -
      -
    * - ss_bcs_cold
      - response
      - q
-     - 0.98936
+     - 1.0077
      -
      -
    * - ss_bcs_cold
@@ -2043,7 +2151,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - response
      - phase_deg
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_cold
@@ -2055,13 +2163,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - response
      - phase_f0_deg
-     - -0.59878
+     - -0.56094
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 1.8195
+     - 1.3273
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2073,7 +2181,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_cold
@@ -2085,19 +2193,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1018.2
+     - 1013.3
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.98933
+     - 1.0076
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 1.8104
+     - 1.3965
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2109,7 +2217,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_cold
@@ -2121,19 +2229,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1018.1
+     - 1014
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.98892
+     - 1.0067
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 1.7806
+     - 1.4355
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2145,7 +2253,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_cold
@@ -2157,19 +2265,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1017.8
+     - 1014.4
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.98925
+     - 1.0067
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 1.1353
+     - 0.70107
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2181,7 +2289,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_cold
@@ -2193,19 +2301,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1011.4
+     - 1007
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.99068
+     - 1.0081
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 1.1125
+     - 0.74597
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2217,7 +2325,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_cold
@@ -2229,19 +2337,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1011.1
+     - 1007.5
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.99075
+     - 1.0078
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 1.0846
+     - 0.77858
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2253,7 +2361,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_cold
@@ -2265,19 +2373,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1010.8
+     - 1007.8
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99107
+     - 1.008
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - 0.077903
+     - -0.34509
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2289,7 +2397,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_cold
@@ -2301,19 +2409,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 1000.8
+     - 996.55
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=85 vdd=1.08)
-     - 0.99227
+     - 1.0092
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - 0.050547
+     - -0.31203
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2325,7 +2433,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_cold
@@ -2337,19 +2445,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 1000.5
+     - 996.88
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=85 vdd=1.2)
-     - 0.99252
+     - 1.0092
      -
      -
    * - ss_bcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - 0.023113
+     - -0.28475
      - -3 to 3 %
      - met
    * - ss_bcs_cold
@@ -2361,7 +2469,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_cold
@@ -2373,13 +2481,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_cold
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 1000.2
+     - 997.15
      -
      -
    * - ss_bcs_cold
      - trim
      - q (temp=85 vdd=1.32)
-     - 0.99282
+     - 1.0094
      -
      -
    * - ss_bcs_hot
@@ -2439,61 +2547,73 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - ddcc
      - offset_mv
-     - 0.82161
+     - 0.76647
      -
      -
    * - ss_bcs_hot
      - ddcc
      - copy_error_na
-     - -0.014933
+     - -0.026687
      -
      -
    * - ss_bcs_hot
      - ddcc
      - copy_vsd_ut
-     - 6.7518
+     - 6.2554
      -
      -
    * - ss_bcs_hot
      - ddcc
      - y_leak_pa
-     - 0.077272
+     - 0.34284
      -
      -
    * - ss_bcs_hot
      - ddcc
      - offset3_mv
-     - 0.78783
+     - 0.51773
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - offset4_mv
+     - 0.51777
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - y_leak3_pa
+     - 0.044853
      -
      -
    * - ss_bcs_hot
      - ddcc
      - gm_flatness
-     - 0.96623
+     - 0.97023
      -
      -
    * - ss_bcs_hot
      - ddcc
      - z_phase_deg
-     - -0.013295
+     - -0.87198
      -
      -
    * - ss_bcs_hot
      - ddcc
      - integrator_phase_deg
-     - -0.095982
+     - -0.42052
      -
      -
    * - ss_bcs_hot
      - ddcc
      - gm_pair1_us
-     - 0.38046
+     - 0.37988
      -
      -
    * - ss_bcs_hot
      - ddcc
      - gm_pair2_us
-     - 0.38046
+     - 0.37988
      -
      -
    * - ss_bcs_hot
@@ -2504,44 +2624,68 @@ Figures with a row in the specification are judged against it (response, f0_trim
      -
    * - ss_bcs_hot
      - ddcc
+     - x_gm_us
+     - 0.53961
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
      - pm_role1_deg
-     - 65.513
+     - 78.361
      -
      -
    * - ss_bcs_hot
      - ddcc
      - pm_role3_deg
-     - 61.717
+     - 67.903
      -
      -
    * - ss_bcs_hot
      - ddcc
      - loop_gain1_db
-     - 61.54
+     - 61.915
      -
      -
    * - ss_bcs_hot
      - ddcc
      - bandwidth1_khz
-     - 49.267
+     - 70.69
      -
      -
    * - ss_bcs_hot
      - ddcc
      - bandwidth3_khz
-     - 150.94
+     - 294.62
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - pm_role4_deg
+     - 73.646
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - bandwidth4_khz
+     - 203.55
      -
      -
    * - ss_bcs_hot
      - ddcc
      - z_rout_min_gohm
-     - 1.3064
+     - 0.89505
+     -
+     -
+   * - ss_bcs_hot
+     - ddcc
+     - copy_vsd_top_ut
+     - 6.162
      -
      -
    * - ss_bcs_hot
      - ddcc
      - z_noise_fa
-     - 258.16
+     - 300.51
      -
      -
    * - ss_bcs_hot
@@ -2559,37 +2703,37 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim_res
      - leak_max_pa
-     - 23.168
+     - 23.167
      -
      -
    * - ss_bcs_hot
      - trim_res
      - r0_mohm
-     - 5.6238
+     - 5.5629
      -
      -
    * - ss_bcs_hot
      - trim_res
      - r13_mohm
-     - 7.1041
+     - 7.0272
      -
      -
    * - ss_bcs_hot
      - trim_res
      - r31_mohm
-     - 9.1582
+     - 9.0589
      -
      -
    * - ss_bcs_hot
      - trim_res
      - r0_error_pct
-     - -8.8256
+     - -8.8238
      -
      -
    * - ss_bcs_hot
      - trim_res
      - r13_error_pct
-     - -8.9428
+     - -8.9422
      -
      -
    * - ss_bcs_hot
@@ -2601,13 +2745,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim_res
      - ratio0_error_pct
-     - 0.19034
+     - 0.19232
      -
      -
    * - ss_bcs_hot
      - trim_res
      - ratio13_error_pct
-     - 0.061586
+     - 0.062215
      -
      -
    * - ss_bcs_hot
@@ -2637,61 +2781,61 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - z_lowpass
      - rg_code0_mohm
-     - 1.4408
+     - 1.4256
      -
      -
    * - ss_bcs_hot
      - z_lowpass
      - rg_code13_mohm
-     - 1.7904
+     - 1.7712
      -
      -
    * - ss_bcs_hot
      - z_lowpass
      - rg_code31_mohm
-     - 2.2898
+     - 2.265
      -
      -
    * - ss_bcs_hot
      - z_lowpass
      - tau_code0_us
-     - 2.58
+     - 2.6523
      -
      -
    * - ss_bcs_hot
      - z_lowpass
      - tau_code13_us
-     - 4.4496
+     - 4.6114
      -
      -
    * - ss_bcs_hot
      - z_lowpass
      - tau_code31_us
-     - 7.9926
+     - 8.3256
      -
      -
    * - ss_bcs_hot
      - z_lowpass
      - tau_ratio_31_0
-     - 3.0979
+     - 3.139
      -
      -
    * - ss_bcs_hot
      - q
      - q
-     - 0.99227
+     - 1.0092
      - 0.9 to 1.1
      - met
    * - ss_bcs_hot
      - q
      - peak_gain
-     - 0.98847
+     - 1.0033
      -
      -
    * - ss_bcs_hot
      - q
      - f0
-     - 1000.8
+     - 996.55
      -
      -
    * - ss_bcs_hot
@@ -2703,43 +2847,43 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - stability
      - pm1
-     - 59.58
+     - 67.346
      -
      -
    * - ss_bcs_hot
      - stability
      - pm2
-     - 58.129
+     - 67.545
      -
      -
    * - ss_bcs_hot
      - stability
      - pm3
-     - 62.143
+     - 67.865
      -
      -
    * - ss_bcs_hot
      - stability
      - pm4
-     - 70.939
+     - 66.924
      -
      -
    * - ss_bcs_hot
      - stability
      - pm_trimmed
-     - 62.144
+     - 67.865
      -
      -
    * - ss_bcs_hot
      - stability
      - pm_code0
-     - 58.129
+     - 66.924
      -
      -
    * - ss_bcs_hot
      - stability
      - pm_code31
-     - 62.143
+     - 67.865
      -
      -
    * - ss_bcs_hot
@@ -2751,55 +2895,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - stability
      - pm_min_deg
-     - 58.129
+     - 66.924
      - >= 55 deg
      - met
    * - ss_bcs_hot
      - response
      - error_lp
-     - 0.0083232
+     - 0.015272
      -
      -
    * - ss_bcs_hot
      - response
      - error_bp
-     - 0.017737
+     - 0.013706
      -
      -
    * - ss_bcs_hot
      - response
      - error_hp
-     - 0.032686
+     - 0.018948
      -
      -
    * - ss_bcs_hot
      - response
      - error_bs
-     - 0.029095
+     - 0.013673
      -
      -
    * - ss_bcs_hot
      - response
      - error_ap
-     - 0.041568
+     - 0.033177
      -
      -
    * - ss_bcs_hot
      - response
      - max_error
-     - 0.041568
+     - 0.033177
      - <= 0.05
      - met
    * - ss_bcs_hot
      - response
      - f0
-     - 1000.8
+     - 996.56
      -
      -
    * - ss_bcs_hot
      - response
      - q
-     - 0.99183
+     - 1.009
      -
      -
    * - ss_bcs_hot
@@ -2811,7 +2955,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - response
      - phase_deg
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_hot
@@ -2823,13 +2967,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - response
      - phase_f0_deg
-     - -0.75058
+     - -0.72781
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 1.8195
+     - 1.3273
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2841,7 +2985,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_hot
@@ -2853,19 +2997,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1018.2
+     - 1013.3
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.98933
+     - 1.0076
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 1.8104
+     - 1.3965
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2877,7 +3021,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_hot
@@ -2889,19 +3033,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1018.1
+     - 1014
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.98892
+     - 1.0067
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 1.7806
+     - 1.4355
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2913,7 +3057,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_hot
@@ -2925,19 +3069,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=-20 vdd=1.32)
-     - 1017.8
+     - 1014.4
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.98925
+     - 1.0067
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 1.1353
+     - 0.70107
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2949,7 +3093,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_hot
@@ -2961,19 +3105,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1011.4
+     - 1007
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.99068
+     - 1.0081
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 1.1125
+     - 0.74597
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -2985,7 +3129,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_hot
@@ -2997,19 +3141,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1011.1
+     - 1007.5
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.99075
+     - 1.0078
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 1.0846
+     - 0.77858
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -3021,7 +3165,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_hot
@@ -3033,19 +3177,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1010.8
+     - 1007.8
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99107
+     - 1.008
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - 0.077903
+     - -0.34509
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -3057,7 +3201,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_hot
@@ -3069,19 +3213,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 1000.8
+     - 996.55
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=85 vdd=1.08)
-     - 0.99227
+     - 1.0092
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - 0.050547
+     - -0.31203
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -3093,7 +3237,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_hot
@@ -3105,19 +3249,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 1000.5
+     - 996.88
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=85 vdd=1.2)
-     - 0.99252
+     - 1.0092
      -
      -
    * - ss_bcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - 0.023113
+     - -0.28475
      - -3 to 3 %
      - met
    * - ss_bcs_hot
@@ -3129,7 +3273,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - 22.444
+     - 22.437
      -
      -
    * - ss_bcs_hot
@@ -3141,13 +3285,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ss_bcs_hot
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 1000.2
+     - 997.15
      -
      -
    * - ss_bcs_hot
      - trim
      - q (temp=85 vdd=1.32)
-     - 0.99282
+     - 1.0094
      -
      -
    * - ff_wcs_hot
@@ -3207,61 +3351,73 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - ddcc
      - offset_mv
-     - 1.5237
+     - 1.0976
      -
      -
    * - ff_wcs_hot
      - ddcc
      - copy_error_na
-     - 0.024003
+     - -0.00038587
      -
      -
    * - ff_wcs_hot
      - ddcc
      - copy_vsd_ut
-     - 8.5439
+     - 8.6644
      -
      -
    * - ff_wcs_hot
      - ddcc
      - y_leak_pa
-     - 0.86109
+     - 11.903
      -
      -
    * - ff_wcs_hot
      - ddcc
      - offset3_mv
-     - 1.1915
+     - 1.2953
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - offset4_mv
+     - 1.2955
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - y_leak3_pa
+     - 2.8937
      -
      -
    * - ff_wcs_hot
      - ddcc
      - gm_flatness
-     - 0.97365
+     - 0.98213
      -
      -
    * - ff_wcs_hot
      - ddcc
      - z_phase_deg
-     - -0.08081
+     - -1.4088
      -
      -
    * - ff_wcs_hot
      - ddcc
      - integrator_phase_deg
-     - -0.31933
+     - -0.82098
      -
      -
    * - ff_wcs_hot
      - ddcc
      - gm_pair1_us
-     - 0.32753
+     - 0.33614
      -
      -
    * - ff_wcs_hot
      - ddcc
      - gm_pair2_us
-     - 0.32753
+     - 0.33614
      -
      -
    * - ff_wcs_hot
@@ -3272,44 +3428,68 @@ Figures with a row in the specification are judged against it (response, f0_trim
      -
    * - ff_wcs_hot
      - ddcc
+     - x_gm_us
+     - 0.49868
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
      - pm_role1_deg
-     - 66.959
+     - 80.838
      -
      -
    * - ff_wcs_hot
      - ddcc
      - pm_role3_deg
-     - 71.396
+     - 74.1
      -
      -
    * - ff_wcs_hot
      - ddcc
      - loop_gain1_db
-     - 52.629
+     - 57.76
      -
      -
    * - ff_wcs_hot
      - ddcc
      - bandwidth1_khz
-     - 39.321
+     - 63.486
      -
      -
    * - ff_wcs_hot
      - ddcc
      - bandwidth3_khz
-     - 87.82
+     - 182.04
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - pm_role4_deg
+     - 77.604
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - bandwidth4_khz
+     - 136.45
      -
      -
    * - ff_wcs_hot
      - ddcc
      - z_rout_min_gohm
-     - 3.5865
+     - 2.1201
+     -
+     -
+   * - ff_wcs_hot
+     - ddcc
+     - copy_vsd_top_ut
+     - 8.6229
      -
      -
    * - ff_wcs_hot
      - ddcc
      - z_noise_fa
-     - 234.45
+     - 281.22
      -
      -
    * - ff_wcs_hot
@@ -3333,19 +3513,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim_res
      - r0_mohm
-     - 6.8621
+     - 6.7877
      -
      -
    * - ff_wcs_hot
      - trim_res
      - r13_mohm
-     - 8.6751
+     - 8.5811
      -
      -
    * - ff_wcs_hot
      - trim_res
      - r31_mohm
-     - 11.191
+     - 11.069
      -
      -
    * - ff_wcs_hot
@@ -3357,7 +3537,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim_res
      - r13_error_pct
-     - 11.193
+     - 11.194
      -
      -
    * - ff_wcs_hot
@@ -3369,13 +3549,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim_res
      - ratio0_error_pct
-     - 0.047474
+     - 0.04748
      -
      -
    * - ff_wcs_hot
      - trim_res
      - ratio13_error_pct
-     - -0.0034168
+     - -0.0031988
      -
      -
    * - ff_wcs_hot
@@ -3405,61 +3585,61 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - z_lowpass
      - rg_code0_mohm
-     - 1.7267
+     - 1.7081
      -
      -
    * - ff_wcs_hot
      - z_lowpass
      - rg_code13_mohm
-     - 2.174
+     - 2.1505
      -
      -
    * - ff_wcs_hot
      - z_lowpass
      - rg_code31_mohm
-     - 2.7983
+     - 2.768
      -
      -
    * - ff_wcs_hot
      - z_lowpass
      - tau_code0_us
-     - 3.8151
+     - 3.9149
      -
      -
    * - ff_wcs_hot
      - z_lowpass
      - tau_code13_us
-     - 6.4346
+     - 6.6731
      -
      -
    * - ff_wcs_hot
      - z_lowpass
      - tau_code31_us
-     - 11.574
+     - 12.076
      -
      -
    * - ff_wcs_hot
      - z_lowpass
      - tau_ratio_31_0
-     - 3.0337
+     - 3.0847
      -
      -
    * - ff_wcs_hot
      - q
      - q
-     - 1.0015
+     - 1.0091
      - 0.9 to 1.1
      - met
    * - ff_wcs_hot
      - q
      - peak_gain
-     - 0.99788
+     - 1.0023
      -
      -
    * - ff_wcs_hot
      - q
      - f0
-     - 989.68
+     - 991.6
      -
      -
    * - ff_wcs_hot
@@ -3471,43 +3651,43 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - stability
      - pm1
-     - 61.447
+     - 72.12
      -
      -
    * - ff_wcs_hot
      - stability
      - pm2
-     - 60.238
+     - 72.023
      -
      -
    * - ff_wcs_hot
      - stability
      - pm3
-     - 73.625
+     - 74.669
      -
      -
    * - ff_wcs_hot
      - stability
      - pm4
-     - 77.44
+     - 73.133
      -
      -
    * - ff_wcs_hot
      - stability
      - pm_trimmed
-     - 60.89
+     - 73.033
      -
      -
    * - ff_wcs_hot
      - stability
      - pm_code0
-     - 60.238
+     - 72.023
      -
      -
    * - ff_wcs_hot
      - stability
      - pm_code31
-     - 69.808
+     - 74.669
      -
      -
    * - ff_wcs_hot
@@ -3519,55 +3699,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - stability
      - pm_min_deg
-     - 60.238
+     - 72.023
      - >= 55 deg
      - met
    * - ff_wcs_hot
      - response
      - error_lp
-     - 0.014801
+     - 0.01371
      -
      -
    * - ff_wcs_hot
      - response
      - error_bp
-     - 0.015821
+     - 0.012643
      -
      -
    * - ff_wcs_hot
      - response
      - error_hp
-     - 0.044673
+     - 0.025014
      -
      -
    * - ff_wcs_hot
      - response
      - error_bs
-     - 0.038666
+     - 0.020724
      -
      -
    * - ff_wcs_hot
      - response
      - error_ap
-     - 0.040031
+     - 0.025989
      -
      -
    * - ff_wcs_hot
      - response
      - max_error
-     - 0.044673
+     - 0.025989
      - <= 0.05
      - met
    * - ff_wcs_hot
      - response
      - f0
-     - 989.69
+     - 991.61
      -
      -
    * - ff_wcs_hot
      - response
      - q
-     - 1.0016
+     - 1.0092
      -
      -
    * - ff_wcs_hot
@@ -3579,7 +3759,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - response
      - phase_deg
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_hot
@@ -3591,13 +3771,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - response
      - phase_f0_deg
-     - -0.83152
+     - -0.67272
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 1.5246
+     - 1.4566
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3609,7 +3789,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_hot
@@ -3621,19 +3801,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1015.2
+     - 1014.6
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.99292
+     - 1.0031
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 1.5364
+     - 1.5047
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3645,7 +3825,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_hot
@@ -3657,19 +3837,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1015.4
+     - 1015
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.99277
+     - 1.003
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 1.5364
+     - 1.5442
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3681,7 +3861,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_hot
@@ -3699,13 +3879,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.99271
+     - 1.0029
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 0.80714
+     - 0.72432
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3717,7 +3897,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_hot
@@ -3729,19 +3909,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1008.1
+     - 1007.2
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.99423
+     - 1.004
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 0.80835
+     - 0.76931
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3753,7 +3933,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_hot
@@ -3765,19 +3945,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1008.1
+     - 1007.7
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.9941
+     - 1.0038
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 0.79922
+     - 0.81019
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3789,7 +3969,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_hot
@@ -3801,19 +3981,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1008
+     - 1008.1
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99402
+     - 1.0038
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -0.99715
+     - -0.93283
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3825,7 +4005,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_hot
@@ -3837,19 +4017,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 990.03
+     - 990.67
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=85 vdd=1.08)
-     - 1.0019
+     - 1.0096
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -1.0098
+     - -0.88586
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3861,7 +4041,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_hot
@@ -3873,19 +4053,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 989.9
+     - 991.14
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=85 vdd=1.2)
-     - 1.0017
+     - 1.0094
      -
      -
    * - ff_wcs_hot
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -1.0317
+     - -0.83984
      - -3 to 3 %
      - met
    * - ff_wcs_hot
@@ -3897,7 +4077,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_hot
@@ -3909,13 +4089,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_hot
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 989.68
+     - 991.6
      -
      -
    * - ff_wcs_hot
      - trim
      - q (temp=85 vdd=1.32)
-     - 1.0015
+     - 1.0091
      -
      -
    * - ff_wcs_cold
@@ -3975,61 +4155,73 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - ddcc
      - offset_mv
-     - 0.44859
+     - 0.37417
      -
      -
    * - ff_wcs_cold
      - ddcc
      - copy_error_na
-     - 0.011003
+     - -0.0044365
      -
      -
    * - ff_wcs_cold
      - ddcc
      - copy_vsd_ut
-     - 11.564
+     - 10.295
      -
      -
    * - ff_wcs_cold
      - ddcc
      - y_leak_pa
-     - 0.03908
+     - 4.948
      -
      -
    * - ff_wcs_cold
      - ddcc
      - offset3_mv
-     - 0.29639
+     - 0.42251
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - offset4_mv
+     - 0.42247
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - y_leak3_pa
+     - 0.69056
      -
      -
    * - ff_wcs_cold
      - ddcc
      - gm_flatness
-     - 0.98203
+     - 0.98251
      -
      -
    * - ff_wcs_cold
      - ddcc
      - z_phase_deg
-     - -0.068616
+     - -1.3503
      -
      -
    * - ff_wcs_cold
      - ddcc
      - integrator_phase_deg
-     - -0.080004
+     - -0.62577
      -
      -
    * - ff_wcs_cold
      - ddcc
      - gm_pair1_us
-     - 0.35436
+     - 0.35826
      -
      -
    * - ff_wcs_cold
      - ddcc
      - gm_pair2_us
-     - 0.35436
+     - 0.35826
      -
      -
    * - ff_wcs_cold
@@ -4040,44 +4232,68 @@ Figures with a row in the specification are judged against it (response, f0_trim
      -
    * - ff_wcs_cold
      - ddcc
+     - x_gm_us
+     - 0.57094
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
      - pm_role1_deg
-     - 67.487
+     - 80.514
      -
      -
    * - ff_wcs_cold
      - ddcc
      - pm_role3_deg
-     - 75.299
+     - 76.403
      -
      -
    * - ff_wcs_cold
      - ddcc
      - loop_gain1_db
-     - 65.764
+     - 66.045
      -
      -
    * - ff_wcs_cold
      - ddcc
      - bandwidth1_khz
-     - 44.163
+     - 74.987
      -
      -
    * - ff_wcs_cold
      - ddcc
      - bandwidth3_khz
-     - 87.948
+     - 185.03
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - pm_role4_deg
+     - 79.414
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - bandwidth4_khz
+     - 142.53
      -
      -
    * - ff_wcs_cold
      - ddcc
      - z_rout_min_gohm
-     - 5.6766
+     - 5.4764
+     -
+     -
+   * - ff_wcs_cold
+     - ddcc
+     - copy_vsd_top_ut
+     - 10.266
      -
      -
    * - ff_wcs_cold
      - ddcc
      - z_noise_fa
-     - 204.85
+     - 251.82
      -
      -
    * - ff_wcs_cold
@@ -4095,37 +4311,37 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim_res
      - leak_max_pa
-     - 3.2074
+     - 3.2073
      -
      -
    * - ff_wcs_cold
      - trim_res
      - r0_mohm
-     - 6.7382
+     - 6.6652
      -
      -
    * - ff_wcs_cold
      - trim_res
      - r13_mohm
-     - 8.52
+     - 8.4277
      -
      -
    * - ff_wcs_cold
      - trim_res
      - r31_mohm
-     - 10.991
+     - 10.872
      -
      -
    * - ff_wcs_cold
      - trim_res
      - r0_error_pct
-     - 9.242
+     - 9.2423
      -
      -
    * - ff_wcs_cold
      - trim_res
      - r13_error_pct
-     - 9.2052
+     - 9.2054
      -
      -
    * - ff_wcs_cold
@@ -4137,13 +4353,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim_res
      - ratio0_error_pct
-     - 0.029215
+     - 0.029496
      -
      -
    * - ff_wcs_cold
      - trim_res
      - ratio13_error_pct
-     - -0.0045001
+     - -0.0042457
      -
      -
    * - ff_wcs_cold
@@ -4173,55 +4389,55 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - z_lowpass
      - rg_code0_mohm
-     - 1.6951
+     - 1.6769
      -
      -
    * - ff_wcs_cold
      - z_lowpass
      - rg_code13_mohm
-     - 2.1346
+     - 2.1115
      -
      -
    * - ff_wcs_cold
      - z_lowpass
      - rg_code31_mohm
-     - 2.7478
+     - 2.718
      -
      -
    * - ff_wcs_cold
      - z_lowpass
      - tau_code0_us
-     - 3.4687
+     - 3.5757
      -
      -
    * - ff_wcs_cold
      - z_lowpass
      - tau_code13_us
-     - 6.1953
+     - 6.4348
      -
      -
    * - ff_wcs_cold
      - z_lowpass
      - tau_code31_us
-     - 11.364
+     - 11.858
      -
      -
    * - ff_wcs_cold
      - z_lowpass
      - tau_ratio_31_0
-     - 3.2763
+     - 3.3162
      -
      -
    * - ff_wcs_cold
      - q
      - q
-     - 0.99271
+     - 1.0029
      - 0.9 to 1.1
      - met
    * - ff_wcs_cold
      - q
      - peak_gain
-     - 0.98893
+     - 0.99646
      -
      -
    * - ff_wcs_cold
@@ -4239,43 +4455,43 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - stability
      - pm1
-     - 62.37
+     - 73.501
      -
      -
    * - ff_wcs_cold
      - stability
      - pm2
-     - 61.304
+     - 73.448
      -
      -
    * - ff_wcs_cold
      - stability
      - pm3
-     - 79.201
+     - 77.67
      -
      -
    * - ff_wcs_cold
      - stability
      - pm4
-     - 81.246
+     - 76.105
      -
      -
    * - ff_wcs_cold
      - stability
      - pm_trimmed
-     - 62.073
+     - 74.388
      -
      -
    * - ff_wcs_cold
      - stability
      - pm_code0
-     - 61.304
+     - 73.448
      -
      -
    * - ff_wcs_cold
      - stability
      - pm_code31
-     - 71.117
+     - 74.235
      -
      -
    * - ff_wcs_cold
@@ -4287,43 +4503,43 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - stability
      - pm_min_deg
-     - 61.304
+     - 73.448
      - >= 55 deg
      - met
    * - ff_wcs_cold
      - response
      - error_lp
-     - 0.0064613
+     - 0.0079416
      -
      -
    * - ff_wcs_cold
      - response
      - error_bp
-     - 0.015863
+     - 0.010141
      -
      -
    * - ff_wcs_cold
      - response
      - error_hp
-     - 0.041606
+     - 0.023721
      -
      -
    * - ff_wcs_cold
      - response
      - error_bs
-     - 0.038501
+     - 0.020965
      -
      -
    * - ff_wcs_cold
      - response
      - error_ap
-     - 0.041968
+     - 0.025477
      -
      -
    * - ff_wcs_cold
      - response
      - max_error
-     - 0.041968
+     - 0.025477
      - <= 0.05
      - met
    * - ff_wcs_cold
@@ -4335,7 +4551,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - response
      - q
-     - 0.99272
+     - 1.0029
      -
      -
    * - ff_wcs_cold
@@ -4347,7 +4563,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - response
      - phase_deg
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_cold
@@ -4359,13 +4575,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - response
      - phase_f0_deg
-     - -0.61915
+     - -0.51201
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.08)
-     - 1.5246
+     - 1.4566
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4377,7 +4593,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.08)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_cold
@@ -4389,19 +4605,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=-20 vdd=1.08)
-     - 1015.2
+     - 1014.6
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=-20 vdd=1.08)
-     - 0.99292
+     - 1.0031
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.2)
-     - 1.5364
+     - 1.5047
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4413,7 +4629,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.2)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_cold
@@ -4425,19 +4641,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=-20 vdd=1.2)
-     - 1015.4
+     - 1015
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=-20 vdd=1.2)
-     - 0.99277
+     - 1.003
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=-20 vdd=1.32)
-     - 1.5364
+     - 1.5442
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4449,7 +4665,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=-20 vdd=1.32)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_cold
@@ -4467,13 +4683,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - q (temp=-20 vdd=1.32)
-     - 0.99271
+     - 1.0029
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.08)
-     - 0.80714
+     - 0.72432
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4485,7 +4701,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.08)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_cold
@@ -4497,19 +4713,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=27 vdd=1.08)
-     - 1008.1
+     - 1007.2
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=27 vdd=1.08)
-     - 0.99423
+     - 1.004
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.2)
-     - 0.80835
+     - 0.76931
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4521,7 +4737,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.2)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_cold
@@ -4533,19 +4749,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=27 vdd=1.2)
-     - 1008.1
+     - 1007.7
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=27 vdd=1.2)
-     - 0.9941
+     - 1.0038
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=27 vdd=1.32)
-     - 0.79922
+     - 0.81019
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4557,7 +4773,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=27 vdd=1.32)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_cold
@@ -4569,19 +4785,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=27 vdd=1.32)
-     - 1008
+     - 1008.1
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=27 vdd=1.32)
-     - 0.99402
+     - 1.0038
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.08)
-     - -0.99715
+     - -0.93283
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4593,7 +4809,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.08)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_cold
@@ -4605,19 +4821,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=85 vdd=1.08)
-     - 990.03
+     - 990.67
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=85 vdd=1.08)
-     - 1.0019
+     - 1.0096
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.2)
-     - -1.0098
+     - -0.88586
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4629,7 +4845,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.2)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_cold
@@ -4641,19 +4857,19 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=85 vdd=1.2)
-     - 989.9
+     - 991.14
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=85 vdd=1.2)
-     - 1.0017
+     - 1.0094
      -
      -
    * - ff_wcs_cold
      - trim
      - f0_error_pct (temp=85 vdd=1.32)
-     - -1.0317
+     - -0.83984
      - -3 to 3 %
      - met
    * - ff_wcs_cold
@@ -4665,7 +4881,7 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - phase_deg (temp=85 vdd=1.32)
-     - -21.087
+     - -21.311
      -
      -
    * - ff_wcs_cold
@@ -4677,13 +4893,13 @@ Figures with a row in the specification are judged against it (response, f0_trim
    * - ff_wcs_cold
      - trim
      - f0 (temp=85 vdd=1.32)
-     - 989.68
+     - 991.6
      -
      -
    * - ff_wcs_cold
      - trim
      - q (temp=85 vdd=1.32)
-     - 1.0015
+     - 1.0091
      -
      -
 

@@ -3,7 +3,7 @@ Micropower universal biquad, datasheet
 
 The macro is a 1 kHz, Q = 1 voltage-mode universal biquad on IHP SG13G2 for a wearable biopotential chip. Four differential difference current conveyors (DDCCs), two grounded rppd resistors and two grounded MIM capacitors give the LP, BP, HP, BS and AP responses, chosen by three mode pins. One production trim sets both resistors through five trim pins, so that the band-pass centre frequency stays within 3% of 1 kHz from 1.08 to 1.32 V and -20 to 85 C. A small trim calculator in sg13g2_stdcell turns the tester's one reading into the code.
 
-Unless a figure says otherwise, it comes from ``signoff run signoff/biquad.toml`` at commit ea566e3, with every analog block as transistors: the DDCC extracted from its layout (capacitance only), the other blocks as schematics. Model figures are marked as such. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, rppd and MIM wcs) and fast (ff, 1.32 V, 85 C, rppd and MIM bcs).
+Unless a figure says otherwise, it comes from ``make signoff`` at commit e7481db, whose three runs (``signoff/ddcc.toml``, ``signoff/ddcc_out.toml`` and ``signoff/biquad.toml``) each end in SIGNOFF PASS. Every analog block is simulated as transistors: both DDCC cells extracted from their layouts (capacitance only), the other blocks as schematics. Model figures are marked as such. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, rppd and MIM wcs) and fast (ff, 1.32 V, 85 C, rppd and MIM bcs).
 
 Symbol and pins
 ---------------
@@ -31,12 +31,12 @@ Symbol and pins
    * - vin
      - analog
      - in
-     - vdd/2 +- 150 mV
+     - vdd/2 +- 150 mV, every mode
      - filter input, a DDCC gate behind a transmission gate
    * - vout
      - analog
      - out
-     - vdd/2 +- 150 mV
+     - vdd/2 +- 175 mV
      - filter output, DDCC3's x terminal, up to 2 pF
    * - vcm
      - analog
@@ -77,40 +77,40 @@ With D(s) = s^2 + s w0/Q + w0^2, w0 = 1/sqrt(R1 R2 C1 C2) and Q = sqrt(R1 C1/(R2
    * - 000
      - LP
      - w0^2 / D(s)
+     - 0.010
+     - 0.013
+     - 0.015
      - 0.005
-     - 0.012
-     - 0.008
-     - 0.008
    * - 001
      - BP
      - s (w0/Q) / D(s)
-     - 0.016
-     - 0.018
-     - 0.014
-     - 0.007
+     - 0.010
+     - 0.013
+     - 0.013
+     - 0.005
    * - 010
      - HP, inverting
      - -s^2 / D(s)
-     - 0.036
-     - 0.044
-     - 0.030
-     - 0.016
+     - 0.021
+     - 0.024
+     - 0.019
+     - 0.006
    * - 011
      - BS, inverting
      - -(s^2 + w0^2) / D(s)
-     - 0.034
-     - 0.038
-     - 0.027
-     - 0.018
+     - 0.017
+     - 0.020
+     - 0.014
+     - 0.005
    * - 1xx
      - AP, inverting
      - -(s^2 - s w0/Q + w0^2) / D(s)
-     - 0.038
-     - 0.043
-     - 0.035
-     - 0.020
+     - 0.026
+     - 0.026
+     - 0.032
+     - 0.008
 
-The fitted centre frequency is 1003.6 Hz (tt), 1014.9 Hz (slow) and 996.6 Hz (fast), with Q of 0.992 to 0.995. The largest errors lie at the top of the band (3 kHz) in the modes with a passband there, where the output DDCC's own lag shows. The mode pins can change while the filter runs. The transient bench fits each mode from 3.5 ms after its change, and the lower panel of the plot shows the change from BP to HP.
+The fitted centre frequency is 1002.1 Hz (tt), 1012.2 Hz (slow) and 995.5 Hz (fast), with Q of 1.005 to 1.008. AP, whose error is about twice that of BP, is worst just above the centre frequency (1.08 to 1.19 kHz), and HP and BS at the top of the band (3 kHz), where the output DDCC's own lag shows. The mode pins can change while the filter runs. The transient bench fits each mode from 3.5 ms after its change, and the lower panel of the plot shows the change from BP to HP.
 
 .. image:: response_tt.png
 
@@ -119,7 +119,7 @@ The fitted centre frequency is 1003.6 Hz (tt), 1014.9 Hz (slow) and 996.6 Hz (fa
 Electrical characteristics
 --------------------------
 
-Minimum and maximum are over the three corners and, where stated, the mismatch samples. Every row of the specification is met.
+Minimum and maximum are over the three corners and, where stated, the mismatch samples. Every row of the specification is met, and so is every row of the project's own (LP and HP distortion at 150 mV, BP peak gain).
 
 .. list-table::
    :header-rows: 1
@@ -129,69 +129,81 @@ Minimum and maximum are over the three corners and, where stated, the mismatch s
      - Typical (tt)
      - Maximum
      - Unit
-     - Specification
+     - Limit
    * - BP centre frequency after trim, error against 1 kHz, at -20, 27 and 85 C and 1.08, 1.2 and 1.32 V
-     - -0.75
-     - +0.36
-     - +1.71
+     - -0.96
+     - +0.21
+     - +1.55
      - %
      - +-3
    * - Q, 10 mismatch samples at each corner
-     - 0.991
-     - 0.992
-     - 0.996
+     - 1.002
+     - 1.005
+     - 1.010
      -
      - 0.9 to 1.1
    * - BP peak gain at the trimmed code, 10 mismatch samples at each corner
-     - 0.988
-     - 0.988
-     - 0.992
+     - 0.996
+     - 0.999
+     - 1.003
      -
-     -
+     - 0.994 to 1.006 (own row, without mismatch)
    * - THD, BP, 100 mV peak at 1 kHz about vdd/2
-     - 0.012
-     - 0.017
-     - 0.035
+     - 0.009
+     - 0.011
+     - 0.024
      - %
      - <= 1
-   * - LP output offset, 30 mismatch samples at tt (mean 1.8 mV, sigma 3.1 mV)
-     - -7.4
+   * - THD, LP, 150 mV peak at 856 Hz about vdd/2, trimmed code
+     - 0.038
+     - 0.059
+     - 0.093
+     - %
+     - <= 1 (own row)
+   * - THD, HP, 150 mV peak at 856 Hz about vdd/2, trimmed code
+     - 0.074
+     - 0.108
+     - 0.564
+     - %
+     - <= 1 (own row)
+   * - LP output offset, 30 mismatch samples at tt (mean 0.84 mV, sigma 3.75 mV)
+     - -10.4
      -
-     - 11.0
+     - 12.1
      - mV, mean -+ 3 sigma
      - +-15
    * - Worst DDCC phase margin in place, at the trimmed code and codes 0 and 31
-     - 58.3
-     - 59.8
-     - 62.5
+     - 67.3
+     - 70.5
+     - 73.1
      - deg
      - >= 55
    * - Supply current, bias reference excluded
      -
-     - 6.9
+     - 10.8
      -
      - uA
      - <= 40
    * - Start-up, supply ramp of 10 us from 0 V to within 1 mV of the final output
      - 1.60
-     - 1.90
-     - 2.16
+     - 1.96
+     - 2.33
      - ms
      - <= 5
    * - Output noise, BP, 10 Hz to 10 kHz, estimated from .noise
-     - 146
-     - 156
-     - 168
+     - 135
+     - 142
+     - 151
      - uV rms
      - <= 60 (stretch, unmet)
 
-The noise is an estimate from ngspice's .noise analysis. It misses the 60 uV stretch goal, and ``doc/design_notes.rst`` gives its analysis. Behaviour at the crossings of the specification's ranges (slow transistors with hot or best-case passives and the like) is recorded in ``doc/crossings.rst``, and trimming at the process limits of rppd and MIM in ``doc/wafer_limits.rst``.
+The noise is an estimate from ngspice's .noise analysis. It misses the 60 uV stretch goal, and ``doc/design_notes.rst`` gives its analysis and its real limit, the input stages, x stages and copies of DDCC1 and DDCC2. Behaviour at the crossings of the specification's ranges (slow transistors with hot or best-case passives and the like) is recorded in ``doc/crossings.rst``, where every row is met (trimmed f0 within -1.22 and +1.54%, worst margin 66.9 deg, response error at most 0.033, BP peak gain 0.996 to 1.003; ``make crossings`` at commit 7a588ad, whose circuit is that of e7481db), and trimming at the process limits of rppd and MIM in ``doc/wafer_limits.rst``.
 
 .. image:: trim_f0.png
 
 .. image:: mismatch.png
 
-Distortion grows with amplitude. On the real-number model, whose input tables come from DC sweeps of the DDCC's closed loop at each corner, BP THD at 1 kHz reaches 1% at 225 mV peak at slow and 418 mV at fast, and stays below 0.73% up to 500 mV at tt (``make model-thd`` at commit 7d8a9ff, ``doc/model_records.rst``). At 100 mV the model reads 0.92, 0.57 and 0.87 times the transistors' THD at tt, slow and fast, so above 100 mV the curves are an estimate from the model, and at slow the transistors' distortion is higher than the model's.
+Every mode takes an input of 150 mV peak at Q = 1. LP and HP peak at 1.16 times the input at vout and at 1.47 times on n1 and n2, near 856 Hz, so a 150 mV input swings the y inputs and z outputs of DDCC1 and DDCC2 by about 220 mV, and the LP and HP rows above hold those modes below 1% at that swing. In BP, BS and AP the internal nodes swing less, and the design review rates those modes at 150 mV at Q = 1 (its finding 22). Of them only BP is measured, at 100 mV (THD row above). Distortion grows with amplitude. On the real-number model, whose input tables come from DC sweeps of the DDCC's closed loop at each corner, BP THD at 1 kHz reaches 1% at 474 mV peak at tt, 402 mV at slow and 481 mV at fast (``make model-thd`` at commit 7459d63, ``doc/model_records.rst``). At 100 mV the model reads 0.83, 0.40 and 0.69 times the transistors' THD at tt, slow and fast. Above 100 mV the curves are therefore an estimate from the model, and at slow the transistors' distortion is more than twice the model's.
 
 .. image:: thd_amplitude.png
 
@@ -243,11 +255,11 @@ The trim register is volatile. After every reset and power-up the host must writ
      - out
      - the phase lay beyond the trim range, so the code stopped at 0 or 31
 
-Each code step changes both resistors by 1.5484% of R0, about 1.6% of f0 at code 13. The typical corner trims to code 13, slow to 2 and fast to 27. The trim range of +-24% covers the rppd sheet resistance, the rppd line width and the MIM capacitance at their process limits in quadrature. With all three at their limits in the same direction, the eight wafers of ``make wafer-limits`` read from -26.64 to +27.45 deg at code 13, within a sixtieth of a degree of the ends of the range (-26.69 and +27.44 deg), and none clips (``make wafer-limits`` at commit 7d719ec, ``doc/wafer_limits.rst``, DDCC extracted). The model, whose line ends and MIM perimeter follow the scale parameters too, reads those two extreme wafers 2 and 4 LSB beyond the range, so they clip there, and still trim to within 0.9% of 1 kHz (logic bench of the sign-off run, model). The linear worst case of the process limits therefore lies at the end of the trim range. Over 240 wafers drawn with the limits at 3 sigma, none clips and every one trims to within -0.60 and +1.22% at 27 C and 1.2 V (``make model-yield``, ``doc/model_records.rst``, model).
+Each code step changes both resistors by 1.5484% of R0, about 1.6% of f0 at code 13. The typical corner trims to code 13, slow to 2 and fast to 27. The trim range of +-24% covers the rppd sheet resistance, the rppd line width and the MIM capacitance at their process limits in quadrature. The linear worst case, all three at their limits in the same direction, lies just beyond it. The eight wafers of ``make wafer-limits`` read from -26.97 to +27.52 deg at code 13, 0.36 deg more than the range (-26.69 to +27.44 deg), so the two wafers with all three quantities high or all three low clip at code 0 and code 31. They still trim to -0.91 and +0.92%, and all eight to within -0.91 and +1.25% of 1 kHz at 27 C and 1.2 V (``make wafer-limits`` at commit 7459d63, ``doc/wafer_limits.rst``, DDCC cells extracted). The project holds no wafer clipped as a row of its own, and this miss is listed in ``signoff/pending``. The model, whose line ends and MIM perimeter follow the scale parameters too, also clips those two wafers and trims them to within 0.86% of 1 kHz (logic bench of the sign-off run, model). Over 240 wafers drawn on the model with the process limits of rppd and MIM at 3 sigma (a normal distribution assumed, fixed seed), every wafer trims to within -0.65 and +1.13% of 1 kHz at 27 C and 1.2 V, with codes 7 to 24 and none clipped, and the upper bound of the loss rate at 95% confidence is 1.2% (``make model-yield`` at commit 7a588ad, whose circuit is that of e7481db, ``doc/model_records.rst``). Its check wafer agrees with the extracted transistors in code and within 0.11% in f0. The model leaves out the spread of the DDCC and the drift after trim.
 
 .. image:: trim_yield.png
 
-trim_calc is hardened through the kit's stock OpenROAD flow by ``flow/trim_calc.sh`` (sg13g2_stdcell, 351 cells, 4,304 um2 of cells on a die of 115 by 115 um). With a 5% derate, its worst setup slack is 37.2 ns at the slow corner (1.08 V, 125 C) and its worst hold slack 0.13 ns at the fast corner (1.32 V, -40 C), and detailed routing leaves no violation. Inputs are constrained at 10 ns before and 0 ns after the clock edge, outputs at 10 ns into 20 fF, and rst_n is timed for recovery and removal. The self-checking testbench of trim_calc against the real-number model (``benches/logic_tb.sv``) passes all of its 100 checks: reset, the search over 15 wafers of rppd sheet resistance, line width and MIM capacitance with the model's centre frequency after trim within -0.66 and +0.90% of 1 kHz, every threshold and both ends of the range, reload through load after a reset, start while busy, two starts back to back, and the readings +90 deg, -90 deg, 0x800 and 0x7FF. The Icarus reset test finds no output bit unknown after reset.
+trim_calc is hardened through the kit's stock OpenROAD flow by ``flow/trim_calc.sh`` (sg13g2_stdcell, 351 cells, 4,304 um2 of cells on a die of 115 by 115 um). With a 5% derate, its worst setup slack is 37.2 ns at the slow corner (1.08 V, 125 C) and its worst hold slack 0.13 ns at the fast corner (1.32 V, -40 C), and detailed routing leaves no violation. Inputs are constrained at 10 ns before and 0 ns after the clock edge, outputs at 10 ns into 20 fF, and rst_n is timed for recovery and removal. The self-checking testbench of trim_calc against the real-number model (``benches/logic_tb.sv``) passes all of its 100 checks: reset, the search over 15 wafers of rppd sheet resistance, line width and MIM capacitance with the model's centre frequency after trim within -0.84 and +0.86% of 1 kHz, every threshold and both ends of the range, reload through load after a reset, start while busy, two starts back to back, and the readings +90 deg, -90 deg, 0x800 and 0x7FF. The Icarus reset test finds no output bit unknown after reset.
 
 Real-number model
 -----------------
@@ -268,36 +280,36 @@ The model bench measures every parameter from block runs at the corner, runs the
      - Gain error (%)
      - Phase at 1 kHz, model minus transistors (deg)
    * - tt
-     - 1002.94
-     - 1003.60
-     - -0.066
-     - 0.9884
-     - 0.9880
-     - +0.041
-     - -0.093
+     - 1002.27
+     - 1002.06
+     - +0.021
+     - 0.9998
+     - 0.9987
+     - +0.117
+     - +0.001
    * - slow
-     - 837.17
-     - 837.83
-     - -0.079
-     - 0.9898
-     - 0.9894
-     - +0.045
-     - -0.094
+     - 836.10
+     - 835.92
+     - +0.021
+     - 1.0056
+     - 1.0045
+     - +0.107
+     - -0.021
    * - fast
-     - 1218.08
-     - 1218.03
-     - +0.004
-     - 0.9896
-     - 0.9892
-     - +0.041
-     - -0.057
+     - 1216.63
+     - 1215.81
+     - +0.067
+     - 0.9975
+     - 0.9954
+     - +0.210
+     - +0.057
 
 The specification allows 2% for both. The mode muxes are ideal in the model, the loop bandwidths follow RPPD_SCALE and MIM_SCALE by assumption rather than by a block run, and the model holds the DDCC parameters of one corner and temperature at a time.
 
 DDCC layout
 -----------
 
-One DDCC cell, 361 by 327 um, serves all four roles. It is drawn by ``layout/ddcc.tcl``, which reads every width, length, finger count, resistor length and the Miller capacitor from the cell's netlist (``build/xschem/ddcc.spice``), so the same script draws ddcc_out from its own netlist. Devices with several fingers are drawn as parallel single-finger instances. The rows, from the bottom of the cell, are placed as follows.
+Two DDCC cells are drawn by one Magic script, ``layout/ddcc.tcl``, which reads every width, length, finger count, resistor length and the Miller capacitor from the cell's netlist (``build/xschem/ddcc.spice`` or ``build/xschem/ddcc_out.spice``). ddcc (DDCC1 and DDCC2) is 578 by 332 um, and ddcc_out (DDCC3 and DDCC4) 697 by 335 um. Devices with several fingers are drawn as parallel single-finger instances. A matched group is placed common-centroid: its first half takes the fingers of its devices in turn, and its second half mirrors the first. The rows, from the bottom of the cell, hold the devices below, left to right. Where the cells differ, the table gives ddcc first and ddcc_out second (A and B name two devices of a group).
 
 .. list-table::
    :header-rows: 1
@@ -305,28 +317,30 @@ One DDCC cell, 361 by 327 um, serves all four roles. It is drawn by ``layout/ddc
    * - Row
      - Devices, left to right
    * - Matched resistors
-     - dummy, R12A, R34A, R34B, R12B, dummy, RT1 to RT4, RB1, RB2, RB4, RCS, dummy
+     - dummy, R12A, R34A, R34B, R12B, dummy, RT1 to RT4, RB1, RB2, RB4, RCS, dummy. The four halves of R12 and R34 are serpentines of 41 fingers of 97.99 um in ddcc and of 10 fingers of 100.45 um in ddcc_out
    * - Tail and bias sinks
      - dummy, MT1 to MT4, MB1, MB2, MB4, MCS, dummy
    * - x stage sinks
-     - MXN, MZN and MX1 in two fingers each, stacked common-centroid: dummy, x, z, r, dummy below and dummy, r, z, x, dummy above
+     - MXN, MZN and MX1 in unit fingers of 2 um, stacked in two rows, each between dummies. ddcc (two units each): x z r below, r z x above. ddcc_out (MXN and MZN four units, MX1 two): x z r x z below, z x r z x above
    * - Self-cascode tops
-     - dummy, MXNC, MZNC, MX1C, MX1C, MZNC, MXNC, dummy
+     - dummy, MXNC, MZNC and MX1C in the order of the sinks (ddcc: x z r four times, then r z x four times; ddcc_out: x z r x z z x r z x), dummy
    * - Mirror
-     - dummy, MN2, MN1, MN4, MN3, MN3, MN4, dummy
+     - dummy, MN2, MN1, then MN4 and MN3 as A B B A in ddcc and A B A B B A B A in ddcc_out, dummy
    * - Input pairs
-     - dummy, M1, M2, M2, M1, M3, M4, M4, M3, dummy
+     - dummy, M1 and M2, then M3 and M4, each pair as A B repeated and mirrored (16 fingers a pair in ddcc, 8 in ddcc_out), dummy
    * - Mirror, fold and supply resistors
      - dummy, RN1, RN2, RF1, RF2, RB3, RB5, RCP, dummy
    * - Fold sources
-     - dummy, MB3, MF1 and MF2 interleaved as ABBA four times, MB3, dummy
+     - ddcc: dummy, two fingers of MB3, MF1 and MF2 as A B four times and B A four times, two fingers of MB3, dummy. ddcc_out: dummy, MF1 and MF2 in the same order, MB3, dummy
    * - Cascodes and x stage sources
-     - dummy, MC1, MC2, MB5, MCP, dummy, MXP, MZP, MZP, MXP, dummy, MXPC, MZPC, dummy
+     - dummy, MC1, MC2, MB5, MCP, dummy, MXP and MZP (side by side in ddcc, A B B A in ddcc_out), dummy, MXPC, MZPC, dummy
 
-The x stage sinks, the self-cascode tops, the mirror and the input pairs share one row inside a substrate ring, with the links of the high-impedance nets between the mirror and the pairs. Each of cc, nb, fa and fb has a bias link beside it, 2 um away. The Miller capacitor lies left of the p-channel block, whose well ring has a tie between its two rows. Each half of R12 and R34 is a serpentine of 41 fingers of 97.98 um, and each resistor dummy is two fingers as long as those of its neighbour. A dummy transistor has the width of its neighbour and its length, up to 8 um.
+The x stage sinks, the self-cascode tops, the mirror and the input pairs share one row inside a substrate ring, with the links of the high-impedance nets between the mirror and the pairs. Each of cc, nb, fa and fb has a bias link beside it, 2 um away. The Miller capacitor (6 by 6 um in ddcc, 24 by 24 um in ddcc_out) lies left of the p-channel block, whose well ring has a tie between its two rows. Each resistor dummy is two fingers as long as those of its neighbour. A dummy transistor has the width of its neighbour and its length, up to 8 um.
 
 Every dummy, ring and tie is on its rail in metal. The gate, drain and source of a MOS dummy are strapped in metal 1 to the ring of its row (vss for n-channel, vdd for p-channel), both ends of a resistor dummy join a metal 2 vss track that meets the outer substrate ring, and the inner rings overlap the outer ring.
 
-``signoff run signoff/ddcc.toml -j 2`` at commit 7f6f4f4 finds no error in the kit's KLayout DRC deck, matches the layout to the schematic, catches the planted fault, and reads a phase margin of 58.8 deg (fast) to 73.6 deg (slow) for the extracted cell alone in DDCC3's role, into 2 pF. ``make layout-rules`` at the same commit finds no LU.b or wide-line spacing violation. ``make floating-nets`` finds no floating net in the extraction. Its 24 nets joined only to capacitance are the bodies of the 24 rppd resistors (see the design notes). The filter figures earlier in this datasheet come from the run at commit ea566e3 on the previous layout. With this layout, the stability bench alone (``signoff sim signoff/biquad.toml stability``) reads a worst margin of 56.3 deg at fast and 57.5 deg at tt (DDCC2 at code 0 at both), and it was not run at slow.
+In ``make signoff`` at commit e7481db, the kit's KLayout DRC deck finds no error in either cell, LVS matches each layout to its schematic, and the planted fault of ddcc is caught. Extracted, ddcc alone in DDCC1's role (into its line at code 13 and its z low-pass) reads a phase margin of 72.3 deg (fast) to 76.7 deg, and ddcc_out alone in DDCC3's role, into 2 pF, 68.5 deg (fast) to 77.6 deg. ``make layout-rules`` at commit 7a588ad, whose layout is that of e7481db, finds no LU.b or wide-line spacing violation in either cell, and ``make floating-nets`` no floating net in either extraction. The 24 nets of each cell that are joined only to capacitance are the bodies of its 24 rppd resistors (see the design notes).
 
 .. image:: ddcc_layout.png
+
+.. image:: ddcc_out_layout.png

@@ -98,7 +98,7 @@ Copy error with drops of 45 and 80 mV
    px and pz of DDCC1 and DDCC2 went to 1477.5 um (45 mV at 60 nA) and nx, nz and nr to 2626.67 um (80 mV). The larger drops degenerate the copy and the x stage more, and ``make ddcc-mismatch`` at commit e7481db reads a copy error of 0.378 nA sigma and an x-stage gm of 0.561 uS (see the DDCC budgets below). They cost headroom at the ends of the range: the block bench reads copy_vsd_top_ut at 7.9, 9.5 and 7.4 UT at tt, ss and ff (``make cell-benches`` at commit 1594825, which has the circuit of e7481db), against 8.5, 10.3 and 7.9 UT with 30 and 60 mV, and the z output resistance rose, because the NMOS half now has 80 mV of its own degeneration (next section). The integrators' residual phase moved with the drops, and the Cg bank of z_lowpass went 5% smaller, to 1.341 pF and 67.88 fF a step, where the BP peak gain read 0.9987, 1.0020 and 1.0017 at tt, slow and fast (design runs of the q bench, DDCC extracted). The trim offset was taken again from the typical run (-0.55 deg).
 
 z output resistance, attempt 3
-   The block bench read the z output resistance over vcm +- 225 mV at 3.80 GOhm at tt, 3.26 GOhm at ss and -20 C and 1.89 GOhm at ff, 85 C and 1.32 V (``make cell-benches`` at commit 056355a), and a design run at ff, 85 C and 1.08 V read 2.9 GOhm at vcm and 1.1 GOhm at vcm - 225 mV. With the drops of 45 and 80 mV it reads 4.44, 3.75 and 2.04 GOhm (``make cell-benches`` at commit 1594825). At 85 C the NMOS half carries 0.32 of the 0.34 nS at vcm (the current of nz against that of z, design run), so it sets the figure even where neither half is short of headroom. Self-cascode tops of 40/4, 80/8 and 160/8 and PMOS cascodes of 2/4, 4/4 and 4/8 (with MCP scaled alike) moved it by at most 10% either way. The NMOS half's own degeneration is held to 80 mV by the headroom at vcm - 225 mV and 1.08 V (60 mV when these figures were taken), and a cascode with its own bias would be a change of topology. The 5 GOhm budget is therefore listed as out of reach in ``signoff/pending``. The bp_peak_gain row that it served is met, because the Cg bank cancels the residual loss together with the phase at every corner.
+   The block bench read the z output resistance over vcm +- 225 mV at 3.80 GOhm at tt, 3.26 GOhm at ss and -20 C and 1.89 GOhm at ff, 85 C and 1.32 V (``make cell-benches`` at commit 056355a), and a design run at ff, 85 C and 1.08 V read 2.9 GOhm at vcm and 1.1 GOhm at vcm - 225 mV. With the drops of 45 and 80 mV it reads 4.44, 3.75 and 2.04 GOhm (``make cell-benches`` at commit 1594825). At the crossings of the specification's ranges it is lowest with hot transistors at low supply: 0.73 GOhm at ff, 85 C and 1.08 V and 0.90 GOhm at ss, 85 C and 1.08 V, while the BP peak gain at the same crossings stays within 0.9965 and 1.0033 (``make crossings`` at commit 7a588ad, whose circuit is that of e7481db). At 85 C the NMOS half carries 0.32 of the 0.34 nS at vcm (the current of nz against that of z, design run), so it sets the figure even where neither half is short of headroom. Self-cascode tops of 40/4, 80/8 and 160/8 and PMOS cascodes of 2/4, 4/4 and 4/8 (with MCP scaled alike) moved it by at most 10% either way. The NMOS half's own degeneration is held to 80 mV by the headroom at vcm - 225 mV and 1.08 V (60 mV when these figures were taken), and a cascode with its own bias would be a change of topology. The 5 GOhm budget is therefore listed as out of reach in ``signoff/pending``. The bp_peak_gain row that it served is met, because the Cg bank cancels the residual loss together with the phase at every corner.
 
 Layout of the DDCC
 ------------------
@@ -175,6 +175,13 @@ Trim range at the wafer limits
    Moving R0 or the offset only centres the readings. Both leave less than one LSB of the phase word at each end (0.017 and 0.016 deg with R0 at 8.116 MOhm, 0.026 and 0.11 deg with the offset), so a later change of the DDCC or of its extraction can clip a wafer again, as 8.12 MOhm did. The offset also moves every trimmed part about 0.8% low. Wider trim lines shrink the spread itself. At 0.7 um the line width moves R by +4.4 and -4.0%, the body capacitance per ohm nearly doubles, and a Cg bank 1.44 times larger cancels the larger lead (integrator phase -0.05 deg at tt and ff in the DDCC block bench). Every wafer then lies inside the range, 0.67 deg from code 0 and 2.4 deg from code 31, with 60.4 deg of margin at fast and a response error of at most 0.042. With R0 centred as well, about 1.7% of f0 should remain at each end (estimate, not run). The rppd area of R1 and R2 roughly doubles, and the change needs the review of an architecture change, because the width was kept at 0.5 um for the body capacitance.
 
    The design takes R0 of 8.116 MOhm for trim_res and 2.029 MOhm for the Rg string of z_lowpass, because it also gives the typical corner the reading code 13, which R0 is meant to give. Its margin at the linear worst case is under one LSB of the phase word at each end, so the wafer run is repeated after every change of the DDCC, the lines or the extraction. Wider lines would give real margin but reverse the width that the design review chose for the body capacitance, and they would need the review of an architecture change first.
+
+Two wafers clipped after ddcc_out and the input range
+   ``make wafer-limits`` at commit 7459d63 reads the eight wafers from -26.966 to +27.524 deg at code 13, a span of 54.49 deg, against the 54.13 deg between the code 0 and code 31 limits (-26.69 to +27.44 deg). The wafer with all three quantities high clips at code 0 and trims to -0.91%, and the wafer with all three low clips at code 31 and trims to +0.92%, so the wafer_clipped row of ``runs/wafer.toml`` is missed, while wafer_f0 holds (-0.91 to +1.25%). At commit 7d719ec the span was 54.09 deg. The wafers with high sheet resistance moved by -0.19 to -0.34 deg and those with low sheet resistance by -0.08 to +0.11 deg, so the part of the integrators' residual phase that follows R has changed with the DDCC cells. Moving R0 or the offset cannot help, because the span exceeds the range by 0.36 deg.
+
+   The earlier attempts of the section above (R0 and the offset) only centre the readings. Two states of the circuit read the same extremes: the Cg bank at 1.411 pF with drops of 30 and 60 mV (commit 9dff1e2, -26.964 and +27.528 deg, a design run of the two extreme wafers) and the bank at 1.341 pF with 45 and 80 mV (+27.524 and -26.966 deg above). A third attempt widened the lines of trim_res to 0.7 um with the Cg bank 1.44 times larger, in a copy of commit 7459d63 that was not committed. The two extreme wafers then read -25.375 and +26.022 deg, at codes 0 and 30 without a clip, 1.3 and 1.4 deg inside the range. At the sign-off corners that copy read a BP peak gain of 0.9988, 1.0036 and 1.0025, a response error of 0.0294 at slow and 0.0356 at fast (against 0.0264 and 0.0321), and a worst margin of 64.4 deg at fast (``signoff sim`` of the q, response and stability benches, design runs). The response error at fast is then beyond the 0.035 that the plan's Revision 4 budgets for the response row, because the wider body leads more and the larger bank lags more in its place, so the two goals pull against each other at these line widths.
+
+   The line width of 0.5 um is the plan's and the design review's (finding 5), because the body capacitance grows with it, and the review states the linear worst case in the datasheet rather than covering it. The trim range of +-24% is the specification's. Wider lines are therefore an architecture change, which needs its own review first, and the row stays in ``signoff/pending`` until then.
 
 Output noise
 ------------
