@@ -60,7 +60,7 @@ On a machine with the chip tools (ngspice 45, xschem, Magic, Icarus Verilog, Ver
     make demo          # the whole filter at tt: trims it, prints a table of its five modes and plots them
     bash .ci/run       # installs what is missing, then the unit tests and the whole sign-off run
 
-`make demo` builds the netlists and both DDCC layouts, runs the response bench at tt on the extracted DDCC cells at the code that the trim calculator picks, and prints each mode's centre frequency, Q, peak or notch gain and worst complex error against its ideal function. f0, Q and gain are read from each mode's own response, and the error is taken against the ideal with the band-pass f0 and Q, as in the response row. It writes the plot of the five responses to build/demo/response_tt.png. `make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, the project's own checks of the latch-up tie distance (LU.b) and the wide-line spacing rules on both drawn DDCC cells (`tools/layout_rules.py`) and of nets in their extractions joined to nothing but capacitors (`tools/floating_nets.py`), then `signoff run` on `signoff/ddcc.toml`, `signoff/ddcc_out.toml` and `signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, both DDCC flavours among them in their roles (pair Gm, offset, copy error and headroom over the input range, z transfer, loop margin and bandwidth, z output resistance and noise), and `make ddcc-mismatch` runs both flavours over 30 fixed-seed mismatch samples at tt. A whole sign-off run (`make signoff`, all three configurations) takes about 21 minutes on 8 cores, and `bash .ci/run` on a fresh clone about 25. `make model-defaults` writes the model's typical parameters from the model bench at tt, and `make crossings`, `make wafer-limits`, `make model-thd` and `make model-yield` run the records kept out of CI.
+`make demo` builds the netlists and both DDCC layouts, runs the response bench at tt on the extracted DDCC cells at the code that the trim calculator picks, and prints each mode's centre frequency, Q, peak or notch gain and worst complex error against its ideal function. f0, Q and gain are read from each mode's own response, and the error is taken against the ideal with the band-pass f0 and Q, as in the response row. It writes the plot of the five responses to build/demo/response_tt.png. `make test` is the test command that `.ci/run` calls: unit tests of the project's own measurements, generators and wrappers, the project's own checks of the latch-up tie distance (LU.b) and the wide-line spacing rules on both drawn DDCC cells (`tools/layout_rules.py`) and of nets in their extractions joined to nothing but capacitors (`tools/floating_nets.py`), then `signoff run` on `signoff/ddcc.toml`, `signoff/ddcc_out.toml` and `signoff/biquad.toml`. `make cell-benches` runs the block bench of every leaf cell at three corners, both DDCC flavours among them in their roles (pair Gm, offset, copy error and headroom over the input range, z transfer, loop margin and bandwidth, z output resistance and noise), and `make ddcc-mismatch` runs both flavours over 30 fixed-seed mismatch samples at tt. A whole sign-off run (`make signoff`, all three configurations) took 21 minutes on 8 cores at commit e7481db, and `bash .ci/run` on a fresh clone of commit 53dda04 took 17 minutes, `make demo` and `make test` included. `make model-defaults` writes the model's typical parameters from the model bench at tt, and `make crossings`, `make wafer-limits`, `make model-thd` and `make model-yield` run the records kept out of CI.
 
 ## Pins
 
