@@ -2,8 +2,8 @@
 """THD bench: one mode at the trimmed code, a sine on half supply.
 
 With no arguments it runs band-pass at 100 mV peak and 1 kHz. Otherwise it takes
-the mode, the frequency in Hz and the peak amplitude in V, in SPICE numbers
-(python3 benches/thd.py lp 856 150m).
+the mode, the frequency in Hz and the peak amplitude in V, as plain numbers
+(python3 benches/thd.py lp 856 0.15).
 """
 
 import re
@@ -19,16 +19,14 @@ DEFAULTS = ("bp", 1e3, 0.1)
 FREQUENCY_RANGE = (10.0, 1e5)
 AMPLITUDE_RANGE = (1e-3, 0.5)
 FOURIER = re.compile(r"Fourier analysis for v\(vout\):\s*\n\s*No\. Harmonics: (\d+), THD: (\S+) %")
-SPICE_NUMBER = re.compile(r"([0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:e([-+]?[0-9]+))?(meg|[fpnumk])?", re.IGNORECASE)
-SCALES = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
-def spice_number(text, what, limits):
-    found = SPICE_NUMBER.fullmatch(text.strip())
-    if not found:
-        raise harness.BenchError(f"{what} {text!r} is not a number")
-    mantissa, exponent, scale = found.groups()
-    value = float(mantissa) * 10.0 ** int(exponent or 0) * SCALES[scale.lower() if scale else None]
+def plain_number(text, what, limits):
+    try:
+        value = float(text)
+    except ValueError:
+        raise harness.BenchError(f"{what} {text!r} is not a number") from None
+    # a NaN fails both comparisons, and an infinity lies outside the range
     if not limits[0] <= value <= limits[1]:
         raise harness.BenchError(f"{what} {text!r} lies outside {limits[0]:g} to {limits[1]:g}")
     return value
@@ -43,8 +41,8 @@ def parse_arguments(arguments):
     mode, frequency, amplitude = arguments
     if mode not in harness.MODE_CODES:
         raise harness.BenchError(f"unknown mode {mode!r}")
-    return (mode, spice_number(frequency, "frequency", FREQUENCY_RANGE),
-            spice_number(amplitude, "amplitude", AMPLITUDE_RANGE))
+    return (mode, plain_number(frequency, "frequency", FREQUENCY_RANGE),
+            plain_number(amplitude, "amplitude", AMPLITUDE_RANGE))
 
 
 def stop_time(frequency):

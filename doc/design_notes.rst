@@ -98,7 +98,7 @@ Copy error with drops of 45 and 80 mV
    px and pz of DDCC1 and DDCC2 went to 1477.5 um (45 mV at 60 nA) and nx, nz and nr to 2626.67 um (80 mV). The larger drops degenerate the copy and the x stage more, and ``make ddcc-mismatch`` at commit e7481db reads a copy error of 0.378 nA sigma and an x-stage gm of 0.561 uS (see the DDCC budgets below). They cost headroom at the ends of the range: the block bench reads copy_vsd_top_ut at 7.9, 9.5 and 7.4 UT at tt, ss and ff (``make cell-benches`` at commit 1594825, which has the circuit of e7481db), against 8.5, 10.3 and 7.9 UT with 30 and 60 mV, and the z output resistance rose, because the NMOS half now has 80 mV of its own degeneration (next section). The integrators' residual phase moved with the drops, and the Cg bank of z_lowpass went 5% smaller, to 1.341 pF and 67.88 fF a step, where the BP peak gain read 0.9987, 1.0020 and 1.0017 at tt, slow and fast (design runs of the q bench, DDCC extracted). The trim offset was taken again from the typical run (-0.55 deg).
 
 z output resistance, attempt 3
-   The block bench read the z output resistance over vcm +- 225 mV at 3.80 GOhm at tt, 3.26 GOhm at ss and -20 C and 1.89 GOhm at ff, 85 C and 1.32 V (``make cell-benches`` at commit 056355a), and a design run at ff, 85 C and 1.08 V read 2.9 GOhm at vcm and 1.1 GOhm at vcm - 225 mV. With the drops of 45 and 80 mV it reads 4.44, 3.75 and 2.04 GOhm (``make cell-benches`` at commit 1594825). At the crossings of the specification's ranges it is lowest with hot transistors at low supply: 0.73 GOhm at ff, 85 C and 1.08 V and 0.90 GOhm at ss, 85 C and 1.08 V, while the BP peak gain at the same crossings stays within 0.9965 and 1.0033 (``make crossings`` at commit 7a588ad, whose circuit is that of e7481db). At 85 C the NMOS half carries 0.32 of the 0.34 nS at vcm (the current of nz against that of z, design run), so it sets the figure even where neither half is short of headroom. Self-cascode tops of 40/4, 80/8 and 160/8 and PMOS cascodes of 2/4, 4/4 and 4/8 (with MCP scaled alike) moved it by at most 10% either way. The NMOS half's own degeneration is held to 80 mV by the headroom at vcm - 225 mV and 1.08 V (60 mV when these figures were taken), and a cascode with its own bias would be a change of topology. The 5 GOhm budget is therefore listed as out of reach in ``signoff/pending``. The bp_peak_gain row that it served is met, because the Cg bank cancels the residual loss together with the phase at every corner.
+   The block bench read the z output resistance over vcm +- 225 mV at 3.80 GOhm at tt, 3.26 GOhm at ss and -20 C and 1.89 GOhm at ff, 85 C and 1.32 V (``make cell-benches`` at commit 056355a), and a design run at ff, 85 C and 1.08 V read 2.9 GOhm at vcm and 1.1 GOhm at vcm - 225 mV. With the drops of 45 and 80 mV it reads 4.44, 3.75 and 2.04 GOhm (``make cell-benches`` at commit 1594825). At the crossings of the specification's ranges it is lowest with hot transistors at low supply: 0.73 GOhm at ff, 85 C and 1.08 V and 0.90 GOhm at ss, 85 C and 1.08 V (block bench, schematic), while the BP peak gain at the same crossings stays within 0.9965 and 1.0033 (q bench, DDCC cells extracted; ``make crossings`` at commit 7a588ad, whose circuit is that of e7481db). At 85 C the NMOS half carries 0.32 of the 0.34 nS at vcm (the current of nz against that of z, design run), so it sets the figure even where neither half is short of headroom. Self-cascode tops of 40/4, 80/8 and 160/8 and PMOS cascodes of 2/4, 4/4 and 4/8 (with MCP scaled alike) moved it by at most 10% either way. The NMOS half's own degeneration is held to 80 mV by the headroom at vcm - 225 mV and 1.08 V (60 mV when these figures were taken), and a cascode with its own bias would be a change of topology. The 5 GOhm budget is therefore listed as out of reach in ``signoff/pending``. The bp_peak_gain row that it served is met, because the Cg bank cancels the residual loss together with the phase at every corner.
 
 Layout of the DDCC
 ------------------

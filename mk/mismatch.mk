@@ -30,6 +30,6 @@ build/mismatch/%.log: build/mismatch/.spiceinit build/cells/cells.spice
 	  echo ".end"; } > $(@:.log=.sp)
 	cd $(@D) && SPICE_USERINIT_DIR=$(abspath build/mismatch) ngspice -b $(notdir $(@:.log=.sp)) > $(notdir $(@:.log=.partial)) 2> $(notdir $(@:.log=.stderr)) \
 		|| { tail -n 20 $(notdir $(@:.log=.partial)) $(notdir $(@:.log=.stderr)) >&2; exit 1; }
-	@if grep -Eiq '^error\b|fatal|measure.*failed|no such vector|not available' $(@:.log=.partial); then \
-		grep -Ei '^error\b|fatal|failed|no such vector|not available' $(@:.log=.partial) >&2; exit 1; fi
+	@if grep -Eiq '^error\b|fatal|measure.*failed|no such vector|not available' $(@:.log=.partial) $(@:.log=.stderr); then \
+		grep -Ei '^error\b|fatal|failed|no such vector|not available' $(@:.log=.partial) $(@:.log=.stderr) >&2; exit 1; fi
 	@mv $(@:.log=.partial) $@

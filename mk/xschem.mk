@@ -47,7 +47,8 @@ build/%/.spiceinit:
 cell-benches: $(CELL_RUNS)
 	@grep -H '^[a-z0-9_]* = ' $(CELL_RUNS)
 
-# $(1) is the corner, $(2) the folder of its runs
+# $(1) is the corner, $(2) the folder of its runs. standard error is kept apart,
+# because its notes can land in the middle of a printed figure and rename it
 define cell_bench_rule
 $(2)/$(1)/%.log: benches/cells/%.sp $(2)/cells.spice $(2)/$(1)/.spiceinit
 	@{ echo "* $$* at $(1)"; \
@@ -61,9 +62,9 @@ $(2)/$(1)/%.log: benches/cells/%.sp $(2)/cells.spice $(2)/$(1)/.spiceinit
 	   echo ".include $(abspath $(2)/cells.spice)"; \
 	   echo ".include $$(abspath $$<)"; \
 	   echo ".end"; } > $(2)/$(1)/$$*.sp
-	cd $(2)/$(1) && ngspice -b $$*.sp > $$*.partial 2>&1 || { tail -20 $$*.partial >&2; exit 1; }
-	@if grep -Eiq '^error\b|fatal|measure.*failed|no such vector|not available' $$(@:.log=.partial); then \
-		grep -Ei '^error\b|fatal|failed|no such vector|not available' $$(@:.log=.partial) >&2; exit 1; fi
+	cd $(2)/$(1) && ngspice -b $$*.sp > $$*.partial 2> $$*.stderr || { tail -n 20 $$*.partial $$*.stderr >&2; exit 1; }
+	@if grep -Eiq '^error\b|fatal|measure.*failed|no such vector|not available' $$(@:.log=.partial) $$(@:.log=.stderr); then \
+		grep -Ei '^error\b|fatal|failed|no such vector|not available' $$(@:.log=.partial) $$(@:.log=.stderr) >&2; exit 1; fi
 	@grep -q '^[a-z0-9_]* = ' $$(@:.log=.partial) || { echo "$$* prints no figure at $(1)" >&2; exit 1; }
 	@mv $$(@:.log=.partial) $$@
 endef

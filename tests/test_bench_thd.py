@@ -48,22 +48,23 @@ class Arguments(unittest.TestCase):
         self.assertEqual(thd.parse_arguments([]), ("bp", 1e3, 0.1))
 
     def test_mode_frequency_amplitude(self):
-        self.assertEqual(thd.parse_arguments(["lp", "856", "150m"]), ("lp", 856.0, 0.15))
-        self.assertEqual(thd.parse_arguments(["hp", "1.5k", "0.1"]), ("hp", 1500.0, 0.1))
+        self.assertEqual(thd.parse_arguments(["lp", "856", "0.15"]), ("lp", 856.0, 0.15))
+        self.assertEqual(thd.parse_arguments(["hp", "1.5e3", "0.1"]), ("hp", 1500.0, 0.1))
 
     def test_garbled(self):
-        for arguments in (["lp", "856", "150mv"], ["lp", "8x56", "150m"], ["lp", "856", "nan"],
-                          ["lp", "-856", "150m"], ["low", "856", "150m"], ["lp", "856", ""]):
+        for arguments in (["lp", "856", "150m"], ["lp", "856", "150mv"], ["lp", "8x56", "0.15"],
+                          ["lp", "856", "nan"], ["lp", "856", "inf"], ["lp", "-856", "0.15"],
+                          ["low", "856", "0.15"], ["lp", "856", ""]):
             with self.subTest(arguments=arguments), self.assertRaises(BenchError):
                 thd.parse_arguments(arguments)
 
     def test_out_of_range(self):
-        for arguments in (["lp", "856", "1.5"], ["lp", "0", "150m"], ["lp", "1meg", "150m"]):
+        for arguments in (["lp", "856", "1.5"], ["lp", "0", "0.15"], ["lp", "1e6", "0.15"]):
             with self.subTest(arguments=arguments), self.assertRaises(BenchError):
                 thd.parse_arguments(arguments)
 
     def test_count(self):
-        for arguments in (["lp"], ["lp", "856"], ["lp", "856", "150m", "1"]):
+        for arguments in (["lp"], ["lp", "856"], ["lp", "856", "0.15", "1"]):
             with self.subTest(arguments=arguments), self.assertRaises(BenchError):
                 thd.parse_arguments(arguments)
 

@@ -72,7 +72,11 @@ def cell_result(folder, cell):
     if not partial.is_file():
         return {}, "no log, so the run did not start (see the make output)"
     lines = [line.strip() for line in partial.read_text(errors="replace").splitlines() if line.strip()]
-    if found := [line for line in lines if NGSPICE_ERROR.search(line)]:
+    # the cell-bench rules keep ngspice's standard error apart from its output
+    stderr = folder / f"{cell}.stderr"
+    notes = [line.strip() for line in stderr.read_text(errors="replace").splitlines()
+             if line.strip()] if stderr.is_file() else []
+    if found := [line for line in lines + notes if NGSPICE_ERROR.search(line)]:
         return {}, found[0]
     if not figures_in(lines):
         return {}, "ngspice printed no figure"

@@ -4,6 +4,15 @@ vsup vdd 0 {vdd}
 vcm cm 0 {vdd/2}
 vhigh high 0 {vdd}
 
+* source resistors of the x stage and its copy, at the sizes of spice/biquad.spice
+.subckt bench_sources px pz nx nz nr vdd
+xpx vdd px 0 rppd w=0.5u l=1477.5u b=0
+xpz vdd pz 0 rppd w=0.5u l=1477.5u b=0
+xnx nx 0 0 rppd w=0.5u l=2626.67u b=0
+xnz nz 0 0 rppd w=0.5u l=2626.67u b=0
+xnr nr 0 0 rppd w=0.5u l=2626.67u b=0
+.ends
+
 * role of DDCC1 and DDCC2: trim_res and z_lowpass at code 13 (01101), source resistors as in the top level
 vy1 y1 cm dc 0 ac 1
 ib1 0 ib1 100n
@@ -13,11 +22,7 @@ vix1 x1 line1 0
 xline1 line1 cm 0 high high 0 high vdd 0 trim_res
 xlow1 cc1 za1 0 high high 0 high vdd 0 z_lowpass
 vz1 z1 cm 0
-xpx1 vdd px1 0 rppd w=0.5u l=1477.5u b=0
-xpz1 vdd pz1 0 rppd w=0.5u l=1477.5u b=0
-xnx1 nx1 0 0 rppd w=0.5u l=2626.67u b=0
-xnz1 nz1 0 0 rppd w=0.5u l=2626.67u b=0
-xnr1 nr1 0 0 rppd w=0.5u l=2626.67u b=0
+xsrc1 px1 pz1 nx1 nz1 nr1 vdd bench_sources
 
 * the same role with its loop opened at xs: an inductor closes it at dc. A 1 GH inductor with
 * 1 F gave a loop gain that grew again above 1 kHz at ss, -20 C with typical capacitors, a
@@ -31,11 +36,7 @@ vinject2 inject2 0 dc 0 ac 0
 xline2 x2 cm 0 high high 0 high vdd 0 trim_res
 xlow2 cc2 za2 0 high high 0 high vdd 0 z_lowpass
 vz2 z2 cm 0
-xpx2 vdd px2 0 rppd w=0.5u l=1477.5u b=0
-xpz2 vdd pz2 0 rppd w=0.5u l=1477.5u b=0
-xnx2 nx2 0 0 rppd w=0.5u l=2626.67u b=0
-xnz2 nz2 0 0 rppd w=0.5u l=2626.67u b=0
-xnr2 nr2 0 0 rppd w=0.5u l=2626.67u b=0
+xsrc2 px2 pz2 nx2 nz2 nr2 vdd bench_sources
 
 * the same role with cc held at ac ground, for the gm of each pair
 vga ya cm dc 0 ac 0
@@ -50,11 +51,7 @@ cxs3 xs3 0 1
 xline3 x3 cm 0 high high 0 high vdd 0 trim_res
 xlow3 cc3 za3 0 high high 0 high vdd 0 z_lowpass
 vz3 z3 cm 0
-xpx3 vdd px3 0 rppd w=0.5u l=1477.5u b=0
-xpz3 vdd pz3 0 rppd w=0.5u l=1477.5u b=0
-xnx3 nx3 0 0 rppd w=0.5u l=2626.67u b=0
-xnz3 nz3 0 0 rppd w=0.5u l=2626.67u b=0
-xnr3 nr3 0 0 rppd w=0.5u l=2626.67u b=0
+xsrc3 px3 pz3 nx3 nz3 nr3 vdd bench_sources
 
 * again, for the gm of the second pair
 vgd yd cm dc 0 ac 0
@@ -69,11 +66,7 @@ vxs7 xsdrive7 0 dc 0 ac 0
 xline7 x7 cm 0 high high 0 high vdd 0 trim_res
 xlow7 cc7 za7 0 high high 0 high vdd 0 z_lowpass
 vz7 z7 cm 0
-xpx7 vdd px7 0 rppd w=0.5u l=1477.5u b=0
-xpz7 vdd pz7 0 rppd w=0.5u l=1477.5u b=0
-xnx7 nx7 0 0 rppd w=0.5u l=2626.67u b=0
-xnz7 nz7 0 0 rppd w=0.5u l=2626.67u b=0
-xnr7 nr7 0 0 rppd w=0.5u l=2626.67u b=0
+xsrc7 px7 pz7 nx7 nz7 nr7 vdd bench_sources
 
 * again with cc held at the operating point of xrole1 and xs at vcm, for the large-signal gm
 vlin lin 0 0
@@ -87,11 +80,7 @@ vix8 x8 line8 0
 xline8 line8 cm 0 high high 0 high vdd 0 trim_res
 xlow8 cc8 za8 0 high high 0 high vdd 0 z_lowpass
 vz8 z8 cm 0
-xpx8 vdd px8 0 rppd w=0.5u l=1477.5u b=0
-xpz8 vdd pz8 0 rppd w=0.5u l=1477.5u b=0
-xnx8 nx8 0 0 rppd w=0.5u l=2626.67u b=0
-xnz8 nz8 0 0 rppd w=0.5u l=2626.67u b=0
-xnr8 nr8 0 0 rppd w=0.5u l=2626.67u b=0
+xsrc8 px8 pz8 nx8 nz8 nr8 vdd bench_sources
 
 * the same role with z swept, for the z output resistance
 ib4 0 ib4 100n
@@ -100,11 +89,7 @@ xrout cm cm cm x4 x4 z4 cc4 za4 px4 pz4 nx4 nz4 nr4 ib4 ibx4 vdd 0 ddcc
 xline4 x4 cm 0 high high 0 high vdd 0 trim_res
 xlow4 cc4 za4 0 high high 0 high vdd 0 z_lowpass
 vz4 z4 cm 0
-xpx4 vdd px4 0 rppd w=0.5u l=1477.5u b=0
-xpz4 vdd pz4 0 rppd w=0.5u l=1477.5u b=0
-xnx4 nx4 0 0 rppd w=0.5u l=2626.67u b=0
-xnz4 nz4 0 0 rppd w=0.5u l=2626.67u b=0
-xnr4 nr4 0 0 rppd w=0.5u l=2626.67u b=0
+xsrc4 px4 pz4 nx4 nz4 nr4 vdd bench_sources
 
 * role of DDCC3 in ddcc_out: 2 pF, its added 0.6 pF of Miller capacitance, copy held off, loop opened at xs
 ib5 0 ib5 100n
