@@ -42,7 +42,7 @@ Symbol and pins
      - analog
      - out
      - vdd/2
-     - buffered mid-supply reference
+     - buffered mid-supply reference for the macro's own use, no external load
    * - m2, m1, m0
      - digital
      - in
@@ -172,7 +172,7 @@ Minimum and maximum are over the three corners and, where stated, the mismatch s
      - 12.1
      - mV, mean -+ 3 sigma
      - +-15
-   * - Worst DDCC phase margin in place, at the trimmed code and codes 0 and 31
+   * - Worst DDCC phase margin in place, at the trimmed code and codes 0 and 31, loop broken at xs by an inductor, which takes the xs gate's load off x, so DDCC1 and DDCC2 read high
      - 67.3
      - 70.5
      - 73.1
@@ -197,7 +197,7 @@ Minimum and maximum are over the three corners and, where stated, the mismatch s
      - uV rms
      - <= 60 (stretch, unmet)
 
-The noise is an estimate from ngspice's .noise analysis. It misses the 60 uV stretch goal, and ``doc/design_notes.rst`` gives its analysis and its real limit, the input stages, x stages and copies of DDCC1 and DDCC2. Behaviour at the crossings of the specification's ranges (slow transistors with hot or best-case passives and the like) is recorded in ``doc/crossings.rst``, where every row is met (trimmed f0 within -1.22 and +1.54%, worst margin 66.9 deg, response error at most 0.033, BP peak gain 0.996 to 1.003; ``make crossings`` at commit 7a588ad, whose circuit is that of e7481db), and trimming at the process limits of rppd and MIM in ``doc/wafer_limits.rst``.
+The noise is an estimate from ngspice's .noise analysis. It misses the 60 uV stretch goal, and ``doc/design_notes.rst`` gives its analysis and its real limit, the input stages, x stages and copies of DDCC1 and DDCC2. Behaviour at the crossings of the specification's ranges (slow transistors with hot or best-case passives and the like) is recorded in ``doc/crossings.rst``, where every row is met (trimmed f0 within -1.22 and +1.54%, worst margin 66.9 deg by the same inductor break, response error at most 0.033, BP peak gain 0.996 to 1.003; ``make crossings`` at commit 7a588ad, whose circuit is that of e7481db), and trimming at the process limits of rppd and MIM in ``doc/wafer_limits.rst``.
 
 .. image:: trim_f0.png
 

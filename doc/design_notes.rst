@@ -490,7 +490,7 @@ DDCC budgets
      - sigma within 1%
      - met
 
-The plan asked for an x-stage gm of at least 1 uS in DDCC1 and DDCC2 for the phase margin. Into the 8 MOhm line the runs point the other way: attempt 1 of the input range (0.87 uS at ss) came with less loop gain and more offset, attempt 2 (0.69 uS) left DDCC1 at 58.8 deg on the schematic, with the larger gm as the likely cause, and the margin rose as the Miller capacitance was cut and as the drops of 45 and 80 mV brought the gm to 0.56 uS. ddcc alone in DDCC1's role now reads 72.3 to 76.7 deg, and the filter's worst loop 67.3 deg (``make signoff`` at commit e7481db). The margin that the budget served is met directly, and the figure stays listed as unmet, because more gm would cost the copy error and the margin that the rows hold.
+The plan asked for an x-stage gm of at least 1 uS in DDCC1 and DDCC2 for the phase margin. Into the 8 MOhm line the runs point the other way: attempt 1 of the input range (0.87 uS at ss) came with less loop gain and more offset, attempt 2 (0.69 uS) left DDCC1 at 58.8 deg on the schematic, with the larger gm as the likely cause, and the margin rose as the Miller capacitance was cut and as the drops of 45 and 80 mV brought the gm to 0.56 uS. ddcc alone in DDCC1's role now reads 72.3 to 76.7 deg, and the filter's worst loop 67.3 deg (``make signoff`` at commit e7481db) by an inductor break at xs, which takes the xs gate's load off x, so DDCC1 and DDCC2 read high. The margin that the budget served is met directly, and the figure stays listed as unmet, because more gm would cost the copy error and the margin that the rows hold.
 
 Bench rule that missed an error on standard error
    The mismatch rule kept ngspice's standard error in a file of its own, because its notes could land inside a printed figure, but looked for errors only in the output. ngspice writes some errors only to standard error: a probe deck that prints a missing vector ran through the cell-bench rule with the warning only there. The cell-bench rule also merged the two streams, and a solver warning once cut the name of gm_ratio in a DDCC block run at ff (a design run of ``make build/cells/ff/ddcc.log``), while the numbers were unchanged. Both rules now keep standard error apart and look for errors in both files, and the crossings table reads the failure of a cell run from both. The DDCC block bench gave the same figures at tt and ff before and after, and ``make ddcc-mismatch`` the figures of the table above (design runs at commit 9dea802 with these changes).

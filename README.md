@@ -34,7 +34,7 @@ All figures are from `make signoff` at commit e7481db, whose three runs (`signof
 | thd_hp (own), HP at 150 mV peak, 856 Hz, trimmed code | <= 1% | 0.564% | slow | met |
 | bp_peak_gain (own), BP peak gain at the trimmed code | 1 +- 0.006 | 0.9987 to 1.0020 | slow | met |
 | lp_offset, 30 mismatch samples, mean and 3 sigma | +-15 mV | 12.1 mV | tt | met |
-| phase_margin, each DDCC loop opened at xs in place, trimmed code and codes 0 and 31 | >= 55 deg | 67.3 deg | fast | met |
+| phase_margin, each DDCC loop in place, trimmed code and codes 0 and 31, broken at xs by an inductor, which takes the xs gate's load off x, so DDCC1 and DDCC2 read high | >= 55 deg | 67.3 deg | fast | met |
 | supply_current, bias reference excluded | <= 40 uA | 10.8 uA | tt | met |
 | startup, supply ramp from 0 V to within 1 mV | <= 5 ms | 2.33 ms | slow | met |
 | model_f0, model BP centre frequency against the transistors, code 13 | +-2% | +0.021 to +0.067% | fast | met |
@@ -47,7 +47,7 @@ All figures are from `make signoff` at commit e7481db, whose three runs (`signof
 | ddcc.toml: phase margin of the extracted ddcc alone in DDCC1's role, into its line | >= 55 deg | 72.3 deg | fast | met, with zero DRC errors and an LVS match |
 | ddcc_out.toml: phase margin of the extracted ddcc_out alone in DDCC3's role, into 2 pF | >= 55 deg | 68.5 deg | fast | met, with zero DRC errors and an LVS match |
 
-Runs kept out of CI are recorded in doc/, with the filter benches on the extracted DDCC cells. `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst): at commit 7a588ad, whose circuit is that of e7481db, every row is met there, with the trimmed f0 within -1.22 and +1.54%, Q of 1.003 to 1.009, a phase margin of at least 66.9 deg, a response error of at most 0.033 and a BP peak gain of 0.996 to 1.003. `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst, at commit 7459d63, whose circuit is that of e7481db): all eight trim to within -0.91 and +1.25% of 1 kHz, but the two wafers with all three quantities at their limits in the same direction read 0.36 deg beyond the trim range and clip at code 0 and code 31, a miss of the project's own wafer_clipped row that is listed in `signoff/pending` with its three attempts. Two records run on the real-number model, each checked against the transistors at one point (doc/model_records.rst): `make model-thd` at commit 7459d63 finds BP THD of 1% at 474, 402 and 481 mV peak at tt, slow and fast on the model, which reads 0.40 to 0.83 times the transistors' THD at 100 mV, and `make model-yield` at commit 7a588ad trims 240 wafers drawn with the process limits at 3 sigma, all within -0.65 and +1.13% of 1 kHz at 27 C and 1.2 V and none clipped. `make ddcc-mismatch` at commit e7481db runs 30 fixed-seed mismatch samples of each DDCC flavour at tt on the schematic (doc/design_notes.rst, section DDCC budgets): input offset sigma 1.65 and 2.02 mV, copy error 0.38 nA sigma, Gm ratio of the two pairs 0.075 and 0.095% sigma, x-stage gm 0.56 uS, which misses the plan's 1 uS and is listed in `signoff/pending`. `make layout-rules` and `make floating-nets` at commit 7a588ad, whose layout is that of e7481db, find no violation of the own layout rules in either drawn cell and no floating net in either extraction.
+Runs kept out of CI are recorded in doc/, with the filter benches on the extracted DDCC cells. `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst): at commit 7a588ad, whose circuit is that of e7481db, every row is met there, with the trimmed f0 within -1.22 and +1.54%, Q of 1.003 to 1.009, a phase margin of at least 66.9 deg by the same inductor break, which reads DDCC1 and DDCC2 high, a response error of at most 0.033 and a BP peak gain of 0.996 to 1.003. `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst, at commit 7459d63, whose circuit is that of e7481db): all eight trim to within -0.91 and +1.25% of 1 kHz, but the two wafers with all three quantities at their limits in the same direction read 0.36 deg beyond the trim range and clip at code 0 and code 31, a miss of the project's own wafer_clipped row that is listed in `signoff/pending` with its three attempts. Two records run on the real-number model, each checked against the transistors at one point (doc/model_records.rst): `make model-thd` at commit 7459d63 finds BP THD of 1% at 474, 402 and 481 mV peak at tt, slow and fast on the model, which reads 0.40 to 0.83 times the transistors' THD at 100 mV, and `make model-yield` at commit 7a588ad trims 240 wafers drawn with the process limits at 3 sigma, all within -0.65 and +1.13% of 1 kHz at 27 C and 1.2 V and none clipped. `make ddcc-mismatch` at commit e7481db runs 30 fixed-seed mismatch samples of each DDCC flavour at tt on the schematic (doc/design_notes.rst, section DDCC budgets): input offset sigma 1.65 and 2.02 mV, copy error 0.38 nA sigma, Gm ratio of the two pairs 0.075 and 0.095% sigma, x-stage gm 0.56 uS, which misses the plan's 1 uS and is listed in `signoff/pending`. `make layout-rules` and `make floating-nets` at commit 7a588ad, whose layout is that of e7481db, find no violation of the own layout rules in either drawn cell and no floating net in either extraction.
 
 ## Sign-off
 
@@ -70,7 +70,7 @@ On a machine with the chip tools (ngspice 45, xschem, Magic, Icarus Verilog, Ver
 | ibias | in | 1 uA reference current into the pin (an NMOS diode, about 0.55 V) |
 | vin | in | signal around vdd/2, +-150 mV in every mode |
 | vout | out | filter output (DDCC3's x terminal), vdd/2 +- 175 mV, up to 2 pF load |
-| vcm | out | buffered vdd/2 |
+| vcm | out | buffered vdd/2 for the macro's own use, no external load |
 | m2, m1, m0 | in | mode: 000 LP, 001 BP, 010 HP, 011 BS, 1xx AP |
 | t4 .. t0 | in | trim code, from trim_calc |
 
