@@ -47,7 +47,7 @@ All figures are from `make signoff` at commit e7481db, whose three runs (`signof
 | ddcc.toml: phase margin of the extracted ddcc alone in DDCC1's role, into its line | >= 55 deg | 72.3 deg | fast | met, with zero DRC errors and an LVS match |
 | ddcc_out.toml: phase margin of the extracted ddcc_out alone in DDCC3's role, into 2 pF | >= 55 deg | 68.5 deg | fast | met, with zero DRC errors and an LVS match |
 
-Runs kept out of CI are recorded in doc/, with the filter benches on the extracted DDCC cells. `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst): at commit 7a588ad, whose circuit is that of e7481db, every row is met there, with the trimmed f0 within -1.22 and +1.54%, Q of 1.003 to 1.009, a phase margin of at least 66.9 deg by the same inductor break, which reads DDCC1 and DDCC2 high, a response error of at most 0.033 and a BP peak gain of 0.996 to 1.003. `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst, at commit 7459d63, whose circuit is that of e7481db): all eight trim to within -0.91 and +1.25% of 1 kHz, but the two wafers with all three quantities at their limits in the same direction read 0.36 deg beyond the trim range and clip at code 0 and code 31, a miss of the project's own wafer_clipped row that is listed in `signoff/pending` with its three attempts. Two records run on the real-number model, each checked against the transistors at one point (doc/model_records.rst): `make model-thd` at commit 7459d63 finds BP THD of 1% at 474, 402 and 481 mV peak at tt, slow and fast on the model, which reads 0.40 to 0.83 times the transistors' THD at 100 mV, and `make model-yield` at commit 7a588ad trims 240 wafers drawn with the process limits at 3 sigma, all within -0.65 and +1.13% of 1 kHz at 27 C and 1.2 V and none clipped. `make ddcc-mismatch` at commit e7481db runs 30 fixed-seed mismatch samples of each DDCC flavour at tt on the schematic (doc/design_notes.rst, section DDCC budgets): input offset sigma 1.65 and 2.02 mV, copy error 0.38 nA sigma, Gm ratio of the two pairs 0.075 and 0.095% sigma, x-stage gm 0.56 uS, which misses the plan's 1 uS and is listed in `signoff/pending`. `make layout-rules` and `make floating-nets` at commit 7a588ad, whose layout is that of e7481db, find no violation of the own layout rules in either drawn cell and no floating net in either extraction.
+Runs kept out of CI are recorded in doc/, with the filter benches on the extracted DDCC cells. `make crossings` runs every block bench and the q, stability, response and trim benches at the six corner crossings that the specification's ranges allow (doc/crossings.rst): at commit 7a588ad, whose circuit is that of e7481db, every row is met there, with the trimmed f0 within -1.22 and +1.54%, Q of 1.003 to 1.009, a phase margin of at least 66.9 deg by the same inductor break, a response error of at most 0.033 and a BP peak gain of 0.996 to 1.003. `make wafer-limits` trims eight wafers with rppd and MIM at their process limits (doc/wafer_limits.rst, at commit 7459d63, whose circuit is that of e7481db): all eight trim to within -0.91 and +1.25% of 1 kHz, but the two wafers with all three quantities at their limits in the same direction read 0.36 deg beyond the trim range and clip at code 0 and code 31, a miss of the project's own wafer_clipped row that is listed in `signoff/pending` with its three attempts. Two records run on the real-number model, each checked against the transistors at one point (doc/model_records.rst): `make model-thd` at commit 7459d63 finds BP THD of 1% at 474, 402 and 481 mV peak at tt, slow and fast on the model, which reads 0.40 to 0.83 times the transistors' THD at 100 mV, and `make model-yield` at commit 7a588ad trims 240 wafers drawn with the process limits at 3 sigma, all within -0.65 and +1.13% of 1 kHz at 27 C and 1.2 V and none clipped. `make ddcc-mismatch` at commit e7481db runs 30 fixed-seed mismatch samples of each DDCC flavour at tt on the schematic (doc/design_notes.rst, section DDCC budgets): input offset sigma 1.65 and 2.02 mV, copy error 0.38 nA sigma, Gm ratio of the two pairs 0.075 and 0.095% sigma, x-stage gm 0.56 uS, which misses the plan's 1 uS and is listed in `signoff/pending`. `make layout-rules` and `make floating-nets` at commit 7a588ad, whose layout is that of e7481db, find no violation of the own layout rules in either drawn cell and no floating net in either extraction.
 
 ## Sign-off
 
